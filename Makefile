@@ -1,0 +1,42 @@
+# ==============================================================================
+# Makefile  Build, test and sign-off targets of gopiq
+# ==============================================================================
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+CONFIG   ?= signoff/gopiq.toml
+CORNER   ?= tt_27C_1v80
+
+COSIM_SOURCES = rtl/gopiq_cal.sv benches/gopiq_cal_cosim.sv
+
+.PHONY: all deps cosim test function signoff clean
+
+all: cosim
+
+# Python packages of the measurement code
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# Logic for d_cosim
+cosim: build/cosim/gopiq_cal.vvp
+
+build/cosim/gopiq_cal.vvp: $(COSIM_SOURCES)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $(COSIM_SOURCES)
+
+# Unit tests of the measurement code
+test: deps cosim
+	$(PYTHON) -m pytest -q tests
+
+# Whole circuit at one corner
+function: deps cosim
+	signoff sim $(CONFIG) function --corner $(CORNER)
+
+# Every configuration, whole
+signoff: cosim
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml|*/dev_*) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build spec

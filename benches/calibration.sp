@@ -1,0 +1,99 @@
+gopiq image rejection on transistors at mid-scale codes
+* ==============================================================================
+* calibration.sp  Image rejection of the receiver at fixed codes
+* ==============================================================================
+.include $ROOT/spice/gopiq_tia.spice
+.include $ROOT/spice/gopiq_signdet.spice
+.include $ROOT/spice/gopiq_rx.spice
+.include $ROOT/spice/gopiq.spice
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+.param flo    = 432.92e6
+.param tlo    = {1/flo}
+.param tskew  = 19.25p
+.param fcal   = {flo + 1.01e6}
+.param tclk   = 125n
+.param trst   = 100n
+.param tlo_on = 0
+.param thold  = 0.2u
+.param tstop  = 2.0u
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+vvdd   vdd   0 {vdd}
+vvddlo vddlo 0 {vdd}
+iiref  vdd   iref 10u
+
+
+* ------------------------------------------------------------------------------
+* LO phases, 25% duty, lo90 and lo270 skewed by 3 degrees
+* ------------------------------------------------------------------------------
+* Smooth 40 ps edges instead of PULSE breakpoints, because the breakpoints at
+* every LO edge tripled the time points.
+.param klo = 26
+.func loen()      {0.5*(1 + tanh((time - tlo_on)/1n))}
+.func lophase(td) {vdd/2*(1 + tanh(klo*(cos(2*pi*flo*(time - td)) - cos(pi/4))))}
+blo0   lo0s   0 v={loen()*lophase(0)}
+blo90  lo90s  0 v={loen()*lophase(tlo/4 + tskew)}
+blo180 lo180s 0 v={loen()*lophase(tlo/2)}
+blo270 lo270s 0 v={loen()*lophase(3*tlo/4 + tskew)}
+rlo0   lo0s   lo0   50
+rlo90  lo90s  lo90  50
+rlo180 lo180s lo180 50
+rlo270 lo270s lo270 50
+
+* ------------------------------------------------------------------------------
+* Ports: calibration tone at -35 dBm available, antenna terminated
+* ------------------------------------------------------------------------------
+vcal  cals cal_src 0
+vtone cal_src 0 sin(0 11.25m {fcal} 0 0 0)
+rcal  cals cal 50
+rant  ant  0   50
+
+* ------------------------------------------------------------------------------
+* Clock and control: calibration mode, codes at mid scale
+* ------------------------------------------------------------------------------
+vclk  clks  0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk  clks  clk 50
+vhold holds 0 pwl(0 {vdd} {thold} {vdd} {thold+1n} 0)
+rhold holds hold 1k
+vhigh high 0 {vdd}
+rcm   high calmode 1k
+rg5   high gcode5 1k
+rp5   high pcode5 1k
+rg4   0 gcode4 1k
+rg3   0 gcode3 1k
+rg2   0 gcode2 1k
+rg1   0 gcode1 1k
+rg0   0 gcode0 1k
+rp4   0 pcode4 1k
+rp3   0 pcode3 1k
+rp2   0 pcode2 1k
+rp1   0 pcode1 1k
+rp0   0 pcode0 1k
+
+* ------------------------------------------------------------------------------
+* Device under test, Q feedback resistors 5% low
+* ------------------------------------------------------------------------------
+xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref calmode hold
++ gcode5 gcode4 gcode3 gcode2 gcode1 gcode0 pcode5 pcode4 pcode3 pcode2 pcode1 pcode0
++ ip in qp qn si sq ssum sdiff gopiq rscale_q=0.95
+
+csi    si    0 5f
+csq    sq    0 5f
+cssum  ssum  0 5f
+csdiff sdiff 0 5f
+
+.save v(ip) v(in) v(qp) v(qn)
+.options interp xtrtol=7 bypass=1
+.tran 0.5n {tstop}
+
+.control
+set num_threads=1
+run
+wrdata calibration_waves.txt v(ip) v(in) v(qp) v(qn)
+.endc
+.end

@@ -1,0 +1,86 @@
+gopiq conversion gain: antenna port in receive mode, then calibration port in calibration mode
+* ==============================================================================
+* conversion.sp  Conversion gain of both ports at the 1 MHz IF
+* ==============================================================================
+* One receiver carries the tone at both ports. calmode is low for the antenna
+* window and high for the calibration window, so one transient covers both
+* modes. The other port's tone reaches the TIAs 60 dB down.
+.param tlo      = {1/432.92e6}
+.param frf      = 433.92e6
+.param fif      = 1e6
+.param tedge    = 40p
+.param emf      = 6.32456e-3
+.param antstart = 0.4u
+.param antstop  = 1.4u
+.param calstart = 1.8u
+.param calstop  = 2.8u
+.csparam emf      = {emf}
+.csparam fif      = {fif}
+.csparam antstart = {antstart}
+.csparam antstop  = {antstop}
+.csparam calstart = {calstart}
+.csparam calstop  = {calstop}
+
+vdd   vdd   0 {vdd}
+vddlo vddlo 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* LO phases, clock and control
+* ------------------------------------------------------------------------------
+* 25% phases with 40 ps edges, 50% crossings a quarter period apart
+vlo0   lo0_s   0 pulse(0 {vdd} 0          {tedge} {tedge} {tlo/4-tedge} {tlo})
+vlo90  lo90_s  0 pulse(0 {vdd} {tlo/4}    {tedge} {tedge} {tlo/4-tedge} {tlo})
+vlo180 lo180_s 0 pulse(0 {vdd} {tlo/2}    {tedge} {tedge} {tlo/4-tedge} {tlo})
+vlo270 lo270_s 0 pulse(0 {vdd} {3*tlo/4}  {tedge} {tedge} {tlo/4-tedge} {tlo})
+rlo0   lo0_s   lo0   50
+rlo90  lo90_s  lo90  50
+rlo180 lo180_s lo180 50
+rlo270 lo270_s lo270 50
+
+vclk  clk_s  0 pulse(0 {vdd} 20n 200p 200p 62.3n 125n)
+rclk  clk_s  clk  100
+vhold hold_s 0 pulse({vdd} 0 20n 1n 1n 10u 20u)
+rhold hold_s hold 1k
+vmode mode_s 0 pulse(0 {vdd} {antstop} 1n 1n 10u 20u)
+rmode mode_s mode 1k
+
+iiref vdd iref 10u
+
+* ------------------------------------------------------------------------------
+* Ports, -40 dBm each
+* ------------------------------------------------------------------------------
+vant ant_s 0 sin(0 {emf} {frf})
+rant ant_s ant 50
+vcal cal_s 0 sin(0 {emf} {frf} 0 0 45)
+rcal cal_s cal 50
+
+* ------------------------------------------------------------------------------
+* Receiver, codes at mid scale
+* ------------------------------------------------------------------------------
+xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref mode hold
++ vdd 0 0 0 0 0 vdd 0 0 0 0 0
++ ip in qp qn si sq ssum sdiff gopiq rscale_q=1
+
+.include $ROOT/spice/gopiq_tia.spice
+.include $ROOT/spice/gopiq_signdet.spice
+.include $ROOT/spice/gopiq_rx.spice
+.include $ROOT/spice/gopiq.spice
+
+.control
+set num_threads=1
+save v(ip) v(in) v(qp) v(qn)
+tran 10p 2.8u 0 50p
+let out_i = v(ip) - v(in)
+let out_q = v(qp) - v(qn)
+set wr_singlescale
+set wr_vecnames
+wrdata conversion_waves.txt out_i out_q
+echo "emf_v $&emf" > conversion_settings.txt
+echo "if_hz $&fif" >> conversion_settings.txt
+echo "ant_start_s $&antstart" >> conversion_settings.txt
+echo "ant_stop_s $&antstop" >> conversion_settings.txt
+echo "cal_start_s $&calstart" >> conversion_settings.txt
+echo "cal_stop_s $&calstop" >> conversion_settings.txt
+rusage time
+.endc
+.end
