@@ -28,10 +28,13 @@ vddlo vddlo 0 {vdd}
 * LO phases, clock and control
 * ------------------------------------------------------------------------------
 * 25% phases with 40 ps edges, 50% crossings a quarter period apart
-vlo0   lo0_s   0 pulse(0 {vdd} 0          {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo90  lo90_s  0 pulse(0 {vdd} {tlo/4}    {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo180 lo180_s 0 pulse(0 {vdd} {tlo/2}    {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo270 lo270_s 0 pulse(0 {vdd} {3*tlo/4}  {tedge} {tedge} {tlo/4-tedge} {tlo})
+* Smooth 40 ps LO edges instead of PULSE breakpoints, which tripled the time points
+.param klo = 26
+.func lophase(td) {vdd/2*(1 + tanh(klo*(cos(2*pi*(time - td)/tlo) - cos(pi/4))))}
+blo0    lo0_s    0 v={lophase(0)}
+blo90   lo90_s   0 v={lophase(tlo/4)}
+blo180  lo180_s  0 v={lophase(tlo/2)}
+blo270  lo270_s  0 v={lophase(3*tlo/4)}
 rlo0   lo0_s   lo0   50
 rlo90  lo90_s  lo90  50
 rlo180 lo180_s lo180 50
@@ -61,6 +64,7 @@ xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref mode hold
 + vdd 0 0 0 0 0 vdd 0 0 0 0 0
 + ip in qp qn si sq ssum sdiff gopiq rscale_q=1
 
+.options bypass=1
 .include $ROOT/spice/gopiq_tia.spice
 .include $ROOT/spice/gopiq_signdet.spice
 .include $ROOT/spice/gopiq_rx.spice
@@ -69,7 +73,7 @@ xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref mode hold
 .control
 set num_threads=1
 save v(ip) v(in) v(qp) v(qn)
-tran 10p 2.8u 0 50p
+tran 0.5n 2.8u
 let out_i = v(ip) - v(in)
 let out_q = v(qp) - v(qn)
 set wr_singlescale

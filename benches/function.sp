@@ -116,6 +116,27 @@ xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref calmode hold
 + gcode5 gcode4 gcode3 gcode2 gcode1 gcode0 pcode5 pcode4 pcode3 pcode2 pcode1 pcode0
 + ip in qp qn si sq ssum sdiff gopiq rscale_q=0.95
 
+* ------------------------------------------------------------------------------
+* Sampled-value probe: an ideal track and hold on each channel's caps
+* ------------------------------------------------------------------------------
+* The held value is the differential top-plate voltage when store falls and
+* the bottom plates float, which is the charge each comparator decides on.
+* It draws no current and only feeds the waveform file.
+.param csamp = 1p
+.model probe_switch sw(vt={vdd/2} vh=0 ron=1 roff=1e15)
+bti tri 0 v=(v(xdut.xsd.xsami.tp1) + v(xdut.xsd.xsami.tp2) - v(xdut.xsd.xsami.tn1) - v(xdut.xsd.xsami.tn2))/2
+btq trq 0 v=(v(xdut.xsd.xsamq.tp1) + v(xdut.xsd.xsamq.tp2) - v(xdut.xsd.xsamq.tn1) - v(xdut.xsd.xsamq.tn2))/2
+bts trs 0 v=(v(xdut.xsd.xsams.tp1) + v(xdut.xsd.xsams.tp2) - v(xdut.xsd.xsams.tn1) - v(xdut.xsd.xsams.tn2))/2
+btd trd 0 v=(v(xdut.xsd.xsamd.tp1) + v(xdut.xsd.xsamd.tp2) - v(xdut.xsd.xsamd.tn1) - v(xdut.xsd.xsamd.tn2))/2
+shi tri hi xdut.xsd.store 0 probe_switch
+shq trq hq xdut.xsd.store 0 probe_switch
+shs trs hs xdut.xsd.store 0 probe_switch
+shd trd hd xdut.xsd.store 0 probe_switch
+chi hi 0 {csamp}
+chq hq 0 {csamp}
+chs hs 0 {csamp}
+chd hd 0 {csamp}
+
 * decision loads, one logic input each
 csi    si    0 5f
 csq    sq    0 5f
@@ -123,7 +144,7 @@ cssum  ssum  0 5f
 csdiff sdiff 0 5f
 
 .save v(clk) v(xdut.xsd.store) v(ip) v(in) v(qp) v(qn) v(si) v(sq) v(ssum) v(sdiff)
-.save v(hold) v(calmode) v(qdd) v(qlo)
+.save v(hold) v(calmode) v(qdd) v(qlo) v(hi) v(hq) v(hs) v(hd)
 .save v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .save v(k13) v(k12) v(k11) v(k10) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)
 .ic v(qdd)=0 v(qlo)=0
@@ -148,6 +169,6 @@ let lo_power_mw = 1e3 * vsupply * (qlo_b - qlo_a) / (twin_b - twin_a)
 echo "power_mw = $&power_mw"
 echo "lo_power_mw = $&lo_power_mw"
 
-wrdata function_waves.txt v(clk) v(xdut.xsd.store) v(ip) v(in) v(qp) v(qn) v(si) v(sq) v(ssum) v(sdiff) v(hold) v(calmode) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(k13) v(k12) v(k11) v(k10) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)
+wrdata function_waves.txt v(clk) v(xdut.xsd.store) v(ip) v(in) v(qp) v(qn) v(hi) v(hq) v(hs) v(hd) v(si) v(sq) v(ssum) v(sdiff) v(hold) v(calmode) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(k13) v(k12) v(k11) v(k10) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0)
 .endc
 .end

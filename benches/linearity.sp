@@ -51,10 +51,13 @@ vddlo vddlo 0 {vdd}
 * LO phases and control
 * ------------------------------------------------------------------------------
 * 25% phases with 40 ps edges, 50% crossings a quarter period apart
-vlo0   lo0_s   0 pulse(0 {vdd} 0          {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo90  lo90_s  0 pulse(0 {vdd} {tlo/4}    {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo180 lo180_s 0 pulse(0 {vdd} {tlo/2}    {tedge} {tedge} {tlo/4-tedge} {tlo})
-vlo270 lo270_s 0 pulse(0 {vdd} {3*tlo/4}  {tedge} {tedge} {tlo/4-tedge} {tlo})
+* Smooth 40 ps LO edges instead of PULSE breakpoints, which tripled the time points
+.param klo = 26
+.func lophase(td) {vdd/2*(1 + tanh(klo*(cos(2*pi*(time - td)/tlo) - cos(pi/4))))}
+blo0    lo0_s    0 v={lophase(0)}
+blo90   lo90_s   0 v={lophase(tlo/4)}
+blo180  lo180_s  0 v={lophase(tlo/2)}
+blo270  lo270_s  0 v={lophase(3*tlo/4)}
 rlo0   lo0_s   lo0   50
 rlo90  lo90_s  lo90  50
 rlo180 lo180_s lo180 50

@@ -4,8 +4,8 @@ gopiq powerup: TIA pair settling after a supply ramp
 * ==============================================================================
 .include $ROOT/spice/gopiq_tia.spice
 
-* ramp time, initial outputs at the supply, hold asserted
-.param tramp=10u preset=0 holdon=1
+* ramp time, initial outputs at the supply, hold asserted, LO running
+.param tramp=10u preset=0 holdon=1 lorun=0 rlo=100
 
 vdd vdd 0 pwl(0 {preset*vdd} {tramp} {vdd})
 vss vss 0 0
@@ -39,18 +39,22 @@ cwqp  qp  vss 40f
 cwqn  qn  vss 40f
 
 * ------------------------------------------------------------------------------
-* LO held low, 100 ohm source
+* LO phases, 25% duty, held low unless lorun
 * ------------------------------------------------------------------------------
-* The case with the LO running (1 us ramp) is not in this deck: at 432.92 MHz
-* it took over 16 CPU minutes at tt before it was stopped.
-vlo0   lod0   0 dc 0
-vlo90  lod90  0 dc 0
-vlo180 lod180 0 dc 0
-vlo270 lod270 0 dc 0
-rlo0   lod0   lo0   100
-rlo90  lod90  lo90  100
-rlo180 lod180 lo180 100
-rlo270 lod270 lo270 100
+* Smooth 40 ps edges instead of PULSE breakpoints, which tripled the time
+* points. The LO driver swings with the ramping supply, as an on-chip LO would.
+.param flo = 432.92e6
+.param tlo = {1/flo}
+.param klo = 26
+.func lophase(td) {0.5*(1 + tanh(klo*(cos(2*pi*flo*(time - td)) - cos(pi/4))))}
+blo0   lod0   0 v=lorun*v(vdd)*lophase(0)
+blo90  lod90  0 v=lorun*v(vdd)*lophase(tlo/4)
+blo180 lod180 0 v=lorun*v(vdd)*lophase(tlo/2)
+blo270 lod270 0 v=lorun*v(vdd)*lophase(3*tlo/4)
+rlo0   lod0   lo0   {rlo}
+rlo90  lod90  lo90  {rlo}
+rlo180 lod180 lo180 {rlo}
+rlo270 lod270 lo270 {rlo}
 
 * ------------------------------------------------------------------------------
 * Hold, asserted until 2 us after the ramp, 2 ns edge, 1 kohm source
@@ -92,6 +96,23 @@ alterparam holdon=0
 reset
 tran 5n 8u
 wrdata powerup_preset.txt v(vdd) v(ip) v(in) v(qp) v(qn) v(vcm)
+
+* 1 us ramp, LO running from the start, 50 ohm LO source
+* This case judges the operating point, not the mixing, so it runs with looser
+* tolerances than the rest. In a mixing comparison they moved the IF amplitude
+* by up to 10%, which does not matter for settling. At these tolerances the
+* time step grows past the LO edges, so it is capped at 72 ps (32 points per
+* LO period); 144 ps left 2.5 mV of jitter on the period-averaged outputs.
+alterparam tramp=1u
+alterparam preset=0
+alterparam holdon=1
+alterparam lorun=1
+alterparam rlo=50
+reset
+option reltol=2e-3 trtol=15 bypass=1
+tran 2n 4.5u 0 72p
+wrdata powerup_lorun.txt v(vdd) v(ip) v(in) v(qp) v(qn) v(vcm)
+rusage time
 
 .endc
 .end

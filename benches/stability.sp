@@ -1,6 +1,6 @@
 gopiq stability: TIA differential and common-mode loop gain by Tian injection
 * ==============================================================================
-* stability.sp  Loop gain of both TIAs, worst phase margin
+* stability.sp  Loop gains of both TIAs for phase margins
 * ==============================================================================
 * The TIA is built here from the same parts as spice/gopiq_tia.spice, with a
 * probe between the OTA outputs and the output nets: a series voltage source
@@ -11,6 +11,8 @@ gopiq stability: TIA differential and common-mode loop gain by Tian injection
 * The outputs carry the four samplers of the sign detector, held in track;
 * its comparators are left out because their latches only slow the
 * operating point and do not load the TIA.
+* Every loop gain goes to stability_loops.txt (frequency, real, imaginary)
+* under a line naming its case and mode; gopiq.stability takes the margins.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -137,10 +139,12 @@ op
 let supply = v(vdd)
 set vddval = "$&supply"
 
+* loop record, restarted on every run
+set wr_singlescale
+set appendwrite
+echo "# gopiq stability loop gains: frequency, real, imaginary" > stability_loops.txt
+
 setplot const
-let worst = vector(2)
-let worst[0] = 1000
-let worst[1] = 1000
 let cases = 0
 let gcorner = vector(3)
 let gcorner[0] = 0
@@ -167,6 +171,7 @@ while mixer < 2
       set on = oni
       set fp = fpi
       set fn = fni
+      set tia = i
       let g = 32
       let p = 32
     else
@@ -178,6 +183,7 @@ while mixer < 2
       set on = onq
       set fp = fpq
       set fn = fnq
+      set tia = q
       let g = gcorner[floor((k-1)/3)]
       let p = gcorner[k-1-3*floor((k-1)/3)]
     end
@@ -229,22 +235,9 @@ while mixer < 2
     let y = -({$pc}.i($vtp) - {$pc}.i($vtn))
     let ti = -(y - 2)/y
     let loop = (tv*ti - 1)/(tv + ti + 2)
-    let slot = 0
-    let tdb = db(loop)
-    let tph = 180/pi*cph(loop)
-    let dcdb = tdb[0]
-    let dcph = tph[0]
-    let fc = -1
-    meas ac fc when tdb=0 fall=1
-    meas ac phc find tph at=fc
-    let margin = 180 + phc
-    if fc > 0
-      let cases = cases + 1
-      if margin < worst[slot]
-        let worst[slot] = margin
-      end
-    end
-    echo "case mixer $&mixer $fp g=$&g p=$&p loop $&slot: low-frequency gain $&dcdb dB at $&dcph deg, crossover $&fc Hz, margin $&margin deg"
+    echo "case mixer$&mixer tia_$tia g$&g p$&p dm" >> stability_loops.txt
+    wrdata stability_loops.txt loop
+    let cases = cases + 1
 
     * CM loop by Blackman: in-phase current injection, CMFB live then killed
     alter $itn acphase = 0
@@ -257,36 +250,16 @@ while mixer < 2
     alter $itp acmag = 0
     alter $itn acmag = 0
     let loop = ({$pk}.v($op) + {$pk}.v($on))/({$pl}.v($op) + {$pl}.v($on)) - 1
-    let slot = 1
-    let tdb = db(loop)
-    let tph = 180/pi*cph(loop)
-    let dcdb = tdb[0]
-    let dcph = tph[0]
-    let fc = -1
-    meas ac fc when tdb=0 fall=1
-    meas ac phc find tph at=fc
-    let margin = 180 + phc
-    if fc > 0
-      let cases = cases + 1
-      if margin < worst[slot]
-        let worst[slot] = margin
-      end
-    end
-    echo "case mixer $&mixer $fp g=$&g p=$&p loop $&slot: low-frequency gain $&dcdb dB at $&dcph deg, crossover $&fc Hz, margin $&margin deg"
+    echo "case mixer$&mixer tia_$tia g$&g p$&p cm" >> stability_loops.txt
+    wrdata stability_loops.txt loop
+    let cases = cases + 1
     destroy $pv $pc $pl
     let k = k + 1
   end
   let mixer = mixer + 1
 end
 
-* 2 mixer states x 10 configurations x 2 modes
-if cases = 40
-  let pm_dm_deg = worst[0]
-  let pm_cm_deg = worst[1]
-  echo "pm_dm_deg = $&pm_dm_deg"
-  echo "pm_cm_deg = $&pm_cm_deg"
-else
-  echo "stability: only $&cases of 40 loops measured, no figure"
-end
+* closing count, so that a truncated record is caught
+echo "end $&cases" >> stability_loops.txt
 .endc
 .end

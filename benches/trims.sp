@@ -209,6 +209,8 @@ if runs = 10
   echo "phase_high_deg = $&phase_high_deg"
   echo "phase_gain_step_pct = $&phase_gain_step_pct"
   echo "phase_gain_span_pct = $&phase_gain_span_pct"
+  let phase_gain_abs_pct = abs(phase_gain_step_pct)
+  echo "phase_gain_abs_pct = $&phase_gain_abs_pct"
   echo "inject_step_pct = $&inject_step_pct"
 end
 .endc

@@ -61,3 +61,105 @@ transmission-gate resets. The gain is 35 at tt and the sigma about 0.3 mV.
 The preamp tails carried 21 of their 30 uA because the 1/1 mirror units had
 about 0.2 V of drain voltage. The units are now 3/1, and the input reference
 sits 0.27 V above a pair replica.
+
+2.3 Decision checked against the TIA output instead of the caps
+---------------------------------------------------------------
+
+The first whole-circuit runs compared each decision with the TIA outputs
+interpolated at the sampling instant. At ff_n40C_1v98 one decision on
+2.7 mV read as an error, while the TIA outputs carried 8 mV rms of LO ripple
+and comparator kick-back that a 0.5 ns output grid cannot place. The bench
+now holds each channel's differential cap voltage with an ideal track and
+hold on the store phase, which is the charge each comparator decides on.
+
+3. TIA
+======
+
+3.1 PMOS pair threshold
+-----------------------
+
+pfet_01v8 has a threshold near 1 V, which leaves no room for a PMOS pair at
+a 0.45 V input common mode. Narrow short fingers (1/0.15) have the lowest
+threshold and leave the tail 0.27 V at ss_n40C_1v62.
+
+3.2 First OTA had too little gain
+---------------------------------
+
+A plain two-stage OTA reached a gain of about 15, because the short pair has
+a high output conductance and the T network loads the output with about
+1 kOhm. The gain trim then moved only 0.08% per code. The first stage is now
+a folded cascode with compensation into the fold nodes, and the T network is
+uneven (350 Ohm in, 1.5 kOhm out).
+
+3.3 Output common mode 44 mV high
+---------------------------------
+
+The first CMFB had too little gain and a 66 uA built-in imbalance. A 4:1 pair
+steering 10 times larger sinks against 565 uA sources holds the output
+common mode within 7 mV.
+
+3.4 Phase margin of 39 degrees
+------------------------------
+
+With 1.8 pF of compensation and a feedback factor near 1 at high frequency,
+the differential margin was 39 degrees. The compensation is now 2.7 pF.
+
+3.5 Common-mode loop hidden from the probe
+------------------------------------------
+
+The CMFB sense sits inside the OTA, so a probe at the outputs cannot break
+that loop. Its margin is taken with Blackman's formula instead.
+
+3.6 OTA noise six times its budget
+----------------------------------
+
+The OTA input noise is about 18 nV/rtHz at 1 MHz against a 3 nV/rtHz budget,
+and the noise figure estimate reads 21 dB against 10 dB. Flicker noise of the
+NMOS fold sinks gives 85% of it. Sinks and drivers of 1 um length cut it to
+12.8 nV/rtHz but dropped the differential margin to 32 degrees, so the change
+was reverted. The row stays on the pending list until the OTA is reworked.
+
+4. Receive path
+===============
+
+4.1 LO ripple on the TIA inputs
+-------------------------------
+
+Conversion gain first read 21.5 dB at tt. The OTA cannot hold its inputs at
+433 MHz, and nothing returned the RF and LO currents at the mixer outputs, so
+about 140 mV peak to peak of LO ripple sat on the TIA inputs. About 11 pF of
+MIM capacitance from each mixer output to vss raised the gain to 29.3 dB.
+
+4.2 T-switch and LO buffers
+---------------------------
+
+The T-switch read 12.7 Ohm with 12 fingers of 10/0.15 per series device, and
+24 fingers bring it to 6.3 Ohm. With a P/N ratio of 2.5 in both LO buffer
+stages the duty was 26.1% and adjacent phases overlapped by 25 ps, which
+rebalanced stages fixed. C_ac fell to 38.6 pF at the low-cap corner with 24
+units, so it has 26.
+
+4.3 IM3 below the solver floor
+------------------------------
+
+At reltol 1e-3 every 1 MHz bin held about 0.1 mV of solver noise, and the
+IM3 slope came out negative. At reltol 1e-4 the floor is a few uV, still too
+close to IM3 outputs of 15 to 68 uV for a valid slope. gopiq.linearity prints
+no IIP3 unless both outputs show a slope between 2.5 and 3.5 dB per dB, so
+the iip3 row reads as not measured.
+
+5. Tool traps
+=============
+
+The traps below were met while writing the benches.
+
+- Brace expressions such as ``{flo+10e6}`` inside a B-source formula
+  evaluate wrongly, so the decks use named parameters there.
+- ``let i = ...`` clashes with the built-in constant ``i``, and wrdata then
+  writes nothing.
+- ``wrdata`` of vectors made with ``vector(n)`` in a transient plot writes
+  garbage, and loop state is lost at each new plot unless kept in the const
+  plot.
+- ``meas`` prints lines of the form ``name = value``, which the sign-off
+  command records as figures.
+- Zero-amplitude PULSE sources still force their breakpoints.

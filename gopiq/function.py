@@ -5,7 +5,9 @@
 
 The function bench writes, with wrdata, one (time, value) column pair per
 vector in the order of VECTORS. The counters come through DAC bridges at a
-1 V swing, the rest at the supply swing.
+1 V swing, the rest at the supply swing. hi, hq, hs and hd are the bench's
+ideal track and hold of each channel's differential cap voltage, which holds
+from the falling edge of store, the sampling instant, until store rises.
 
 At every rising clock edge after reset the logic reads the four decisions.
 They were latched at the previous rising edge from the sample taken at the
@@ -23,7 +25,8 @@ import numpy as np
 from gopiq.signdet import UNSETTLED, check_decisions, logic_levels
 
 VECTORS = (
-    ["clk", "store", "ip", "in", "qp", "qn", "si", "sq", "ssum", "sdiff", "hold", "calmode"]
+    ["clk", "store", "ip", "in", "qp", "qn", "hi", "hq", "hs", "hd",
+     "si", "sq", "ssum", "sdiff", "hold", "calmode"]
     + [f"c{bit}" for bit in range(13, -1, -1)]
     + [f"k{bit}" for bit in range(13, -1, -1)]
 )
@@ -31,6 +34,7 @@ COUNT_BITS = 14
 COUNTER_SWING = 1.0
 TONE_HZ = 1.01e6
 READ_BEFORE = 2e-9
+HELD_AFTER = 5e-9
 
 
 # ------------------------------------------------------------------------------
@@ -159,9 +163,7 @@ def analyse(waves, vdd, reset_s, first_edge, samples, bound=2e-3):
             raise ValueError(f"no sampling instant before the edge at {edge:.4g} s")
         instants.append(earlier[-1])
     instants = np.array(instants)
-    sampled_i = value_at(waves, "ip", instants) - value_at(waves, "in", instants)
-    sampled_q = value_at(waves, "qp", instants) - value_at(waves, "qn", instants)
-    sampled = np.column_stack([sampled_i, sampled_q, (sampled_i + sampled_q) / 2, (sampled_i - sampled_q) / 2])
+    sampled = np.column_stack([value_at(waves, name, instants + HELD_AFTER) for name in ("hi", "hq", "hs", "hd")])
     decided = np.column_stack([
         logic_levels(value_at(waves, name, counted - READ_BEFORE), vdd)
         for name in ("si", "sq", "ssum", "sdiff")

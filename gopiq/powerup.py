@@ -8,8 +8,14 @@ import sys
 
 import numpy as np
 
-CASES = ("ramp10", "ramp100", "preset")
+CASES = ("ramp10", "ramp100", "preset", "lorun")
 COLUMNS = ("v(vdd)", "v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vcm)")
+
+# With the LO running, the differential outputs carry about 14 mV p-p of LO
+# ripple, wider than the 5 mV window. The check is on the operating point, so
+# that case is averaged over one LO period first.
+LO_FREQUENCY = 432.92e6
+AVERAGED_CASES = {"lorun": 1 / LO_FREQUENCY}
 
 CM_TOLERANCE = 0.020
 DIFF_TOLERANCE = 0.005
@@ -85,9 +91,30 @@ def settle_time(time, cm_i, cm_q, vcm, diff_i, diff_q, t_start):
     return max(0.0, settled_from - t_start)
 
 
-def case_settle(path):
+def period_average(time, values, period):
+    """Running mean of values over the period before each point, taken from
+    the trapezoidal integral. The first period of the record is dropped."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape or period <= 0:
+        raise SettleError("bad input to the period average")
+    keep = time >= time[0] + period
+    if np.count_nonzero(keep) < 10:
+        raise SettleError("record too short for the period average")
+    steps = np.diff(time) * (values[1:] + values[:-1]) / 2
+    integral = np.concatenate(([0.0], np.cumsum(steps)))
+    earlier = np.interp(time[keep] - period, time, integral)
+    return time[keep], (integral[keep] - earlier) / period
+
+
+def case_settle(path, period=None):
     time, columns = read_wrdata(path)
     start = ramp_end(time, columns["v(vdd)"])
+    if period is not None:
+        averaged = {}
+        for name in COLUMNS:
+            averaged_time, averaged[name] = period_average(time, columns[name], period)
+        time, columns = averaged_time, averaged
     cm_i = (columns["v(ip)"] + columns["v(in)"]) / 2
     cm_q = (columns["v(qp)"] + columns["v(qn)"]) / 2
     diff_i = columns["v(ip)"] - columns["v(in)"]
@@ -104,7 +131,7 @@ def main():
         path = os.path.join(folder, f"powerup_{case}.txt")
         if not os.path.exists(path):
             raise SystemExit(f"powerup: {path} is missing")
-        results[case] = case_settle(path)
+        results[case] = case_settle(path, AVERAGED_CASES.get(case))
     for case, value in results.items():
         print(f"settle_{case}_us = {value * 1e6:.4f}")
     print(f"settle_us = {max(results.values()) * 1e6:.4f}")

@@ -49,11 +49,16 @@ def make_run(ratio=0.8, skew_deg=3.0, gain_xnor=False, window_shift=0,
              "ip": 0.5 + i_diff / 2, "in": 0.5 - i_diff / 2,
              "qp": 0.5 + q_diff / 2, "qn": 0.5 - q_diff / 2}
 
+    # bench track and hold of each channel at the falling edge of store
+    store_falls = store_rises + PERIOD / 2 - 2e-9
+    held_i = np.interp(store_falls, time, i_diff)
+    held_q = np.interp(store_falls, time, q_diff)
+    for name, values in (("hi", held_i), ("hq", held_q), ("hs", (held_i + held_q) / 2),
+                         ("hd", (held_i - held_q) / 2)):
+        waves[name] = held(time, store_falls, values, 1.0)
+
     # comparators: latch at each rising edge the sample of the store edge before it
-    if store_edge == "falling":
-        store_times = store_rises + PERIOD / 2 - 2e-9
-    else:
-        store_times = store_rises
+    store_times = store_falls if store_edge == "falling" else store_rises
     latch_times, decisions = [], []
     for edge in rises:
         earlier = store_times[store_times < edge]
