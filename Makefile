@@ -8,7 +8,7 @@ CORNER   ?= tt_27C_1v80
 
 COSIM_SOURCES = rtl/gopiq_cal.sv benches/gopiq_cal_cosim.sv
 
-.PHONY: all deps cosim test function signoff clean
+.PHONY: all deps cosim logic-check test function signoff clean
 
 all: cosim
 
@@ -23,8 +23,14 @@ build/cosim/gopiq_cal.vvp: $(COSIM_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $(COSIM_SOURCES)
 
-# Unit tests of the measurement code
-test: deps cosim
+# Detection and accumulator check of the logic in Icarus
+logic-check:
+	mkdir -p build/logic
+	$(IVERILOG) -g2012 -o build/logic/count.vvp rtl/gopiq_cal.sv tests/logic/gopiq_cal_count_tb.sv
+	vvp -N build/logic/count.vvp
+
+# Logic check and unit tests of the measurement code
+test: deps cosim logic-check
 	$(PYTHON) -m pytest -q tests
 
 # Whole circuit at one corner

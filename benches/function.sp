@@ -55,8 +55,11 @@ rlo270 lo270s lo270 50
 * ------------------------------------------------------------------------------
 * Ports: calibration tone at -35 dBm available, antenna terminated
 * ------------------------------------------------------------------------------
+* The tone phase puts the 32 samples where the ideal counts of the bench
+* errors read -4 (gain) and +4 (phase), so the sign check of the gain count
+* has two counts of margin; 65 to 80 degrees give the same counts.
 vcal  cals cal_src 0
-vtone cal_src 0 sin(0 11.25m {fcal} 0 0 0)
+vtone cal_src 0 sin(0 11.25m {fcal} 0 0 72.5)
 rcal  cals cal 50
 rant  ant  0   50
 

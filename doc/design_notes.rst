@@ -72,6 +72,32 @@ and comparator kick-back that a 0.5 ns output grid cannot place. The bench
 now holds each channel's differential cap voltage with an ideal track and
 hold on the store phase, which is the charge each comparator decides on.
 
+2.4 Decision errors after a large sample of the other sign
+------------------------------------------------------------
+
+With the tone phase moved so that the 32-sample counts resolve the gain
+error (section 2.5), the whole circuit gave three decision errors at tt, on
+sampled inputs of 3.5, 2.7 and -4.5 mV. Every error follows a sample of the
+other sign near 100 mV on the same channel, and no sample after one of the
+same sign is wrong, so the comparator path keeps about 4% of the previous
+sample. The sign detector alone, fed from 50 Ohm sources with -100 mV and
++3 mV samples in turn, decided every +3 mV sample right, so the memory comes
+from its surroundings in the whole circuit, not from the comparator alone.
+A first attempt put 20 kOhm ahead of every track switch, on the guess that
+LO ripple at the TIA outputs was aliased into the samples. It left one, two
+and one errors at tt, ss_n40C_1v62 and ss_85C_1v62 and was reverted. The
+cause is not found yet, and the function rows stay on the pending list.
+
+2.5 Gain count too short to resolve the gain error
+--------------------------------------------------
+
+With |Q/I| = 0.966 and 2.9 degrees of phase error, 32 samples of the tone
+give a gain count of zero for about two start phases in three, so the check
+of the gain count against the sign of |Q| - |I| read as unresolved at every
+corner. The tone phase of the function bench is now 72.5 degrees, where the
+ideal counts of the bench errors read -4 (gain) and +4 (phase), and 65 to
+80 degrees give the same counts.
+
 3. TIA
 ======
 

@@ -15,29 +15,14 @@ import sys
 
 import numpy as np
 
+from gopiq.wrdata import read_vectors
+
 TONE_HZ = 1.01e6
 VECTORS = ("ip", "in", "qp", "qn")
 
 
 def read_waves(path):
-    if not os.path.isfile(path):
-        raise FileNotFoundError(f"{path}: no waveform file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    expected = 2 * len(VECTORS)
-    if data.shape[0] < 2 or data.shape[1] != expected:
-        raise ValueError(f"{path}: expected {expected} columns, found {data.shape[1]}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    waves = {"time": time}
-    for index, name in enumerate(VECTORS):
-        waves[name] = data[:, 2 * index + 1]
-    return waves
+    return read_vectors(path, VECTORS)
 
 
 def phasor(time, volts, frequency=TONE_HZ):

@@ -23,6 +23,7 @@ import sys
 import numpy as np
 
 from gopiq.signdet import UNSETTLED, check_decisions, logic_levels
+from gopiq.wrdata import read_vectors
 
 VECTORS = (
     ["clk", "store", "ip", "in", "qp", "qn", "hi", "hq", "hs", "hd",
@@ -42,29 +43,7 @@ HELD_AFTER = 5e-9
 # ------------------------------------------------------------------------------
 def read_waves(path):
     """Return a dict of arrays, one per vector, plus 'time'."""
-    if not os.path.isfile(path):
-        raise FileNotFoundError(f"{path}: no waveform file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    expected = 2 * len(VECTORS)
-    if data.shape[0] < 2 or data.shape[1] != expected:
-        raise ValueError(f"{path}: expected {expected} columns, found {data.shape[1]}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-
-    time = data[:, 0]
-    for column in range(2, expected, 2):
-        if not np.array_equal(data[:, column], time):
-            raise ValueError(f"{path}: time columns differ")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-
-    waves = {"time": time}
-    for index, name in enumerate(VECTORS):
-        waves[name] = data[:, 2 * index + 1]
-    return waves
+    return read_vectors(path, VECTORS)
 
 
 # ------------------------------------------------------------------------------

@@ -29,9 +29,99 @@ measurement code that reads their waveforms is the Python package `gopiq/`.
 
 ## 1. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads, not
+from an extracted layout, and none from the model, which is not built yet.
+Two runs made them. Run A is `signoff run signoff/gopiq.toml` through
+`.ci/run` at commit 77e4df4, whose function runs were stopped before they
+ended. Run B is `signoff sim signoff/gopiq.toml function --corner CORNER`
+at each corner with the circuit of run A and the function bench of the
+final commit, which sets the tone phase and reads the sampled values from
+the sampling capacitors. The rows are summarised in
+the following table, with tt, ss_n40, ss_85 and ff_n40 standing for the four
+locked corners.
 
-## 2. Use
+| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | Run | Status |
+|---|---|---|---|---|---|---|---|
+| Image rejection at mid-scale codes (dB) | 45 min | 29.8 | 29.9 | 29.9 | 29.8 | A | open, the model and stepper are not built |
+| Conversion gain (dB) | 26 min | 29.2 | 28.7 | 26.7 | 31.0 | A | met |
+| Out-of-band IIP3 (dBm) | -5 min | no figure | +10.9 | no figure | no figure | A | open, IM3 near the solver floor |
+| DSB noise figure, .noise estimate (dB) | 10 max | 21.3 | 21.5 | 21.2 | 21.1 | A | open, OTA noise |
+| Offset sigma I, Q, I+Q, I-Q (mV, 30 samples at tt) | 1.5 max | 0.30, 0.28, 0.26, 0.27 | | | | A | met |
+| Decision errors (count) | 0 max | 3 | E_SSN40 | E_SS85 | E_FF | B | open, section 2.4 of the design notes |
+| Tally errors (count) | 0 max | 0 | T_SSN40 | T_SS85 | T_FF | B | met |
+| Decisions checked above 2 mV (count) | 100 min | 126 | C_SSN40 | C_SS85 | C_FF | B | met |
+| Supply power, LO drive excluded (mW) | 10 max | 7.21 | P_SSN40 | P_SS85 | P_FF | B | met |
+| LO drive power (mW) | reported | 1.15 | L_SSN40 | L_SS85 | L_FF | B | reported |
+| DM loop phase margin, worst case (deg) | 45 min | 72.2 | 73.5 | 69.0 | 74.4 | A | met |
+| CM loop phase margin, worst case (deg) | 45 min | 84.1 | 76.9 | 89.4 | 80.2 | A | met |
+| Start-up settling, worst case (us) | 20 max | 2.14 | 2.41 | 2.18 | 2.01 | A, ff from the powerup development run | met |
+| Gain trim step at mid scale (%/code) | 0.1 to 0.4 | +0.195 | +0.148 | +0.171 | +0.211 | A | met |
+| Phase trim step (deg/code) | -0.3 to -0.05 | -0.149 | -0.151 | -0.145 | -0.150 | A | met |
+| Gain change per phase code (%/code) | 0.01 max | 0.024 | 0.029 | 0.028 | 0.018 | A | open |
+| Settling of calibration, model agreement, logic bench, reset, flow | | | | | | | not built |
+
+The last three trim rows are the project's own. They show the polarity of
+the sign table: a higher gcode raises |Q|, and a higher pcode lowers the
+phase of Q/I for the calibration tone. The power row is judged at tt alone.
+
+## 2. Blocks
+
+Each analog block is one subcircuit under `spice/`, listed in the following table.
+
+| Block | Contents |
+|---|---|
+| gopiq_tswitch | Series-shunt-series NMOS T-switch, one for the antenna and one for the calibration port |
+| gopiq_mixer | C_ac of 47 pF, four NMOS switches with CMOS LO buffers on vddlo, 11 pF to ground at each output |
+| gopiq_ota | Folded-cascode two-stage Miller OTA with PMOS input pair and CMFB on the output stage |
+| gopiq_gaintrim | T feedback network with a 6-bit binary conductance bank in its shunt leg |
+| gopiq_tia | OTA, trimmed T network, Cf of 21.2 pF and input hold clamps |
+| gopiq_phasetrim | Two 6-bit R-2R ladders from the I outputs into the Q summing nodes, a MIM capacitor across every element |
+| gopiq_bias | 10 uA mirrors and the ratiometric common-mode reference vcm |
+| gopiq_sampler | Bottom-plate sampling capacitors with charge sharing |
+| gopiq_comparator | Output-offset-storage preamp, StrongARM latch and SR latch |
+| gopiq_clockgen | Non-overlapping store, track, share and latch phases from the 8 MHz clock |
+| gopiq_signdet | Four samplers, four comparators and the clock generator |
+| gopiq_rx, gopiq | Receive path, and the top that joins it with the sign detector and bias |
+
+The logic `rtl/gopiq_cal.sv` holds the detection XORs, the two 14-bit signed
+accumulators, the period counter and the hold timer. Its codes stay at mid
+scale (100000), because the code stepper is not built yet.
+
+## 3. Ports
+
+The analog top `gopiq` has the ports in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V analog supply and ground |
+| vddlo | supply | LO buffer supply, measured apart as LO drive |
+| ant, cal | input | Antenna and calibration port, 50 ohm, 0 V DC |
+| lo0, lo90, lo180, lo270 | input | 25% LO phases at CMOS levels |
+| clk | input | 8 MHz comparator clock, sampled at its falling edge |
+| iref | input | 10 uA bias reference, flowing into the pin |
+| calmode | input | High: calibration port on, antenna isolated |
+| hold | input | High: TIA inputs held at the common-mode reference |
+| gcode5..0, pcode5..0 | input | Gain and phase trim codes, 100000 is mid scale |
+| ip, in, qp, qn | output | Differential TIA outputs |
+| si, sq, ssum, sdiff | output | Decisions, valid 10 ns after the rising clock edge and held for a period |
+
+The logic `gopiq_cal` has the ports in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | 8 MHz clock, asynchronous active-low reset |
+| start | input | Starts calibration: calmode is asserted |
+| period[1:0] | input | 32 (test setting), 800, 1600 or 3200 samples |
+| si, sq, ssum, sdiff | input | Comparator decisions |
+| gcode[5:0], pcode[5:0] | output | Trim codes |
+| calmode, hold | output | Port select, and TIA hold during reset and 16 clocks after |
+| done, fail | output | Held low until the stepper is built |
+| phase_count, gain_count | output | 14-bit signed accumulators, counting from 8 clocks after hold falls |
+
+A set phase XOR (sign(I) XOR sign(Q)) counts up, and so does a set gain XOR
+(sign(I+Q) XOR sign(I-Q)), which means |Q| > |I|.
+
+## 4. Use
 
 The project needs the sign-off command `signoff`, which is installed on this
 machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off;
@@ -47,4 +137,34 @@ Two commands do all the set-up on a fresh machine:
 `.ci/run` runs `make test`, then `signoff run` whole on each configuration in
 `signoff/`, and prints `signoff/pending`.
 
-RUN_NOTES
+## 5. Run notes
+
+The CPU time of each bench at one corner is given in the following table,
+from run A on 8 cores with other work beside it, so the figures are upper
+bounds.
+
+| Bench | Runs in CI | CPU minutes each | Note |
+|---|---|---|---|
+| function | 4 | 27 to 33 | 7.27 us of the whole circuit with the logic under d_cosim |
+| linearity | 4 | 22 to 36 | 4.6 us of the receive path at reltol 1e-4 |
+| conversion | 4 | 18 to 19 | 2.8 us, both ports in one run |
+| calibration | 4 | 11 | 2.0 us of the whole circuit at mid-scale codes |
+| powerup | 4 | 3 to 4 | four cases, one with the LO running |
+| offset | 30 | 0.7 | mismatch samples at tt |
+| stability, trims, noise | 12 | under 1.5 | |
+| faults | 5 | under 1.5 | the Icarus count check, and stability at 4 corners |
+
+A whole `.ci/run` took about 60 minutes in run A before its faults, against
+an aim of 30. The whole-circuit deck was first timed on 100 ns at
+ss_n40C_1v62, which put a full run near three hours. Section 1 of the design
+notes gives the changes that brought it to about 30 minutes, among them the
+cut of its settling from 1.5 us to 1.0 us.
+
+The logic fault (gain XOR written as XNOR) is caught by the Icarus count
+check rather than by tally_tt, because a rerun of the whole circuit would
+add 30 minutes to CI. The unit test of the tally check shows that the same
+slip gives 32 tally errors in 32 samples.
+
+Every item still open, with its figure or reason, is listed in
+`signoff/pending`. The design review is kept in `doc/design_review.rst` and
+the design failures met so far in `doc/design_notes.rst`.
