@@ -36,8 +36,8 @@ Two runs made them. Run A is `signoff run signoff/gopiq.toml` through
 ended. Run B is `signoff sim signoff/gopiq.toml function --corner CORNER`
 at each corner with the circuit of run A and the function bench of the
 final commit, which sets the tone phase and reads the sampled values from
-the sampling capacitors. The rows are summarised in
-the following table, with tt, ss_n40, ss_85 and ff_n40 standing for the four
+the sampling capacitors. Run B at ff_n40C_1v98 had not finished when these
+records were written. The rows are summarised in the following table, with tt, ss_n40, ss_85 and ff_n40 standing for the four
 locked corners.
 
 | Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | Run | Status |
@@ -47,11 +47,11 @@ locked corners.
 | Out-of-band IIP3 (dBm) | -5 min | no figure | +10.9 | no figure | no figure | A | open, IM3 near the solver floor |
 | DSB noise figure, .noise estimate (dB) | 10 max | 21.3 | 21.5 | 21.2 | 21.1 | A | open, OTA noise |
 | Offset sigma I, Q, I+Q, I-Q (mV, 30 samples at tt) | 1.5 max | 0.30, 0.28, 0.26, 0.27 | | | | A | met |
-| Decision errors (count) | 0 max | 3 | E_SSN40 | E_SS85 | E_FF | B | open, section 2.4 of the design notes |
-| Tally errors (count) | 0 max | 0 | T_SSN40 | T_SS85 | T_FF | B | met |
-| Decisions checked above 2 mV (count) | 100 min | 126 | C_SSN40 | C_SS85 | C_FF | B | met |
-| Supply power, LO drive excluded (mW) | 10 max | 7.21 | P_SSN40 | P_SS85 | P_FF | B | met |
-| LO drive power (mW) | reported | 1.15 | L_SSN40 | L_SS85 | L_FF | B | reported |
+| Decision errors (count) | 0 max | 3 | 3 | 1 | not finished | B | open, section 2.4 of the design notes |
+| Tally errors (count) | 0 max | 0 | 0 | 0 | not finished | B | met |
+| Decisions checked above 2 mV (count) | 100 min | 126 | 125 | 126 | not finished | B | met |
+| Supply power, LO drive excluded (mW) | 10 max | 7.21 | 6.07 | 6.39 | not finished | B | met |
+| LO drive power (mW) | reported | 1.15 | 0.87 | 0.90 | not finished | B | reported |
 | DM loop phase margin, worst case (deg) | 45 min | 72.2 | 73.5 | 69.0 | 74.4 | A | met |
 | CM loop phase margin, worst case (deg) | 45 min | 84.1 | 76.9 | 89.4 | 80.2 | A | met |
 | Start-up settling, worst case (us) | 20 max | 2.14 | 2.41 | 2.18 | 2.01 | A, ff from the powerup development run | met |
