@@ -8,7 +8,6 @@ gopiq conversion gain: antenna port in receive mode, then calibration port in ca
 .param tlo      = {1/432.92e6}
 .param frf      = 433.92e6
 .param fif      = 1e6
-.param tedge    = 40p
 .param emf      = 6.32456e-3
 .param antstart = 0.4u
 .param antstop  = 1.4u
@@ -27,7 +26,6 @@ vddlo vddlo 0 {vdd}
 * ------------------------------------------------------------------------------
 * LO phases, clock and control
 * ------------------------------------------------------------------------------
-* 25% phases with 40 ps edges, 50% crossings a quarter period apart
 * Smooth 40 ps LO edges instead of PULSE breakpoints, which tripled the time points
 .param klo = 26
 .func lophase(td) {vdd/2*(1 + tanh(klo*(cos(2*pi*(time - td)/tlo) - cos(pi/4))))}

@@ -24,7 +24,6 @@ gopiq out-of-band IIP3: tones at LO + 10 MHz and LO + 19 MHz, IM3 at the 1 MHz I
 .param flow     = {flo+10e6}
 .param fhigh    = {flo+19e6}
 .param fgain    = {flo+1e6}
-.param tedge    = 40p
 .param emflow   = 25.1785e-3
 .param emfhigh  = 35.5656e-3
 .param emfgain  = 6.32456e-3
@@ -50,7 +49,6 @@ vddlo vddlo 0 {vdd}
 * ------------------------------------------------------------------------------
 * LO phases and control
 * ------------------------------------------------------------------------------
-* 25% phases with 40 ps edges, 50% crossings a quarter period apart
 * Smooth 40 ps LO edges instead of PULSE breakpoints, which tripled the time points
 .param klo = 26
 .func lophase(td) {vdd/2*(1 + tanh(klo*(cos(2*pi*(time - td)/tlo) - cos(pi/4))))}
