@@ -122,19 +122,24 @@ xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref calmode hold
 * ------------------------------------------------------------------------------
 * Sampled-value probe: an ideal track and hold on each channel's caps
 * ------------------------------------------------------------------------------
-* The held value is the differential top-plate voltage when store falls and
-* the bottom plates float, which is the charge each comparator decides on.
-* It draws no current and only feeds the waveform file.
+* The held value is the top-plate difference less the bottom-plate difference
+* when storeb rises and the bottom plates float, which is the charge each
+* comparator decides on after sharing. It draws no current and only feeds
+* the waveform file.
 .param csamp = 1p
-.model probe_switch sw(vt={vdd/2} vh=0 ron=1 roff=1e15)
+.model probe_switch sw(vt={-vdd/2} vh=0 ron=1 roff=1e15)
 bti tri 0 v=(v(xdut.xsd.xsami.tp1) + v(xdut.xsd.xsami.tp2) - v(xdut.xsd.xsami.tn1) - v(xdut.xsd.xsami.tn2))/2
++ - v(xdut.xsd.ibp) + v(xdut.xsd.ibn)
 btq trq 0 v=(v(xdut.xsd.xsamq.tp1) + v(xdut.xsd.xsamq.tp2) - v(xdut.xsd.xsamq.tn1) - v(xdut.xsd.xsamq.tn2))/2
++ - v(xdut.xsd.qbp) + v(xdut.xsd.qbn)
 bts trs 0 v=(v(xdut.xsd.xsams.tp1) + v(xdut.xsd.xsams.tp2) - v(xdut.xsd.xsams.tn1) - v(xdut.xsd.xsams.tn2))/2
++ - v(xdut.xsd.sbp) + v(xdut.xsd.sbn)
 btd trd 0 v=(v(xdut.xsd.xsamd.tp1) + v(xdut.xsd.xsamd.tp2) - v(xdut.xsd.xsamd.tn1) - v(xdut.xsd.xsamd.tn2))/2
-shi tri hi xdut.xsd.store 0 probe_switch
-shq trq hq xdut.xsd.store 0 probe_switch
-shs trs hs xdut.xsd.store 0 probe_switch
-shd trd hd xdut.xsd.store 0 probe_switch
++ - v(xdut.xsd.dbp) + v(xdut.xsd.dbn)
+shi tri hi 0 xdut.xsd.storeb probe_switch
+shq trq hq 0 xdut.xsd.storeb probe_switch
+shs trs hs 0 xdut.xsd.storeb probe_switch
+shd trd hd 0 xdut.xsd.storeb probe_switch
 chi hi 0 {csamp}
 chq hq 0 {csamp}
 chs hs 0 {csamp}

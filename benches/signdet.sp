@@ -1,11 +1,14 @@
-gopiq_signdet, quadrature tones at 1.01 MHz, 32 decisions per comparator
+gopiq_signdet, 2.5 mV samples right after 100 mV of the other sign
 * ==============================================================================
-* signdet.sp  Sign detector decisions against the sampled inputs
+* signdet.sp  Sign detector decisions against the held samples
 * ==============================================================================
 .param vcm    = {0.278*vdd}
-.param amp    = 0.09
-.param fif    = 1.01meg
-.param phase0 = 17
+.param big    = 0.1
+.param small  = 2.5m
+.param flo    = 432.92e6
+.param ripple = 2.5m
+.param tclk   = 125n
+.param tfirst = 200n
 
 .include $ROOT/spice/gopiq_signdet.spice
 
@@ -16,22 +19,68 @@ vdd vdd 0 {vdd}
 iib ibias 0 10u
 
 * ------------------------------------------------------------------------------
-* TIA outputs, 180 mV differential amplitude, Q lags I by 90 degrees
+* Sample pattern
 * ------------------------------------------------------------------------------
-* 50 ohm stands for the closed-loop TIA output
-vip sip 0 sin({vcm} {amp} {fif} 0 0 {phase0})
-vin sin 0 sin({vcm} {amp} {fif} 0 0 {phase0+180})
-vqp sqp 0 sin({vcm} {amp} {fif} 0 0 {phase0-90})
-vqn sqn 0 sin({vcm} {amp} {fif} 0 0 {phase0+90})
-rip sip ip 50
-rin sin in 50
-rqp sqp qp 50
-rqn sqn qn 50
+* Eight samples repeat: (I, Q) = (+B, -B), (-s, +s), (+B, +B), (-s, -s),
+* (-B, +B), (+s, -s), (-B, -B), (+s, +s). Every small sample of I, Q,
+* (I+Q)/2 and (I-Q)/2 follows a big one of the other sign on the same
+* channel, and the pattern has 96 samples above 2 mV in 32. The levels move
+* 10 ns after each sampling edge, while the caps are off the inputs.
+.func slot()  {floor((time - tfirst - 10n)/tclk) + 1}
+.func phase() {slot() - 8*floor(slot()/8)}
+.func ilevel() {phase() == 0 ? big : phase() == 2 ? big : phase() == 4 ? -big : phase() == 6 ? -big
++              : phase() == 1 ? -small : phase() == 3 ? -small : small}
+.func qlevel() {phase() == 0 ? -big : phase() == 2 ? big : phase() == 4 ? big : phase() == 6 ? -big
++              : phase() == 1 ? small : phase() == 3 ? -small : phase() == 5 ? -small : small}
+bi ir 0 v={ilevel()}
+bq qr 0 v={qlevel()}
+
+* 1 ns edges on the level steps
+rsi ir ie 1k
+csi ie 0 1p
+rsq qr qe 1k
+csq qe 0 1p
+
+* ------------------------------------------------------------------------------
+* TIA outputs with LO ripple, behind the TIA's output impedance
+* ------------------------------------------------------------------------------
+* 5 mV differential ripple at the LO on each TIA, Q a quarter period late,
+* and 5 mV of common-mode ripple at twice the LO, as the whole circuit shows
+eip eip 0 vol={vcm + 0.5*v(ie)}
+ein ein 0 vol={vcm - 0.5*v(ie)}
+eqp eqp 0 vol={vcm + 0.5*v(qe)}
+eqn eqn 0 vol={vcm - 0.5*v(qe)}
+vrip rip_ip eip sin(0 {ripple} {flo} 0 0 0)
+vrin rin_in ein sin(0 {ripple} {flo} 0 0 180)
+vrqp rqp_qp eqp sin(0 {ripple} {flo} 0 0 -90)
+vrqn rqn_qn eqn sin(0 {ripple} {flo} 0 0 90)
+vcip sip rip_ip sin(0 {2*ripple} {2*flo} 0 0 0)
+vcin sin rin_in sin(0 {2*ripple} {2*flo} 0 0 0)
+vcqp sqp rqp_qp sin(0 {2*ripple} {2*flo} 0 0 180)
+vcqn sqn rqn_qn sin(0 {2*ripple} {2*flo} 0 0 180)
+
+* Output impedance of each TIA output, fitted within 25% from 100 kHz to
+* 3.5 GHz to an AC run of the TIA pair at tt_27C_1v80 with its mixer, feedback
+* and sampler loads: (186 ohm || 1.48 nF) + 11.7 ohm + (13.4 ohm || 16.8 nH),
+* shunted by 0.57 ohm + 22.8 pF.
+.subckt tia_zout src out
+r1  src a   186
+c1  src a   1.48n
+r2  a   b   11.7
+r3  b   out 13.4
+l3  b   out 16.8n
+r4  out c   0.57
+c4  c   0   22.8p
+.ends tia_zout
+xzip sip ip tia_zout
+xzin sin in tia_zout
+xzqp sqp qp tia_zout
+xzqn sqn qn tia_zout
 
 * ------------------------------------------------------------------------------
 * Clock, 8 MHz, first sampling edge at 200 ns
 * ------------------------------------------------------------------------------
-vclk sclk 0 pulse({vdd} 0 200n 0.5n 0.5n 62n 125n)
+vclk sclk 0 pulse({vdd} 0 {tfirst} 0.5n 0.5n 62n {tclk})
 rclk sclk clk 200
 
 * ------------------------------------------------------------------------------
@@ -55,28 +104,41 @@ clq lsq 0 5f
 cls lss 0 5f
 cld lsd 0 5f
 
+* ------------------------------------------------------------------------------
+* Held samples
+* ------------------------------------------------------------------------------
+* What each channel holds once its bottom plates float: the top-plate
+* difference less the bottom-plate difference, which the comparator then
+* sees after charge sharing
+bhi hi 0 v=(v(xsd.xsami.tp1) + v(xsd.xsami.tp2) - v(xsd.xsami.tn1) - v(xsd.xsami.tn2))/2 - v(xsd.ibp) + v(xsd.ibn)
+bhq hq 0 v=(v(xsd.xsamq.tp1) + v(xsd.xsamq.tp2) - v(xsd.xsamq.tn1) - v(xsd.xsamq.tn2))/2 - v(xsd.qbp) + v(xsd.qbn)
+bhs hs 0 v=(v(xsd.xsams.tp1) + v(xsd.xsams.tp2) - v(xsd.xsams.tn1) - v(xsd.xsams.tn2))/2 - v(xsd.sbp) + v(xsd.sbn)
+bhd hd 0 v=(v(xsd.xsamd.tp1) + v(xsd.xsamd.tp2) - v(xsd.xsamd.tn1) - v(xsd.xsamd.tn2))/2 - v(xsd.dbp) + v(xsd.dbn)
+
 .control
 set num_threads=1
-save v(vdd) v(clk) v(ip) v(in) v(qp) v(qn) v(si) v(sq) v(ssum) v(sdiff)
-+ v(xsd.store) v(xsd.track) v(xsd.share) v(xsd.evalb) i(vdd)
+save v(vdd) v(clk) v(si) v(sq) v(ssum) v(sdiff) v(hi) v(hq) v(hs) v(hd)
++ v(xsd.ibp) v(xsd.ibn) v(xsd.qbp) v(xsd.qbn) v(xsd.sbp) v(xsd.sbn) v(xsd.dbp) v(xsd.dbn)
++ v(xsd.store) v(xsd.storeb) v(xsd.track) v(xsd.share) v(xsd.evalb) i(vdd)
 tran 0.1n 4.3u 0 0.5n
 
-let vth   = 0.5*v(vdd)[0]
-let vi    = v(ip) - v(in)
-let vq    = v(qp) - v(qn)
-let vsum  = 0.5*(vi + vq)
-let vdiff = 0.5*(vi - vq)
+let vth = 0.5*v(vdd)[0]
+let bi = v(xsd.ibp) - v(xsd.ibn)
+let bq = v(xsd.qbp) - v(xsd.qbn)
+let bs = v(xsd.sbp) - v(xsd.sbn)
+let bd = v(xsd.dbp) - v(xsd.dbn)
 
-* sampled inputs and decisions, one row per sample
+* held samples and decisions, one row per sample
 let vsup = v(vdd)[0]
 echo "# vdd $&vsup" > signdet_samples.txt
 echo "# k t_sample i q sum diff si sq ssum sdiff held_si held_sq held_ssum held_sdiff" >> signdet_samples.txt
 let k = 1
+let residual = 0
 while k <= 32
   let ts = -1
   let tr = -1
   let tn = -1
-  meas tran ts when v(xsd.store)=$&vth fall=$&k > /dev/null
+  meas tran ts when v(xsd.storeb)=$&vth rise=$&k > /dev/null
   meas tran tr when v(clk)=$&vth rise=$&k > /dev/null
   let kn = k + 1
   meas tran tn when v(clk)=$&vth rise=$&kn > /dev/null
@@ -84,22 +146,42 @@ while k <= 32
     echo "meas_failed $&k" >> signdet_samples.txt
     break
   end
-  meas tran si_s   find vi    at=$&ts > /dev/null
-  meas tran sq_s   find vq    at=$&ts > /dev/null
-  meas tran ss_s   find vsum  at=$&ts > /dev/null
-  meas tran sd_s   find vdiff at=$&ts > /dev/null
+  meas tran si_s find v(hi) at=$&ts > /dev/null
+  meas tran sq_s find v(hq) at=$&ts > /dev/null
+  meas tran ss_s find v(hs) at=$&ts > /dev/null
+  meas tran sd_s find v(hd) at=$&ts > /dev/null
   let td = tr + 10n
-  meas tran si_d   find v(si)    at=$&td > /dev/null
-  meas tran sq_d   find v(sq)    at=$&td > /dev/null
-  meas tran ss_d   find v(ssum)  at=$&td > /dev/null
-  meas tran sd_d   find v(sdiff) at=$&td > /dev/null
-  meas tran si_h   find v(si)    at=$&tn > /dev/null
-  meas tran sq_h   find v(sq)    at=$&tn > /dev/null
-  meas tran ss_h   find v(ssum)  at=$&tn > /dev/null
-  meas tran sd_h   find v(sdiff) at=$&tn > /dev/null
+  meas tran si_d find v(si)    at=$&td > /dev/null
+  meas tran sq_d find v(sq)    at=$&td > /dev/null
+  meas tran ss_d find v(ssum)  at=$&td > /dev/null
+  meas tran sd_d find v(sdiff) at=$&td > /dev/null
+  meas tran si_h find v(si)    at=$&tn > /dev/null
+  meas tran sq_h find v(sq)    at=$&tn > /dev/null
+  meas tran ss_h find v(ssum)  at=$&tn > /dev/null
+  meas tran sd_h find v(sdiff) at=$&tn > /dev/null
   echo "$&k $&ts $&si_s $&sq_s $&ss_s $&sd_s $&si_d $&sq_d $&ss_d $&sd_d $&si_h $&sq_h $&ss_h $&sd_h" >> signdet_samples.txt
+
+  * bottom-plate difference left from the previous sample when they float
+  meas tran ri find bi at=$&ts > /dev/null
+  meas tran rq find bq at=$&ts > /dev/null
+  meas tran rs find bs at=$&ts > /dev/null
+  meas tran rd find bd at=$&ts > /dev/null
+  if abs(ri) > residual
+    let residual = abs(ri)
+  end
+  if abs(rq) > residual
+    let residual = abs(rq)
+  end
+  if abs(rs) > residual
+    let residual = abs(rs)
+  end
+  if abs(rd) > residual
+    let residual = abs(rd)
+  end
   let k = k + 1
 end
+let residual_mv = 1e3*residual
+echo "reset_residual_mv = $&residual_mv"
 
 * phase gaps around the 10th sample, 50% crossings
 let t_store_fall = -1

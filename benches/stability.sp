@@ -85,15 +85,14 @@ cgcmq xotaq.gcm vss 1e-18
 xptrim vdd vss fpi fni bqp bqn p5 p4 p3 p2 p1 p0 gopiq_phasetrim
 
 * samplers of the sign detector, tracking
-xsami vdd vss fpi fpi fni fni ibp ibn vref track share store storeb gopiq_sampler
-xsamq vdd vss fpq fpq fnq fnq qbp qbn vref track share store storeb gopiq_sampler
-xsams vdd vss fpi fpq fni fnq sbp sbn vref track share store storeb gopiq_sampler
-xsamd vdd vss fpi fnq fni fpq dbp dbn vref track share store storeb gopiq_sampler
+xsami vdd vss fpi fpi fni fni ibp ibn vref track share storeb gopiq_sampler
+xsamq vdd vss fpq fpq fnq fnq qbp qbn vref track share storeb gopiq_sampler
+xsams vdd vss fpi fpq fni fnq sbp sbn vref track share storeb gopiq_sampler
+xsamd vdd vss fpi fnq fni fpq dbp dbn vref track share storeb gopiq_sampler
 vtrack  track  0 dc {vdd}
 vshare  share  0 dc 0
-vstore  store  0 dc {vdd}
 vstoreb storeb 0 dc 0
-vref    vref   0 dc {0.5*vdd}
+vref    vref   0 dc {vdd-0.2}
 
 * receive-path wire loads
 cwbip bip vss 30f

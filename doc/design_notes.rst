@@ -77,16 +77,40 @@ hold on the store phase, which is the charge each comparator decides on.
 
 With the tone phase moved so that the 32-sample counts resolve the gain
 error (section 2.5), the whole circuit gave three decision errors at tt, on
-sampled inputs of 3.5, 2.7 and -4.5 mV. Every error follows a sample of the
-other sign near 100 mV on the same channel, and no sample after one of the
-same sign is wrong, so the comparator path keeps about 4% of the previous
-sample. The sign detector alone, fed from 50 Ohm sources with -100 mV and
-+3 mV samples in turn, decided every +3 mV sample right, so the memory comes
-from its surroundings in the whole circuit, not from the comparator alone.
-A first attempt put 20 kOhm ahead of every track switch, on the guess that
-LO ripple at the TIA outputs was aliased into the samples. It left one, two
-and one errors at tt, ss_n40C_1v62 and ss_85C_1v62 and was reverted. The
-cause is not found yet, and the function rows stay on the pending list.
+sampled inputs of 3.5, 2.7 and -4.5 mV. Every error followed a sample of
+the other sign near 100 mV on the same channel. The sign detector alone,
+fed from 50 Ohm sources, decided every small sample right. A first attempt
+put 20 kOhm ahead of every track switch, on the guess that LO ripple at the
+TIA outputs was aliased into the samples. It left one, two and one errors at
+tt, ss_n40C_1v62 and ss_85C_1v62 and was reverted.
+
+A rerun at tt with the bottom plates saved found the cause. The bottom-plate
+reset was a transmission gate to a reference near 0.94 V. At that level the
+0.42/0.15 NMOS had little overdrive once its body effect was counted, and
+the PMOS half, with a threshold near 1 V, never turned on. The difference
+of the bottom plates decayed with a time constant of about 25 ns and still
+held 5 to 18 mV of the previous sample when store fell. The top plates also
+carried about 5 mV of LO ripple. The offset-storage preamp, whose time
+constant is several nanoseconds, stored a lagging copy of a residue that
+was still moving, so near every zero crossing of the tone the decision
+could go wrong.
+
+The bottom plates now reset through 2/0.15 PMOS switches to a reference
+0.2 V under vdd, where the PMOS has at least 0.25 V of overdrive at
+ss_n40C_1v62. The NMOS preamp pairs accept that input level with more tail
+headroom than before. A 15 kOhm poly resistor ahead of every track switch
+makes a 3.4 ns pole with its cap, which cuts the LO ripple at the caps by
+about 9 and still settles within the track phase. The anti-alias resistor
+alone had not served, because the reset residue was the larger cause.
+
+The sign detector bench now reproduces the case: 2.5 mV samples right
+after 100 mV samples of the other sign on every channel, driven through a
+network fitted to the TIA's output impedance, with 5 mV of differential LO
+ripple and 5 mV of common-mode ripple at twice the LO. On the old circuit
+the bench held residues of up to 3.5 mV, so only 48 of the 96 planned
+samples stayed above 2 mV. On the new circuit it checks all 96 with no
+error at the four locked corners, and the largest bottom-plate difference at
+the sampling instant is 0.8 to 1.3 mV, which is LO ripple and not residue.
 
 2.5 Gain count too short to resolve the gain error
 --------------------------------------------------
@@ -97,6 +121,17 @@ of the gain count against the sign of |Q| - |I| read as unresolved at every
 corner. The tone phase of the function bench is now 72.5 degrees, where the
 ideal counts of the bench errors read -4 (gain) and +4 (phase), and 65 to
 80 degrees give the same counts.
+
+2.6 Sampled input defined by the held charge
+--------------------------------------------
+
+The function bench read the top-plate difference at the sampling instant,
+and the sign detector bench its source voltages, which left out whatever
+the bottom plates still held. Both now read the top-plate difference less the
+bottom-plate difference at the instant the bottom plates float (storeb
+rising). After charge sharing this is exactly the input of the comparator,
+so a residue of the reset can no longer hide between the probe and the
+decision.
 
 3. TIA
 ======

@@ -10,7 +10,8 @@ with small models of the sign detector and stepper on the exact sample
 instants. The table below gives each finding with the fix taken and the
 run or test that covers it. Items R12 and R13 come from a second reading of
 the plan and were checked against the plan only, because the stepper they
-concern is not built yet.
+concern is not built yet. Item R14 comes from the review of the
+whole-circuit bring-up, with the rerun that located it.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +122,17 @@ concern is not built yet.
      - For the stepper: every period setting must converge within 5 ms in
        the model sweep, or the 3200-sample setting is replaced.
      - Not built yet (stepper, model sweep), listed in ``signoff/pending``.
+   * - R14
+     - Found at the review of the whole-circuit bring-up. The bottom-plate
+       reset, a transmission gate to about 0.94 V, has almost no gate
+       drive, so 5 to 18 mV of the previous sample is left when store
+       falls, and with about 5 mV of LO ripple on the caps the
+       offset-storage preamp stores a lagging copy. Small samples right
+       after a large one of the other sign are decided wrong.
+     - high
+     - PMOS reset switches to a reference 0.2 V under vdd, a 15 kOhm
+       anti-alias resistor ahead of every track switch, and probes that
+       read the held charge (design notes, sections 2.4 and 2.6).
+     - ``signdet`` bench (2.5 mV after 100 mV of the other sign, through
+       the TIA's output impedance with LO ripple) and ``function`` bench,
+       at every corner.

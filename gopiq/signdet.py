@@ -10,6 +10,7 @@ more at the rising edge after that (held), all in volts. A line "# vdd V"
 gives the supply used for the logic thresholds.
 """
 
+import argparse
 import os
 import sys
 
@@ -105,18 +106,27 @@ def summarize(data, bound=2e-3):
     return {"decision_errors": errors, "checked": checked, "hold_errors": hold_errors}
 
 
-def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "signdet_samples.txt")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("table", nargs="?", default=None)
+    parser.add_argument("--samples", type=int, default=32)
+    parser.add_argument("--planned", type=int, required=True,
+                        help="samples of the bench's pattern whose input exceeds the bound")
+    arguments = parser.parse_args(argv)
+
+    path = arguments.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "signdet_samples.txt")
     data = read_samples(path)
-    if len(data["t_sample"]) != 32:
-        raise ValueError(f"{path}: expected 32 samples, found {len(data['t_sample'])}")
-    for name, value in summarize(data).items():
+    if len(data["t_sample"]) != arguments.samples:
+        raise ValueError(f"{path}: expected {arguments.samples} samples, found {len(data['t_sample'])}")
+    figures = summarize(data)
+    for name, value in figures.items():
         print(f"{name} = {value}")
+
+    # a held input that falls under the bound hides its decision from the check
+    if figures["checked"] < arguments.planned:
+        raise ValueError(f"{path}: {figures['checked']} decisions checked, the pattern plans {arguments.planned}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

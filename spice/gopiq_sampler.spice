@@ -1,19 +1,29 @@
 * ==============================================================================
 * gopiq_sampler.spice  Bottom-plate sampler with charge-sharing sum
 * ==============================================================================
-.subckt gopiq_sampler vdd vss p1 p2 n1 n2 bp bn vref track share store storeb
+.subckt gopiq_sampler vdd vss p1 p2 n1 n2 bp bn vref track share storeb
+
+* ------------------------------------------------------------------------------
+* Anti-alias resistors
+* ------------------------------------------------------------------------------
+* 15 kohm with the cap is a 3.4 ns pole: LO ripple at 433 MHz is cut by 9,
+* and the 59 ns of track still settle to 1e-7
+xrap1 p1 ap1 vss sky130_fd_pr__res_high_po_0p35 l=13.3
+xrap2 p2 ap2 vss sky130_fd_pr__res_high_po_0p35 l=13.3
+xran1 n1 an1 vss sky130_fd_pr__res_high_po_0p35 l=13.3
+xran2 n2 an2 vss sky130_fd_pr__res_high_po_0p35 l=13.3
 
 * ------------------------------------------------------------------------------
 * Track switches
 * ------------------------------------------------------------------------------
-* 1/0.15, 0.4 ns with the cap, same lag in every channel
-xmtp1 p1 track tp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* 1/0.15, about 1 kohm, small against the resistor ahead
+xmtp1 ap1 track tp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtp2 p2 track tp2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmtp2 ap2 track tp2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtn1 n1 track tn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmtn1 an1 track tn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtn2 n2 track tn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xmtn2 an2 track tn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
@@ -41,20 +51,21 @@ xmsn2 tn2 share mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * ------------------------------------------------------------------------------
 * Bottom-plate reset
 * ------------------------------------------------------------------------------
-* opening these is the sampling instant; transmission gates, because the
-* reference sits near 0.9 V
-xmrp bp store  vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrn bn store  vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmqp bp storeb vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmqn bn storeb vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Opening these is the sampling instant. PMOS alone, because the reference
+* sits 0.2 V under vdd, where an NMOS gate has no drive; 2/0.15 keeps the
+* reset time constant under 3 ns at ss, -40 C, 1.62 V.
+xmqp bp storeb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqn bn storeb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads, removed when drawn
 * ------------------------------------------------------------------------------
+cw_ap1 ap1 vss 2f
+cw_ap2 ap2 vss 2f
+cw_an1 an1 vss 2f
+cw_an2 an2 vss 2f
 cw_tp1 tp1 vss 3f
 cw_tp2 tp2 vss 3f
 cw_tn1 tn1 vss 3f

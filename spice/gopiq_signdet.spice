@@ -18,14 +18,13 @@ xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* preamp input reference, a pair replica on 0.27 V, so the tails keep their
-* headroom as the pair threshold moves
-xmra vrefa ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrd vrefa vrefa nra vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrra nra vss vss sky130_fd_pr__res_high_po_0p35 l=23.75
-xcra vrefa vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Bottom-plate and preamp input reference, 0.2 V under vdd: the PMOS reset
+* switches keep their drive at 1.62 V and -40 C, and the NMOS pairs their
+* tail headroom. The cap goes to vdd, so vrefa follows supply steps.
+xmra vrefa vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrra vdd vrefa vss sky130_fd_pr__res_high_po_0p35 l=17.75
+xcra vrefa vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * latch input reference, 10 uA into 50 kOhm; kept apart from vrefa so that
 * latch kick-back stays off the preamp inputs
@@ -44,10 +43,10 @@ xclk vdd vss clk store storeb track share evalb gopiq_clockgen
 * Samplers
 * ------------------------------------------------------------------------------
 * every TIA output drives four caps, one channel pair each
-xsami vdd vss ip ip in in ibp ibn vrefa track share store storeb gopiq_sampler
-xsamq vdd vss qp qp qn qn qbp qbn vrefa track share store storeb gopiq_sampler
-xsams vdd vss ip qp in qn sbp sbn vrefa track share store storeb gopiq_sampler
-xsamd vdd vss ip qn in qp dbp dbn vrefa track share store storeb gopiq_sampler
+xsami vdd vss ip ip in in ibp ibn vrefa track share storeb gopiq_sampler
+xsamq vdd vss qp qp qn qn qbp qbn vrefa track share storeb gopiq_sampler
+xsams vdd vss ip qp in qn sbp sbn vrefa track share storeb gopiq_sampler
+xsamd vdd vss ip qn in qp dbp dbn vrefa track share storeb gopiq_sampler
 
 * ------------------------------------------------------------------------------
 * Comparators
@@ -70,7 +69,6 @@ cw_ibias ibias vss 15f
 cw_vbn   vbn   vss 15f
 cw_vrefa vrefa vss 15f
 cw_vrefl vrefl vss 15f
-cw_nra   nra   vss 2f
 cw_store store vss 30f
 cw_storeb storeb vss 30f
 cw_track track vss 30f

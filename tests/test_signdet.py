@@ -103,5 +103,23 @@ def test_garbled_table_raises(tmp_path, text):
 
 def test_main_wants_32_samples(tmp_path, capsys):
     with pytest.raises(ValueError):
-        signdet.main(["signdet", str(CASES / "signdet_samples.txt")])
+        signdet.main([str(CASES / "signdet_samples.txt"), "--planned", "15"])
     assert "decision_errors" not in capsys.readouterr().out
+
+
+def test_main_prints_figures_of_a_full_plan(capsys):
+    assert signdet.main([str(CASES / "signdet_samples.txt"), "--samples", "4", "--planned", "15"]) == 0
+    out = capsys.readouterr().out
+    assert "decision_errors = 1" in out
+    assert "checked = 15" in out
+
+
+def test_main_fails_when_fewer_are_checked_than_planned(capsys):
+    # one planned decision fell under the bound: the run must fail, not pass
+    with pytest.raises(ValueError, match="15 decisions checked, the pattern plans 16"):
+        signdet.main([str(CASES / "signdet_samples.txt"), "--samples", "4", "--planned", "16"])
+
+
+def test_main_needs_the_plan():
+    with pytest.raises(SystemExit):
+        signdet.main([str(CASES / "signdet_samples.txt"), "--samples", "4"])

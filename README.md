@@ -77,7 +77,7 @@ Each analog block is one subcircuit under `spice/`, listed in the following tabl
 | gopiq_tia | OTA, trimmed T network, Cf of 21.2 pF and input hold clamps |
 | gopiq_phasetrim | Two 6-bit R-2R ladders from the I outputs into the Q summing nodes, a MIM capacitor across every element |
 | gopiq_bias | 10 uA mirrors and the ratiometric common-mode reference vcm |
-| gopiq_sampler | Bottom-plate sampling capacitors with charge sharing |
+| gopiq_sampler | 15 kOhm anti-alias resistors, bottom-plate sampling capacitors with charge sharing, PMOS bottom-plate reset to 0.2 V under vdd |
 | gopiq_comparator | Output-offset-storage preamp, StrongARM latch and SR latch |
 | gopiq_clockgen | Non-overlapping store, track, share and latch phases from the 8 MHz clock |
 | gopiq_signdet | Four samplers, four comparators and the clock generator |
