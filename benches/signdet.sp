@@ -59,10 +59,12 @@ vcin sin rin_in sin(0 {2*ripple} {2*flo} 0 0 0)
 vcqp sqp rqp_qp sin(0 {2*ripple} {2*flo} 0 0 180)
 vcqn sqn rqn_qn sin(0 {2*ripple} {2*flo} 0 0 180)
 
-* Output impedance of each TIA output, fitted within 25% from 100 kHz to
-* 3.5 GHz to an AC run of the TIA pair at tt_27C_1v80 with its mixer, feedback
-* and sampler loads: (186 ohm || 1.48 nF) + 11.7 ohm + (13.4 ohm || 16.8 nH),
-* shunted by 0.57 ohm + 22.8 pF.
+* Output impedance of each TIA output, half the differential impedance of
+* the I TIA at tt_27C_1v80 (the stability bench's circuit with the mixer
+* switches on, the first-cut samplers as load and a differential AC current
+* at the outputs), fitted within 25% from 100 kHz to 3.5 GHz:
+* (186 ohm || 1.48 nF) + 11.7 ohm + (13.4 ohm || 16.8 nH), shunted by
+* 0.57 ohm + 22.8 pF.
 .subckt tia_zout src out
 r1  src a   186
 c1  src a   1.48n

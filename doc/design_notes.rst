@@ -108,9 +108,12 @@ after 100 mV samples of the other sign on every channel, driven through a
 network fitted to the TIA's output impedance, with 5 mV of differential LO
 ripple and 5 mV of common-mode ripple at twice the LO. On the old circuit
 the bench held residues of up to 3.5 mV, so only 48 of the 96 planned
-samples stayed above 2 mV. On the new circuit it checks all 96 with no
-error at the four locked corners, and the largest bottom-plate difference at
-the sampling instant is 0.8 to 1.3 mV, which is LO ripple and not residue.
+samples stayed above 2 mV. On the new circuit, in ``signoff sim`` runs at
+the four locked corners, it checks all 96 with no error, and the largest
+bottom-plate difference at the sampling instant is 0.8 to 1.3 mV, which is
+LO ripple and not residue. The whole circuit then made no decision error at
+any locked corner (124 to 127 decisions checked), and the offset sigmas at
+tt fell from 0.26 to 0.30 mV to 0.17 to 0.26 mV.
 
 2.5 Gain count too short to resolve the gain error
 --------------------------------------------------

@@ -29,40 +29,45 @@ measurement code that reads their waveforms is the Python package `gopiq/`.
 
 ## 1. Results
 
-Every figure below comes from the schematic with estimated wire loads, not
-from an extracted layout, and none from the model, which is not built yet.
-Two runs made them. Run A is `signoff run signoff/gopiq.toml` through
-`.ci/run` at commit 77e4df4, whose function runs were stopped before they
-ended. Run B is `signoff sim signoff/gopiq.toml function --corner CORNER`
-at each corner with the circuit of run A and the function bench of the
-final commit, which sets the tone phase and reads the sampled values from
-the sampling capacitors. Run B at ff_n40C_1v98 had not finished when these
-records were written. The rows are summarised in the following table, with tt, ss_n40, ss_85 and ff_n40 standing for the four
-locked corners.
+Every figure below comes from the schematic with estimated wire loads. None
+comes from an extracted layout, and none from the model, which is not built
+yet. All of them come from one run, run C, which is `.ci/run` on a clean
+clone of commit 87139c3 with an empty HOME, on 8 cores. It passed, with
+`signoff run signoff/gopiq.toml` ending SIGNOFF OPEN. The commit that lands
+differs from 87139c3 only in documents, comments and the reasons in
+`signoff/pending`. The rows
+are summarised in the following table, with tt, ss_n40, ss_85 and ff_n40
+standing for the four locked corners.
 
-| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | Run | Status |
-|---|---|---|---|---|---|---|---|
-| Image rejection at mid-scale codes (dB) | 45 min | 29.8 | 29.9 | 29.9 | 29.8 | A | open, the model and stepper are not built |
-| Conversion gain (dB) | 26 min | 29.2 | 28.7 | 26.7 | 31.0 | A | met |
-| Out-of-band IIP3 (dBm) | -5 min | no figure | +10.9 | no figure | no figure | A | open, IM3 near the solver floor |
-| DSB noise figure, .noise estimate (dB) | 10 max | 21.3 | 21.5 | 21.2 | 21.1 | A | open, OTA noise |
-| Offset sigma I, Q, I+Q, I-Q (mV, 30 samples at tt) | 1.5 max | 0.30, 0.28, 0.26, 0.27 | | | | A | met |
-| Decision errors (count) | 0 max | 3 | 3 | 1 | not finished | B | open, section 2.4 of the design notes |
-| Tally errors (count) | 0 max | 0 | 0 | 0 | not finished | B | met |
-| Decisions checked above 2 mV (count) | 100 min | 126 | 125 | 126 | not finished | B | met |
-| Supply power, LO drive excluded (mW) | 10 max | 7.21 | 6.07 | 6.39 | not finished | B | met |
-| LO drive power (mW) | reported | 1.15 | 0.87 | 0.90 | not finished | B | reported |
-| DM loop phase margin, worst case (deg) | 45 min | 72.2 | 73.5 | 69.0 | 74.4 | A | met |
-| CM loop phase margin, worst case (deg) | 45 min | 84.1 | 76.9 | 89.4 | 80.2 | A | met |
-| Start-up settling, worst case (us) | 20 max | 2.14 | 2.41 | 2.18 | 2.01 | A, ff from the powerup development run | met |
-| Gain trim step at mid scale (%/code) | 0.1 to 0.4 | +0.195 | +0.148 | +0.171 | +0.211 | A | met |
-| Phase trim step (deg/code) | -0.3 to -0.05 | -0.149 | -0.151 | -0.145 | -0.150 | A | met |
-| Gain change per phase code (%/code) | 0.01 max | 0.024 | 0.029 | 0.028 | 0.018 | A | open |
-| Settling of calibration, model agreement, logic bench, reset, flow | | | | | | | not built |
+| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | Status |
+|---|---|---|---|---|---|---|
+| Image rejection at mid-scale codes (dB) | 45 min | 30.5 | 30.8 | 30.7 | 30.9 | open, the model and stepper are not built |
+| Conversion gain (dB) | 26 min | 29.1 | 28.7 | 26.7 | 30.9 | met |
+| Out-of-band IIP3 (dBm) | -5 min | no figure | +10.9 | no figure | no figure | open, IM3 near the solver floor |
+| DSB noise figure, .noise estimate (dB) | 10 max | 21.3 | 21.5 | 21.2 | 21.1 | open, OTA noise |
+| Offset sigma I, Q, I+Q, I-Q (mV, 30 samples at tt) | 1.5 max | 0.17, 0.24, 0.20, 0.26 | | | | met |
+| Decision errors (count) | 0 max | 0 | 0 | 0 | 0 | met |
+| Tally errors (count) | 0 max | 0 | 0 | 0 | 0 | met |
+| Decisions checked above 2 mV (count) | 100 min | 124 | 124 | 126 | 127 | met |
+| Supply power, LO drive excluded (mW) | 10 max | 7.23 | 6.08 | 6.41 | 7.99 | met |
+| LO drive power (mW) | reported | 1.15 | 0.87 | 0.90 | 1.43 | reported |
+| DM loop phase margin, worst case (deg) | 45 min | 72.5 | 73.9 | 69.5 | 74.8 | met |
+| CM loop phase margin, worst case (deg) | 45 min | 84.3 | 78.8 | 89.9 | 80.5 | met |
+| Start-up settling, worst case (us) | 20 max | 2.14 | 2.41 | 2.18 | 2.01 | met |
+| Gain trim step at mid scale (%/code) | 0.1 to 0.4 | +0.195 | +0.148 | +0.171 | +0.211 | met |
+| Phase trim step (deg/code) | -0.3 to -0.05 | -0.149 | -0.151 | -0.145 | -0.150 | met |
+| Gain change per phase code (%/code) | 0.01 max | 0.024 | 0.029 | 0.028 | 0.018 | open |
+| Settling of calibration, model agreement, logic bench, reset, flow | | | | | | not built |
 
 The last three trim rows are the project's own. They show the polarity of
 the sign table: a higher gcode raises |Q|, and a higher pcode lowers the
 phase of Q/I for the calibration tone. The power row is judged at tt alone.
+
+The function bench's log checks the sign of the 32-sample gain count
+against |Q| - |I| (review item R2). At tt and ss_n40 the counts are -6 and
+-4 with |Q| below |I|, which is the right sign. At ss_85 and ff_n40 both
+32-sample counts read zero, so the log reports the sign as unresolved
+there. The trims bench shows the same polarity at every corner.
 
 ## 2. Blocks
 
@@ -134,35 +139,36 @@ Two commands do all the set-up on a fresh machine:
 | `make function` | Installs the Python packages, builds the logic for d_cosim and runs the whole circuit at tt_27C_1v80 |
 | `make test` | Installs the Python packages, builds the logic and passes the tests of the measurement code |
 
-`.ci/run` runs `make test`, then `signoff run` whole on each configuration in
-`signoff/`, and prints `signoff/pending`.
+`.ci/run` installs make, Python, ngspice and Icarus Verilog from Debian's
+packages where the machine lacks them, runs `make test`, then `signoff run`
+whole on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## 5. Run notes
 
-The CPU time of each bench at one corner is given in the following table,
-from run A on 8 cores with other work beside it, so the figures are upper
-bounds.
+The time of each bench at one corner is given in the following table,
+from run C on 8 cores with the other benches beside it. Each ngspice run is
+single-threaded, so its wall time, taken from its files, stands for its CPU
+time.
 
 | Bench | Runs in CI | CPU minutes each | Note |
 |---|---|---|---|
-| function | 4 | 27 to 33 | 7.27 us of the whole circuit with the logic under d_cosim |
-| linearity | 4 | 22 to 36 | 4.6 us of the receive path at reltol 1e-4 |
-| conversion | 4 | 18 to 19 | 2.8 us, both ports in one run |
-| calibration | 4 | 11 | 2.0 us of the whole circuit at mid-scale codes |
-| powerup | 4 | 3 to 4 | four cases, one with the LO running |
-| offset | 30 | 0.7 | mismatch samples at tt |
-| stability, trims, noise | 12 | under 1.5 | |
-| faults | 5 | under 1.5 | the Icarus count check, and stability at 4 corners |
+| function | 4 | 15.6 to 19.5 | 7.27 us of the whole circuit with the logic under d_cosim |
+| linearity | 4 | 15.4 to 17.3 | 4.6 us of the receive path at reltol 1e-4 |
+| conversion | 4 | 7.3 to 9.2 | 2.8 us, both ports in one run |
+| calibration | 4 | 5.3 to 7.2 | 2.0 us of the whole circuit at mid-scale codes |
+| powerup | 4 | 2.8 to 3.1 | four cases, one with the LO running |
+| offset | 30 | 0.4 to 0.5 | mismatch samples at tt |
+| stability, trims, noise | 12 | under 1 | |
+| faults | 2 | 1 in all | the Icarus count check, and stability at 4 corners |
 
-A whole `.ci/run` took about 60 minutes in run A before its faults, against
-an aim of 30. The whole-circuit deck was first timed on 100 ns at
-ss_n40C_1v62, which put a full run near three hours. Section 1 of the design
-notes gives the changes that brought it to about 30 minutes, among them the
-cut of its settling from 1.5 us to 1.0 us.
+The whole `.ci/run` took 33 minutes (218 CPU minutes). The sign detector
+bench (`signdet`, 1.3 minutes a corner) has no row in this configuration,
+so CI does not run it. It was run with `signoff sim` at the four corners
+for the change of the bottom-plate reset (design notes, section 2.4).
 
 The logic fault (gain XOR written as XNOR) is caught by the Icarus count
 check rather than by tally_tt, because a rerun of the whole circuit would
-add 30 minutes to CI. The unit test of the tally check shows that the same
+add 16 to 20 minutes to CI. The unit test of the tally check shows that the same
 slip gives 32 tally errors in 32 samples.
 
 Every item still open, with its figure or reason, is listed in
