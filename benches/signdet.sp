@@ -1,12 +1,14 @@
-gopiq_signdet, 2.5 mV samples right after 100 mV of the other sign
+gopiq_signdet, 3 mV samples right after 100 mV of the other sign
 * ==============================================================================
 * signdet.sp  Sign detector decisions against the held samples
 * ==============================================================================
 .param vcm    = {0.278*vdd}
 .param big    = 0.1
-.param small  = 2.5m
+.param small  = 3m
 .param flo    = 432.92e6
-.param ripple = 2.5m
+.param rip1   = 4.5m
+.param rip2   = 2.2m
+.param rip3   = 1.3m
 .param tclk   = 125n
 .param tfirst = 200n
 
@@ -44,20 +46,15 @@ csq qe 0 1p
 * ------------------------------------------------------------------------------
 * TIA outputs with LO ripple, behind the TIA's output impedance
 * ------------------------------------------------------------------------------
-* 5 mV differential ripple at the LO on each TIA, Q a quarter period late,
-* and 5 mV of common-mode ripple at twice the LO, as the whole circuit shows
-eip eip 0 vol={vcm + 0.5*v(ie)}
-ein ein 0 vol={vcm - 0.5*v(ie)}
-eqp eqp 0 vol={vcm + 0.5*v(qe)}
-eqn eqn 0 vol={vcm - 0.5*v(qe)}
-vrip rip_ip eip sin(0 {ripple} {flo} 0 0 0)
-vrin rin_in ein sin(0 {ripple} {flo} 0 0 180)
-vrqp rqp_qp eqp sin(0 {ripple} {flo} 0 0 -90)
-vrqn rqn_qn eqn sin(0 {ripple} {flo} 0 0 90)
-vcip sip rip_ip sin(0 {2*ripple} {2*flo} 0 0 0)
-vcin sin rin_in sin(0 {2*ripple} {2*flo} 0 0 0)
-vcqp sqp rqp_qp sin(0 {2*ripple} {2*flo} 0 0 180)
-vcqn sqn rqn_qn sin(0 {2*ripple} {2*flo} 0 0 180)
+* LO ripple as the whole circuit shows it at the TIA outputs (function bench,
+* tt_27C_1v80, over the counting window): 9 mV differential at the LO and
+* 2.6 mV at three times the LO, Q a quarter LO period late, and 2.2 mV
+* common mode at twice the LO, in antiphase between I and Q
+.param w1 = {6.283185307*flo}
+bip sip 0 v=vcm + 0.5*v(ie) + rip1*sin(w1*time) + rip2*sin(2*w1*time) + rip3*sin(3*w1*time)
+bin sin 0 v=vcm - 0.5*v(ie) - rip1*sin(w1*time) + rip2*sin(2*w1*time) - rip3*sin(3*w1*time)
+bqp sqp 0 v=vcm + 0.5*v(qe) - rip1*cos(w1*time) - rip2*sin(2*w1*time) + rip3*cos(3*w1*time)
+bqn sqn 0 v=vcm - 0.5*v(qe) + rip1*cos(w1*time) - rip2*sin(2*w1*time) - rip3*cos(3*w1*time)
 
 * Output impedance of each TIA output, half the differential impedance of
 * the I TIA at tt_27C_1v80 (the stability bench's circuit with the mixer

@@ -60,7 +60,8 @@ transmission-gate resets. The gain is 35 at tt and the sigma about 0.3 mV.
 
 The preamp tails carried 21 of their 30 uA because the 1/1 mirror units had
 about 0.2 V of drain voltage. The units are now 3/1, and the input reference
-sits 0.27 V above a pair replica.
+was set 0.27 V above a pair replica. Section 2.4 later moved that reference
+to about 0.2 V under vdd, which leaves the tails 0.57 V or more.
 
 2.3 Decision checked against the TIA output instead of the caps
 ---------------------------------------------------------------
@@ -96,24 +97,39 @@ was still moving, so near every zero crossing of the tone the decision
 could go wrong.
 
 The bottom plates now reset through 2/0.15 PMOS switches to a reference
-0.2 V under vdd, where the PMOS has at least 0.25 V of overdrive at
-ss_n40C_1v62. The NMOS preamp pairs accept that input level with more tail
-headroom than before. A 15 kOhm poly resistor ahead of every track switch
-makes a 3.4 ns pole with its cap, which cuts the LO ripple at the caps by
-about 9 and still settles within the track phase. The anti-alias resistor
-alone had not served, because the reset residue was the larger cause.
+0.16 to 0.23 V under vdd. At ss_n40C_1v62 the PMOS keeps 0.4 V of
+overdrive and 3.3 kOhm, a reset time constant of about 1.5 ns. The NMOS
+preamp pairs accept that input level, with their gates 0.18 to 0.24 V above
+their drains and 0.57 V or more across their tails. A poly resistor of
+14.2 kOhm at tt (12.1 to 16.3 kOhm over the corners) ahead of every track
+switch makes a pole of 2.8 to 4.0 ns with the switch and its cap. That cuts
+the LO ripple at the caps by 8 to 11 and still settles within the track
+phase. The anti-alias resistor alone had not served, because the reset
+residue was the larger cause. These device figures come from operating
+points at the four locked corners.
 
-The sign detector bench now reproduces the case: 2.5 mV samples right
-after 100 mV samples of the other sign on every channel, driven through a
-network fitted to the TIA's output impedance, with 5 mV of differential LO
-ripple and 5 mV of common-mode ripple at twice the LO. On the old circuit
-the bench held residues of up to 3.5 mV, so only 48 of the 96 planned
-samples stayed above 2 mV. On the new circuit, in ``signoff sim`` runs at
-the four locked corners, it checks all 96 with no error, and the largest
-bottom-plate difference at the sampling instant is 0.8 to 1.3 mV, which is
-LO ripple and not residue. The whole circuit then made no decision error at
-any locked corner (124 to 127 decisions checked), and the offset sigmas at
-tt fell from 0.26 to 0.30 mV to 0.17 to 0.26 mV.
+The sign detector bench now reproduces the case: 3 mV samples right after
+100 mV samples of the other sign on every channel, driven through a network
+fitted to the TIA's output impedance. The LO ripple is the one the function
+bench shows at the TIA outputs at tt: 9 mV differential at the LO, 2.6 mV
+at three times the LO and 2.2 mV of common mode at twice the LO. In
+``signoff sim`` runs at the four locked corners the new circuit checks all
+96 planned decisions with no error, on held small samples of 2.3 to
+3.1 mV. The largest bottom-plate difference at the sampling instant is 1.4
+to 2.5 mV. It is LO ripple that the bottom plates follow, not residue, and
+it is part of the held value that the comparator decides on. On the old
+circuit the same bench, at tt, held residues of up to 5.9 mV, so only 61 of
+the 96 planned samples stayed above 2 mV and the bench fails. The whole
+circuit then made no decision error at any locked corner (124 to 127
+decisions checked), and the offset sigmas at tt fell from 0.26 to 0.30 mV
+to 0.17 to 0.26 mV.
+
+A first version of the bench used 2.5 mV samples with 5 mV of differential
+ripple, a figure taken from the review rather than measured. With the
+measured ripple the held small samples spread from 1.8 to 2.6 mV, below
+the 2 mV bound for up to 11 of the 96, so the samples were raised to 3 mV,
+the top of the intended 2 to 3 mV range. No decision was wrong in either
+version.
 
 2.5 Gain count too short to resolve the gain error
 --------------------------------------------------

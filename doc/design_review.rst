@@ -130,9 +130,11 @@ whole-circuit bring-up, with the rerun that located it.
        offset-storage preamp stores a lagging copy. Small samples right
        after a large one of the other sign are decided wrong.
      - high
-     - PMOS reset switches to a reference 0.2 V under vdd, a 15 kOhm
-       anti-alias resistor ahead of every track switch, and probes that
-       read the held charge (design notes, sections 2.4 and 2.6).
-     - ``signdet`` bench (2.5 mV after 100 mV of the other sign, through
-       the TIA's output impedance with LO ripple) and ``function`` bench,
-       at every corner.
+     - PMOS reset switches to a reference about 0.2 V under vdd, a
+       14 kOhm anti-alias resistor ahead of every track switch, and probes
+       that read the held charge (design notes, sections 2.4 and 2.6).
+     - ``function`` bench at every corner in CI. The ``signdet`` bench
+       (3 mV after 100 mV of the other sign, through the TIA's output
+       impedance with its LO ripple) was run at every corner with
+       ``signoff sim``. It joins CI with the sign detector's own
+       configuration, which is not written yet.

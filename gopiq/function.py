@@ -8,7 +8,8 @@ vector in the order of VECTORS. The counters come through DAC bridges at a
 1 V swing, the rest at the supply swing. hi, hq, hs and hd are the bench's
 ideal track and hold of the charge each channel holds (top-plate difference
 less bottom-plate difference), which holds from the instant the bottom
-plates float, when store falls, until the next reset.
+plates float, when storeb rises just ahead of the fall of store, until the
+next reset.
 
 At every rising clock edge after reset the logic reads the four decisions.
 They were latched at the previous rising edge from the sample taken at the

@@ -6,8 +6,9 @@
 * ------------------------------------------------------------------------------
 * Anti-alias resistors
 * ------------------------------------------------------------------------------
-* 15 kohm with the cap is a 3.4 ns pole: LO ripple at 433 MHz is cut by 9,
-* and the 59 ns of track still settle to 1e-7
+* 14.2 kohm at tt (12.1 to 16.3 over the corners): with the track switch
+* and the cap a pole of 2.8 to 4.0 ns, which cuts LO ripple at 433 MHz by
+* 8 to 11 and still leaves 14 time constants of track
 xrap1 p1 ap1 vss sky130_fd_pr__res_high_po_0p35 l=13.3
 xrap2 p2 ap2 vss sky130_fd_pr__res_high_po_0p35 l=13.3
 xran1 n1 an1 vss sky130_fd_pr__res_high_po_0p35 l=13.3
@@ -16,7 +17,7 @@ xran2 n2 an2 vss sky130_fd_pr__res_high_po_0p35 l=13.3
 * ------------------------------------------------------------------------------
 * Track switches
 * ------------------------------------------------------------------------------
-* 1/0.15, about 1 kohm, small against the resistor ahead
+* 1/0.15, 0.8 to 2.6 kohm over the corners, small against the resistor ahead
 xmtp1 ap1 track tp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtp2 ap2 track tp2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -52,8 +53,8 @@ xmsn2 tn2 share mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * Bottom-plate reset
 * ------------------------------------------------------------------------------
 * Opening these is the sampling instant. PMOS alone, because the reference
-* sits 0.2 V under vdd, where an NMOS gate has no drive; 2/0.15 keeps the
-* reset time constant under 3 ns at ss, -40 C, 1.62 V.
+* sits about 0.2 V under vdd, where an NMOS gate has no drive. 2/0.15 is
+* 3.3 kohm at ss, -40 C, 1.62 V, so the reset time constant is about 1.5 ns.
 xmqp bp storeb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmqn bn storeb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15

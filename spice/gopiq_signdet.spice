@@ -18,9 +18,10 @@ xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* Bottom-plate and preamp input reference, 0.2 V under vdd: the PMOS reset
-* switches keep their drive at 1.62 V and -40 C, and the NMOS pairs their
-* tail headroom. The cap goes to vdd, so vrefa follows supply steps.
+* Bottom-plate and preamp input reference, 0.16 to 0.23 V under vdd over the
+* corners: the PMOS reset switches keep 0.4 V of overdrive at 1.62 V and
+* -40 C, and the NMOS pairs 0.57 V of tail headroom. The cap goes to vdd, so
+* vrefa follows supply steps.
 xmra vrefa vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrra vdd vrefa vss sky130_fd_pr__res_high_po_0p35 l=17.75

@@ -34,8 +34,10 @@ comes from an extracted layout, and none from the model, which is not built
 yet. All of them come from one run, run C, which is `.ci/run` on a clean
 clone of commit 87139c3 with an empty HOME, on 8 cores. It passed, with
 `signoff run signoff/gopiq.toml` ending SIGNOFF OPEN. The commit that lands
-differs from 87139c3 only in documents, comments and the reasons in
-`signoff/pending`. The rows
+differs from 87139c3 in documents, comments, the reasons in
+`signoff/pending`, the stimulus of the sign detector bench (which CI does
+not run) and the install step of `.ci/run`, none of which moves a figure of
+the table. The rows
 are summarised in the following table, with tt, ss_n40, ss_85 and ff_n40
 standing for the four locked corners.
 
@@ -82,7 +84,7 @@ Each analog block is one subcircuit under `spice/`, listed in the following tabl
 | gopiq_tia | OTA, trimmed T network, Cf of 21.2 pF and input hold clamps |
 | gopiq_phasetrim | Two 6-bit R-2R ladders from the I outputs into the Q summing nodes, a MIM capacitor across every element |
 | gopiq_bias | 10 uA mirrors and the ratiometric common-mode reference vcm |
-| gopiq_sampler | 15 kOhm anti-alias resistors, bottom-plate sampling capacitors with charge sharing, PMOS bottom-plate reset to 0.2 V under vdd |
+| gopiq_sampler | 14 kOhm anti-alias resistors, bottom-plate sampling capacitors with charge sharing, PMOS bottom-plate reset to about 0.2 V under vdd |
 | gopiq_comparator | Output-offset-storage preamp, StrongARM latch and SR latch |
 | gopiq_clockgen | Non-overlapping store, track, share and latch phases from the 8 MHz clock |
 | gopiq_signdet | Four samplers, four comparators and the clock generator |
