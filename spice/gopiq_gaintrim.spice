@@ -6,56 +6,67 @@
 
 * Every resistor length is scaled so that the whole resistance, end
 * resistance included, follows rscale; the second term puts back the ends.
+* Rt runs from 2700 to 3300 ohm over the codes (-10% to +10% about 3000),
+* which is -8% to +8% of |Q/I| at 1 MHz once the feedback pole moves along.
+* The arms and the fixed shunt are 5.73 um poly in parallel pairs: with the
+* kit's mismatch they hold the Q/I gain sigma near 0.2%, where 1.41 um arms
+* gave 1%.
 
 * ------------------------------------------------------------------------------
 * Series arms, 350 ohm at the input, 1.5 kohm at the output
 * ------------------------------------------------------------------------------
-xria inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={4.895*rscale+1.285*(rscale-1)}
-xroa ma   outn vss sky130_fd_pr__res_high_po_1p41 l={5.306*rscale+1.207*(rscale-1)}
-xrib inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={4.895*rscale+1.285*(rscale-1)}
-xrob mb   outp vss sky130_fd_pr__res_high_po_1p41 l={5.306*rscale+1.207*(rscale-1)}
+xria1 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
+xria2 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
+xroa1 ma   outn vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
+xroa2 ma   outn vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
+xrib1 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
+xrib2 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
+xrob1 mb   outp vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
+xrob2 mb   outp vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
 
 * ------------------------------------------------------------------------------
-* Fixed shunt, 1154 ohm between the midpoints (Rt = 2760 ohm at code 0)
+* Fixed shunt, 1243 ohm between the midpoints (Rt = 2700 ohm at code 0)
 * ------------------------------------------------------------------------------
-xrfa ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={8.901*rscale+1.285*(rscale-1)}
-xrfb mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={8.901*rscale+1.285*(rscale-1)}
+xrfa1 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={20.623*rscale+1.285*(rscale-1)}
+xrfa2 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={20.623*rscale+1.285*(rscale-1)}
+xrfb1 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={20.623*rscale+1.285*(rscale-1)}
+xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={20.623*rscale+1.285*(rscale-1)}
 
 * ------------------------------------------------------------------------------
-* Binary bank, 7.14 uS per LSB between the midpoints (7.5 ohm of Rt)
+* Binary bank, 9.04 uS per LSB between the midpoints (9.5 ohm of Rt)
 * ------------------------------------------------------------------------------
 * Each branch is split around its switch, so the switch sits at vcm. The
-* halves are 0.47% short to make room for the switch (20 ohm of 4.38 kohm
+* halves are 0.47% short to make room for the switch (16 ohm of 3.46 kohm
 * at the MSB, scaled with the branch).
-xr5a ma   n5a  vss sky130_fd_pr__res_high_po_1p41 l={8.247*rscale+1.207*(rscale-1)}
-xr5b n5b  mb   vss sky130_fd_pr__res_high_po_1p41 l={8.247*rscale+1.207*(rscale-1)}
-xs5  n5a  s5   n5b vss sky130_fd_pr__nfet_01v8 w=60 l=0.15
-+ ad=17.4 as=17.4 pd=120.58 ps=120.58
+xr5a ma   n5a  vss sky130_fd_pr__res_high_po_1p41 l={6.251*rscale+1.205*(rscale-1)}
+xr5b n5b  mb   vss sky130_fd_pr__res_high_po_1p41 l={6.251*rscale+1.205*(rscale-1)}
+xs5  n5a  s5   n5b vss sky130_fd_pr__nfet_01v8 w=76 l=0.15
++ ad=22.04 as=22.04 pd=152.58 ps=152.58
 
-xr4a ma   n4a  vss sky130_fd_pr__res_high_po_1p41 l={17.70*rscale+1.207*(rscale-1)}
-xr4b n4b  mb   vss sky130_fd_pr__res_high_po_1p41 l={17.70*rscale+1.207*(rscale-1)}
-xs4  n4a  s4   n4b vss sky130_fd_pr__nfet_01v8 w=30 l=0.15
-+ ad=8.7 as=8.7 pd=60.58 ps=60.58
+xr4a ma   n4a  vss sky130_fd_pr__res_high_po_1p41 l={13.707*rscale+1.205*(rscale-1)}
+xr4b n4b  mb   vss sky130_fd_pr__res_high_po_1p41 l={13.707*rscale+1.205*(rscale-1)}
+xs4  n4a  s4   n4b vss sky130_fd_pr__nfet_01v8 w=38 l=0.15
++ ad=11.02 as=11.02 pd=76.58 ps=76.58
 
-xr3a ma   n3a  vss sky130_fd_pr__res_high_po_0p35 l={7.785*rscale+0.968*(rscale-1)}
-xr3b n3b  mb   vss sky130_fd_pr__res_high_po_0p35 l={7.785*rscale+0.968*(rscale-1)}
-xs3  n3a  s3   n3b vss sky130_fd_pr__nfet_01v8 w=15 l=0.15
-+ ad=4.35 as=4.35 pd=30.58 ps=30.58
+xr3a ma   n3a  vss sky130_fd_pr__res_high_po_0p35 l={5.936*rscale+0.967*(rscale-1)}
+xr3b n3b  mb   vss sky130_fd_pr__res_high_po_0p35 l={5.936*rscale+0.967*(rscale-1)}
+xs3  n3a  s3   n3b vss sky130_fd_pr__nfet_01v8 w=19 l=0.15
++ ad=5.51 as=5.51 pd=38.58 ps=38.58
 
-xr2a ma   n2a  vss sky130_fd_pr__res_high_po_0p35 l={16.54*rscale+0.968*(rscale-1)}
-xr2b n2b  mb   vss sky130_fd_pr__res_high_po_0p35 l={16.54*rscale+0.968*(rscale-1)}
-xs2  n2a  s2   n2b vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15
-+ ad=2.175 as=2.175 pd=15.58 ps=15.58
+xr2a ma   n2a  vss sky130_fd_pr__res_high_po_0p35 l={12.84*rscale+0.967*(rscale-1)}
+xr2b n2b  mb   vss sky130_fd_pr__res_high_po_0p35 l={12.84*rscale+0.967*(rscale-1)}
+xs2  n2a  s2   n2b vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15
++ ad=2.755 as=2.755 pd=19.58 ps=19.58
 
-xr1x ma   n1a  vss sky130_fd_pr__res_high_po_0p35 l={34.04*rscale+0.968*(rscale-1)}
-xr1y n1b  mb   vss sky130_fd_pr__res_high_po_0p35 l={34.04*rscale+0.968*(rscale-1)}
-xs1  n1a  s1   n1b vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15
-+ ad=1.088 as=1.088 pd=8.08 ps=8.08
+xr1x ma   n1a  vss sky130_fd_pr__res_high_po_0p35 l={26.646*rscale+0.967*(rscale-1)}
+xr1y n1b  mb   vss sky130_fd_pr__res_high_po_0p35 l={26.646*rscale+0.967*(rscale-1)}
+xs1  n1a  s1   n1b vss sky130_fd_pr__nfet_01v8 w=4.75 l=0.15
++ ad=1.3775 as=1.3775 pd=10.08 ps=10.08
 
-xr0a ma   n0a  vss sky130_fd_pr__res_high_po_0p35 l={69.06*rscale+0.968*(rscale-1)}
-xr0b n0b  mb   vss sky130_fd_pr__res_high_po_0p35 l={69.06*rscale+0.968*(rscale-1)}
-xs0  n0a  s0   n0b vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.15
-+ ad=0.544 as=0.544 pd=4.33 ps=4.33
+xr0a ma   n0a  vss sky130_fd_pr__res_high_po_0p35 l={54.26*rscale+0.967*(rscale-1)}
+xr0b n0b  mb   vss sky130_fd_pr__res_high_po_0p35 l={54.26*rscale+0.967*(rscale-1)}
+xs0  n0a  s0   n0b vss sky130_fd_pr__nfet_01v8 w=2.375 l=0.15
++ ad=0.6887 as=0.6887 pd=5.33 ps=5.33
 
 * ------------------------------------------------------------------------------
 * Switch drivers
