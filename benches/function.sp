@@ -120,26 +120,23 @@ xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref calmode hold
 + ip in qp qn si sq ssum sdiff gopiq rscale_q=0.95
 
 * ------------------------------------------------------------------------------
-* Sampled-value probe: an ideal track and hold on each channel's caps
+* Sampled-value probe: an ideal track and hold on each channel's plates
 * ------------------------------------------------------------------------------
-* The held value is the top-plate difference less the bottom-plate difference
-* when storeb rises and the bottom plates float, which is the charge each
-* comparator decides on after sharing. It draws no current and only feeds
-* the waveform file.
+* Once share has joined the top plates, the bottom-plate difference is minus
+* the charge each channel took when its bottom plates floated, which is what
+* the comparator latches when share falls. The probe tracks while share is
+* high and holds from its fall. It reads only nets that the extracted sign
+* detector names, draws no current and only feeds the waveform file.
 .param csamp = 1p
-.model probe_switch sw(vt={-vdd/2} vh=0 ron=1 roff=1e15)
-bti tri 0 v=(v(xdut.xsd.xsami.tp1) + v(xdut.xsd.xsami.tp2) - v(xdut.xsd.xsami.tn1) - v(xdut.xsd.xsami.tn2))/2
-+ - v(xdut.xsd.ibp) + v(xdut.xsd.ibn)
-btq trq 0 v=(v(xdut.xsd.xsamq.tp1) + v(xdut.xsd.xsamq.tp2) - v(xdut.xsd.xsamq.tn1) - v(xdut.xsd.xsamq.tn2))/2
-+ - v(xdut.xsd.qbp) + v(xdut.xsd.qbn)
-bts trs 0 v=(v(xdut.xsd.xsams.tp1) + v(xdut.xsd.xsams.tp2) - v(xdut.xsd.xsams.tn1) - v(xdut.xsd.xsams.tn2))/2
-+ - v(xdut.xsd.sbp) + v(xdut.xsd.sbn)
-btd trd 0 v=(v(xdut.xsd.xsamd.tp1) + v(xdut.xsd.xsamd.tp2) - v(xdut.xsd.xsamd.tn1) - v(xdut.xsd.xsamd.tn2))/2
-+ - v(xdut.xsd.dbp) + v(xdut.xsd.dbn)
-shi tri hi 0 xdut.xsd.storeb probe_switch
-shq trq hq 0 xdut.xsd.storeb probe_switch
-shs trs hs 0 xdut.xsd.storeb probe_switch
-shd trd hd 0 xdut.xsd.storeb probe_switch
+.model probe_switch sw(vt={vdd/2} vh=0 ron=1 roff=1e15)
+bti tri 0 v=v(xdut.xsd.ibn) - v(xdut.xsd.ibp)
+btq trq 0 v=v(xdut.xsd.qbn) - v(xdut.xsd.qbp)
+bts trs 0 v=v(xdut.xsd.sbn) - v(xdut.xsd.sbp)
+btd trd 0 v=v(xdut.xsd.dbn) - v(xdut.xsd.dbp)
+shi tri hi xdut.xsd.share 0 probe_switch
+shq trq hq xdut.xsd.share 0 probe_switch
+shs trs hs xdut.xsd.share 0 probe_switch
+shd trd hd xdut.xsd.share 0 probe_switch
 chi hi 0 {csamp}
 chq hq 0 {csamp}
 chs hs 0 {csamp}

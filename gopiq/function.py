@@ -6,10 +6,11 @@
 The function bench writes, with wrdata, one (time, value) column pair per
 vector in the order of VECTORS. The counters come through DAC bridges at a
 1 V swing, the rest at the supply swing. hi, hq, hs and hd are the bench's
-ideal track and hold of the charge each channel holds (top-plate difference
-less bottom-plate difference), which holds from the instant the bottom
-plates float, when storeb rises just ahead of the fall of store, until the
-next reset.
+ideal track and hold of each channel's bottom-plate difference while share
+joins the top plates, which is minus the charge taken when the bottom plates
+floated (storeb rising just ahead of the fall of store). They hold from the
+fall of share, at the rising clock edge where the comparators latch, until
+share rises again.
 
 At every rising clock edge after reset the logic reads the four decisions.
 They were latched at the previous rising edge from the sample taken at the
@@ -144,7 +145,7 @@ def analyse(waves, vdd, reset_s, first_edge, samples, bound=2e-3):
             raise ValueError(f"no sampling instant before the edge at {edge:.4g} s")
         instants.append(earlier[-1])
     instants = np.array(instants)
-    sampled = np.column_stack([value_at(waves, name, instants + HELD_AFTER) for name in ("hi", "hq", "hs", "hd")])
+    sampled = np.column_stack([value_at(waves, name, previous + HELD_AFTER) for name in ("hi", "hq", "hs", "hd")])
     decided = np.column_stack([
         logic_levels(value_at(waves, name, counted - READ_BEFORE), vdd)
         for name in ("si", "sq", "ssum", "sdiff")
