@@ -33,6 +33,25 @@ gopiq noise figure: .noise estimate on an LTI baseband equivalent of the I path
 *   gopiq.noise does this arithmetic from the densities written below.
 *   With no switch and a noiseless TIA it gives pi^2/8 (0.91 dB), the known
 *   floor of a 4-phase passive mixer.
+*
+* OTA input noise
+*   A second .noise run on the probed copy is referred to vprp, a 0 V source
+*   in series with one OTA input. Its output over input density is the noise
+*   gain from the OTA's differential input, 1 + Zf/Zs at 1 MHz with Zs the
+*   4 Rtot arm and the baseband capacitance. Each OTA device's output density
+*   over that gain is its share of the OTA input noise, which gopiq.noise
+*   prints as a table.
+*
+* Budget at ss_85C_1v62 (output densities, V/rtHz, noise bench)
+*   source 4 Rs pair             21.0 n
+*   switch resistors             15.5 n
+*   OTA, 4.17 n x gain 11.2      46.9 n
+*   rest, mostly the T network   18.5 n
+*   total                        56.7 n
+*   F = (56.7 / 21.0)^2 / (8/pi^2) = 9.01, NF 9.55 dB. At this corner
+*   10 dB is reached at about 4.5 nV/rtHz of OTA noise. The pair gives
+*   2.9 nV/rtHz of it, the NMOS cascodes 2.4, the fold resistors 1.4 and the
+*   top resistors 1.0 (each pair of devices summed in power).
 .param vcm   = {0.278*vdd}
 .param itest = 1m
 .csparam itest = {itest}
@@ -63,19 +82,56 @@ xcbn inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 iiref vdd iref 10u
 xbias vdd 0 iref vcm_tia ibi ibq ibc gopiq_bias
 xtia vdd 0 inp inn outp outn vcm_tia ibi 0 vdd 0 0 0 0 0 gopiq_tia rscale=1
-* stand-ins for the other bias consumers and the sign detector load
-xmbq ibq ibq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stand-in for the comparator bias consumer
 xmbc ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcop outp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcon outn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
+* Probed copy of the I TIA for the OTA noise gain
+* ------------------------------------------------------------------------------
+* The same parts as gopiq_tia, on ibq, with a 0 V source in series with each
+* OTA input. A .noise run referred to vprp gives the noise gain from the
+* OTA's differential input to the output, so the OTA devices of this copy
+* can be read as input-referred densities. Its total output noise must equal
+* that of xtia, which the post script checks.
+rsrcpr acp swpr 200
+rsrcnr acn swnr 200
+rswpr  swpr rinp 100
+rswnr  swnr rinn 100
+xcbpr  rinp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+xcbnr  rinn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+
+vprp rinp oinp dc 0 ac 0
+vprn rinn oinn dc 0 ac 0
+xref  vdd 0 oinp oinn routp routn vcm_tia ibq gopiq_ota
+xfbr  vdd 0 rinp rinn routp routn vdd 0 0 0 0 0 gopiq_gaintrim rscale=1
+xcfpr rinp routn sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
+xcfnr rinn routp sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
+xhnbr holdbr 0      0   0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhpbr holdbr 0      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhnsr holdgr holdbr 0   0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhpsr holdgr holdbr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhcpr rinp holdgr vcm_tia 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xhcnr rinn holdgr vcm_tia 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cwrinp  rinp   0 20f
+cwrinn  rinn   0 20f
+cwroutp routp  0 20f
+cwroutn routn  0 20f
+cwholdg holdgr 0 5f
+xcopr routp 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xconr routn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ------------------------------------------------------------------------------
 * Switches held on for Ron at this corner
 * ------------------------------------------------------------------------------
-xst vdd 0 tpad 0 vdd gopiq_tswitch
-it  0 tpad dc {itest}
+* The T-switch is fed from a voltage through 100 ohm, because an ideal
+* current source into its on channel fails every operating-point step at
+* ff, -40 C.
+xst   vdd 0 tpad 0 vdd gopiq_tswitch
+vtsrc tsrc 0 dc {100*itest}
+rtsrc tsrc tpad 100
 
 vcmr cmr 0 {vcm}
 rlh vdd lohi 50
@@ -91,16 +147,25 @@ rmrf mrf 0 1k
 
 .control
 set num_threads=1
+
+* A failed operating point must stop the run rather than fall back to a
+* short transient, whose end state is no operating point here.
+optran 1 1 1 0 10u 0
 op
-let ront = v(tpad) / itest
+let ront = v(tpad) / ((100*itest - v(tpad)) / 100)
 let ronm = (v(mbip) - v(xmx.sw)) / itest
 let rsw = 4 * (ront + ronm)
 echo "ron_tswitch_ohm $&ront" > noise_switches.txt
 echo "ron_mixer_ohm $&ronm" >> noise_switches.txt
 alter rswp = $&rsw
 alter rswn = $&rsw
+alter rswpr = $&rsw
+alter rswnr = $&rsw
 noise v(outp,outn) vbb lin 1 1e6 1e6 1
 setplot noise1
 print all > noise_densities.txt
+noise v(routp,routn) vprp lin 1 1e6 1e6 1
+setplot noise2
+print all > noise_ota.txt
 .endc
 .end

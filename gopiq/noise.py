@@ -9,10 +9,16 @@ ron_mixer_ohm). The source resistors are rsrcp and rsrcn, the switch
 resistors rswp and rswn. Their noise in the equivalent already holds the
 noise folded from every LO harmonic; the source noise in the two signal
 sidebands alone is 8/pi^2 of it.
+
+noise_ota.txt holds the densities of the probed copy of the TIA, referred to
+the probe in series with the OTA input, so its output over input density is
+the OTA noise gain and each OTA device's output density over that gain is
+its share of the OTA input noise.
 """
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,6 +28,12 @@ TOTAL = "onoise_spectrum"
 SOURCE = ("onoise_rsrcp", "onoise_rsrcn")
 SWITCH = ("onoise_rswp", "onoise_rswn")
 SIDEBAND_SHARE = 8.0 / math.pi ** 2
+
+OTA_RECORD   = "noise_ota.txt"
+OTA_INSTANCE = "xref"
+COPY_TOLERANCE = 0.01
+OTA_MOS      = re.compile(rf"onoise\.m\.{OTA_INSTANCE}\.([^.]+)\.[^.]+(\.1overf)?")
+OTA_RESISTOR = re.compile(rf"onoise_r\.{OTA_INSTANCE}\.([^.]+)\.x0\.(?:rbody|rhead)(_1overf)?")
 
 
 def read_densities(path):
@@ -59,6 +71,56 @@ def noise_factor(total, source, switch):
     return total / (SIDEBAND_SHARE * source)
 
 
+def ota_devices(densities):
+    """{device: (output power, flicker output power)} of the OTA in the probed copy."""
+    devices = {}
+    for name, value in densities.items():
+        match = OTA_MOS.fullmatch(name) or OTA_RESISTOR.fullmatch(name)
+        if not match:
+            continue
+        total, flicker = devices.get(match[1], (0.0, 0.0))
+        if match[2]:
+            flicker += value ** 2
+        else:
+            total += value ** 2
+        devices[match[1]] = (total, flicker)
+    return devices
+
+
+def ota_input_noise(densities, reference_total):
+    """Noise gain, OTA input noise (V/rtHz) and per-device input densities."""
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if not densities.get(name, 0.0) > 0:
+            raise ValueError(f"OTA noise record lacks {name}")
+    total = densities["onoise_spectrum"]
+    if abs(total - reference_total) > COPY_TOLERANCE * reference_total:
+        raise ValueError(f"probed copy gives {total:.4g} V/rtHz at the output, the TIA "
+                         f"{reference_total:.4g}: the copy no longer matches gopiq_tia")
+    gain = total / densities["inoise_spectrum"]
+    devices = ota_devices(densities)
+    if not devices:
+        raise ValueError(f"OTA noise record holds no device of {OTA_INSTANCE}")
+    power = sum(total for total, _ in devices.values())
+    if not power > 0:
+        raise ValueError("the OTA devices make no noise")
+    shares = {name: (math.sqrt(total) / gain, total / power, flicker / total if total else 0.0)
+              for name, (total, flicker) in devices.items()}
+    return gain, math.sqrt(power) / gain, shares
+
+
+def share_table(shares, floor=0.005):
+    """Lines of the per-device table, largest first, devices under floor summed."""
+    lines = [f"{'device':10s} {'nV/rtHz':>8s} {'share %':>8s} {'flicker %':>10s}"]
+    rest = 0.0
+    for name, (density, share, flicker) in sorted(shares.items(), key=lambda item: -item[1][1]):
+        if share < floor:
+            rest += share
+            continue
+        lines.append(f"{name:10s} {1e9 * density:8.3f} {100 * share:8.1f} {100 * flicker:10.0f}")
+    lines.append(f"{'others':10s} {'':8s} {100 * rest:8.1f}")
+    return lines
+
+
 def measure(directory):
     directory = Path(directory)
     densities = read_densities(directory / "noise_densities.txt")
@@ -75,7 +137,10 @@ def measure(directory):
         raise ValueError("the poly resistors make no noise in .noise")
 
     factor = noise_factor(total, source, switch)
-    return {
+    ota = read_densities(directory / OTA_RECORD)
+    gain, ota_noise, shares = ota_input_noise(ota, densities[TOTAL])
+    flicker = sum(density ** 2 * fraction for density, _, fraction in shares.values())
+    figures = {
         "nf_db": 10.0 * math.log10(factor),
         "ron_tswitch_ohm": switches["ron_tswitch_ohm"],
         "ron_mixer_ohm": switches["ron_mixer_ohm"],
@@ -84,15 +149,23 @@ def measure(directory):
         "noise_switch_nv": 1e9 * math.sqrt(switch),
         "noise_poly_nv": 1e9 * math.sqrt(poly),
         "noise_amplifier_nv": 1e9 * math.sqrt(max(total - source - switch, 0.0)),
+        "ota_noise_gain": gain,
+        "ota_input_nv": 1e9 * ota_noise,
+        "ota_flicker_pct": 100.0 * flicker / ota_noise ** 2,
     }
+    return figures, share_table(shares)
 
 
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
         sys.exit("noise: SIGNOFF_DIR is not set")
-    for name, value in measure(directory).items():
+    figures, table = measure(directory)
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print("OTA input noise at 1 MHz by device (probed copy)")
+    for line in table:
+        print(line)
 
 
 if __name__ == "__main__":
