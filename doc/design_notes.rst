@@ -199,6 +199,55 @@ NMOS fold sinks gives 85% of it. Sinks and drivers of 1 um length cut it to
 12.8 nV/rtHz but dropped the differential margin to 32 degrees, so the change
 was reverted. The row stays on the pending list until the OTA is reworked.
 
+3.7 Resistor fold sinks expose the cascodes
+-------------------------------------------
+
+In .noise the kit's NMOS channel noise has 1.7 to 2 times the shot-noise
+power, and a res_high_po body gives about four times the 4kT/R noise power.
+Every current into the fold and o1 nodes is therefore carried by poly
+resistors where possible: 1 kOhm fold sinks and 4.2 kOhm top resistors
+behind PMOS cascodes. The NMOS cascode gate noise then reaches the input
+divided only by gm(pair) times the fold resistance, about 3. At 600 um2 the
+cascodes gave 1.5 nV/rtHz each at ss_85C_1v62 but put about 3 pF on the
+fold nodes and cost the phase margin, so they are 200 um2 (1.7 nV/rtHz
+each). The noise figure is 9.5 dB at ss_85C_1v62, with the pair's own noise
+the largest share.
+
+3.8 First-stage common mode on the cascode gates
+------------------------------------------------
+
+With resistor sinks the drivers cannot mirror the fold sinks. A comparison
+of the o1 common mode with a driver finger at the drivers' density drives
+the NMOS cascode gates, which move the fold voltage and so the sink
+current. The drivers keep their current and the loop's noise is common
+mode. Its integrating capacitance is the cascode gate capacitance: with
+600 um2 cascodes the output CMFB margin fell to 15 degrees, and with a
+10 uA comparison it was 37 degrees at ss_n40C_1v62. The comparison runs
+at about 40 uA. Its first sense device sat in triode under a PMOS diode of
+high Vsg and held g1cm 36 mV above the reference at ss_n40C_1v62, which set
+the drivers 12% high and the output common mode 83 mV under vcm in the
+powerup bench. Long comparison devices, a wide PMOS diode and 15 driver
+fingers at 25 uA each keep the output common mode within 8 mV of vcm there
+and at ss_85C_1v62.
+
+3.9 Fold-node compensation no longer sets the crossover
+-------------------------------------------------------
+
+With the low-resistance, high-capacitance fold nodes, compensation into
+them gave crossovers near 180 MHz and negative margins from 2.7 to 4.5 pF.
+The compensation (6.3 pF) now goes into the PMOS cascode sources, and
+3 pF across the o1 nodes takes the loop gain down above 50 MHz. The
+differential margin is 48 to 64 degrees over the corners.
+
+3.10 Noise bench operating point from a transient
+-------------------------------------------------
+
+An ideal current source into the on T-switch made every operating-point
+step fail at ff_n40C_1v98, and ngspice's transient fallback left the 1 uF
+coupling capacitors unsettled, so the TIA inputs sat near 0 V. The
+T-switch is now fed from a voltage through 100 Ohm, and the bench turns
+the fallback off so that a failed operating point stops the run.
+
 4. Receive path
 ===============
 

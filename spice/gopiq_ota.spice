@@ -1,7 +1,13 @@
 * ==============================================================================
-* gopiq_ota.spice  Fully differential two-stage Miller OTA
+* gopiq_ota.spice  Low-noise fully differential two-stage Miller OTA
 * ==============================================================================
 .subckt gopiq_ota vdd vss inp inn outp outn vcm ibias
+
+* Noise at 1 MHz, referred to the input (noise bench, ss_85C_1v62): about
+* 4.2 nV/rtHz, half of it the pair. Every current into the fold and o1 nodes
+* is carried by poly resistors where possible, because the kit's NMOS channel
+* noise has 1.7 to 2 times the shot-noise power and its flicker noise is high. Note that
+* res_high_po makes about four times the 4kT/R noise power in .noise.
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -10,76 +16,98 @@
 xmbias ibias ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* NMOS reference for the cascode bias sink
+* NMOS reference
 xmbn1  nref  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbn2  nref  nref  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 + ad=0.36 as=0.36 pd=3.08 ps=3.08
 
-* NMOS cascode gate: replica at the cascode density plus 0.4 V, which sets
-* the fold nodes at 0.4 V at every corner
-xmbc1  vbn   ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbc2  vbn   vbn   nrep vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbc   nrep  vss   vss  sky130_fd_pr__res_high_po_0p35 l=79.4
-
-* PMOS cascode gate: replica of the cascode below 0.25 V of drop, which
-* leaves the top sources 0.25 V
-xrbp   vdd   prep  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+* PMOS cascode gate: replica of the cascode under 0.5 V of drop, so the top
+* resistors see about 0.4 V and the cascodes at least 0.29 V (ss_85C_1v62)
+xrbp   vdd   prep  vss  sky130_fd_pr__res_high_po_0p35 l=99.4
 xmbp1  vbp   vbp   prep vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbp2  vbp   nref  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 + ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * ------------------------------------------------------------------------------
-* First stage, folded cascode
+* First stage, folded cascode with resistor sinks
 * ------------------------------------------------------------------------------
-* 400 uA tail at low density, 0.27 V left for it at ss, -40 C, 1.62 V
-xmtail tail  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=80
+* 800 uA tail, 0.36 V left for it at ss_n40C_1v62 (704 uA there)
+xmtail tail  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=160
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 1/0.15 fingers: the narrow short PMOS has the lowest threshold in the kit,
-* which the 0.45 V input common mode needs. Wells tied to the tail.
-xmin1  fp    inp   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=140
+* 640 fingers of 1/0.15, 96 um2 a side: the narrow short PMOS has the lowest
+* threshold in the kit, and 0.86 V of Vsg at ss_n40C_1v62 leaves the tail its
+* headroom. At 383 uA, gm 4.8 mS and 1.9 nV/rtHz a side (ss_85C_1v62), flicker
+* 15% of it. Wells tied to the tail.
+xmin1  fp    inp   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=640
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmin2  fn    inn   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=140
+xmin2  fn    inn   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=640
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* fold sinks, 300 uA, gates from the first-stage common-mode sense
-xmfs1  fp    g1cm  vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=5
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmfs2  fn    g1cm  vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=5
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* fold sinks, about 1 kohm (0.47 V at tt): no flicker noise
+xrf1   fp    vss   vss  sky130_fd_pr__res_high_po_5p73 l=15.6
+xrf2   fn    vss   vss  sky130_fd_pr__res_high_po_5p73 l=15.6
 
-* NMOS cascodes, 100 uA
-xmcn1  o1p   vbn   fp   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=4
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmcn2  o1n   vbn   fn   vss  sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=4
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* NMOS cascodes, 200 um2, 100 uA in weak inversion. Their gate noise reaches
+* the input divided by gm(pair) times the fold resistance, about 3, so area
+* and current are bought here; a larger cascode lowers the fold-node pole and
+* costs phase margin. The gates are the first-stage common-mode control.
+xmcn1  o1p   vbn   fp   vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=20
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcn2  o1n   vbn   fn   vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=20
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* cascoded top sources, 100 uA
-xmts1  up    ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=20
+* top current from 4.2 kohm resistors behind PMOS cascodes (100 uA at tt):
+* 0.7 nV/rtHz a side against about 1.3 for a PMOS source of the same current
+xrt1   vdd   up    vss  sky130_fd_pr__res_high_po_1p41 l=17.2
+xrt2   vdd   un    vss  sky130_fd_pr__res_high_po_1p41 l=17.2
+xmcp1  o1p   vbp   up   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmts2  un    ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=20
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcp1  o1p   vbp   up   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=20
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcp2  o1n   vbp   un   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=20
+xmcp2  o1n   vbp   un   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* first-stage common mode: 150 kohm each, above the cascoded output resistance
+* ------------------------------------------------------------------------------
+* First-stage common mode
+* ------------------------------------------------------------------------------
+* The o1 common mode (g1cm) is held at vr1, the gate voltage of one driver
+* finger at the drivers' own density, by an integrator on the cascode gates.
+* The cascode gates move the fold voltage and with it the resistor sink
+* current, which absorbs the tail loss at ss_n40C_1v62 and the resistor
+* spread. The drivers therefore keep their design current, and the noise of
+* this loop is common mode.
 xrs1p  o1p   g1cm  vss  sky130_fd_pr__res_high_po_0p35 l=149.8
 xrs1n  o1n   g1cm  vss  sky130_fd_pr__res_high_po_0p35 l=149.8
+
+* driver finger at 25 uA
+xmrid  vr1   ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrd   vr1   vr1   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* 40 uA comparison at vbn, integrated on the cascode gates (about 2 pF).
+* With 10 uA the loop was slow enough to cost the output common-mode loop
+* its margin (37 deg at ss_n40C_1v62). Long devices and a PMOS diode of low
+* Vsg keep xmsen saturated, which held g1cm 36 mV above vr1 before.
+xmsen  cmd   g1cm  vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmref  vbn   vr1   vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpd   cmd   cmd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=6
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpm   vbn   cmd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=6
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* drivers 1.4 times the fold sinks at the same gate voltage: 420 uA
-xmdrp  outp  o1p   vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=7
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdrn  outn  o1n   vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=7
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* drivers, 15 fingers at the density of xmrd: 375 uA, which leaves the CMFB
+* sinks about 200 uA and the output common mode within 10 mV of vcm
+xmdrp  outp  o1p   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=15
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmdrn  outn  o1n   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=15
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * 565 uA sources, equal to driver plus sink at balance
 xmsrp  outp  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=113
@@ -93,9 +121,18 @@ xmskp  outp  gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=10
 xmskn  outn  gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=10
 + ad=0.36 as=0.36 pd=3.08 ps=3.08
 
-* compensation into the fold nodes
-xccp   outp  fp    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=3
-xccn   outn  fn    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=3
+* ------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------
+* 6.3 pF into the PMOS cascode sources, whose node is low in resistance and
+* capacitance. The fold nodes carry the pair and cascode capacitance (about
+* 3 pF) and put a pole near the crossover. The 3 pF across the o1 nodes
+* takes the loop gain down above 50 MHz, where the cascode compensation
+* alone no longer sets it. Without it the margin at ss_85C_1v62 was
+* under 10 deg.
+xccp   outp  up    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=7
+xccn   outn  un    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=7
+xco1   o1p   o1n   sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
@@ -122,18 +159,21 @@ xmcdg  gcm   gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-cw_tail  tail  vss 10f
-cw_fp    fp    vss 10f
-cw_fn    fn    vss 10f
-cw_o1p   o1p   vss 10f
-cw_o1n   o1n   vss 10f
+cw_tail  tail  vss 40f
+cw_fp    fp    vss 30f
+cw_fn    fn    vss 30f
+cw_o1p   o1p   vss 15f
+cw_o1n   o1n   vss 15f
+cw_up    up    vss 10f
+cw_un    un    vss 10f
 cw_g1cm  g1cm  vss 5f
 cw_outp  outp  vss 20f
 cw_outn  outn  vss 20f
 cw_cms   cms   vss 5f
 cw_ctail ctail vss 5f
 cw_gcm   gcm   vss 10f
-cw_vbn   vbn   vss 5f
+cw_vbn   vbn   vss 20f
 cw_vbp   vbp   vss 5f
+cw_vr1   vr1   vss 5f
 cw_ibias ibias vss 20f
 .ends gopiq_ota
