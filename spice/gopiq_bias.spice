@@ -8,8 +8,9 @@
 * ------------------------------------------------------------------------------
 * 4/2 units, long channel for output resistance at 10 uA
 xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbi  ibi  iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbq  ibq  iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* TIA biases, 40 uA each, four units for I/Q matching
+xmbi  ibi  iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbq  ibq  iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbc  ibc  iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
@@ -37,7 +38,7 @@ xrb5  b4   vss vss sky130_fd_pr__res_high_po_1p41 l=9.65
 
 * The hold clamps dump the mixer channel charge into vcm at power-up, so the
 * reference is decoupled with about 7 pF to keep the dip short.
-xcvcm vcm  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+xcvcm vcm  vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4 mult=4
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

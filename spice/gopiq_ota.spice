@@ -12,8 +12,11 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* 4/0.5 PMOS unit at 5 uA, shared by every PMOS source
-xmbias ibias ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2
+* 4/0.5 PMOS unit at 5 uA, shared by every PMOS source. 40 uA into eight
+* units: the I and Q tails follow this diode, and a 2-unit diode at 10 uA
+* mismatched them by 4%, which moved Q/I by 0.4 degrees through the loop
+* gain at 1 MHz.
+xmbias ibias ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=8 mult=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS reference
@@ -34,16 +37,16 @@ xmbp2  vbp   nref  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 * First stage, folded cascode with resistor sinks
 * ------------------------------------------------------------------------------
 * 800 uA tail, 0.36 V left for it at ss_n40C_1v62 (704 uA there)
-xmtail tail  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=160
+xmtail tail  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=160 mult=160
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 640 fingers of 1/0.15, 96 um2 a side: the narrow short PMOS has the lowest
 * threshold in the kit, and 0.86 V of Vsg at ss_n40C_1v62 leaves the tail its
 * headroom. At 383 uA, gm 4.8 mS and 1.9 nV/rtHz a side (ss_85C_1v62), flicker
 * 15% of it. Wells tied to the tail.
-xmin1  fp    inp   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=640
+xmin1  fp    inp   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=640 mult=640
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmin2  fn    inn   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=640
+xmin2  fn    inn   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=640 mult=640
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fold sinks, about 1 kohm (0.47 V at tt): no flicker noise
@@ -54,18 +57,18 @@ xrf2   fn    vss   vss  sky130_fd_pr__res_high_po_5p73 l=15.6
 * the input divided by gm(pair) times the fold resistance, about 3, so area
 * and current are bought here; a larger cascode lowers the fold-node pole and
 * costs phase margin. The gates are the first-stage common-mode control.
-xmcn1  o1p   vbn   fp   vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=20
+xmcn1  o1p   vbn   fp   vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=20 mult=20
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcn2  o1n   vbn   fn   vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=20
+xmcn2  o1n   vbn   fn   vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=20 mult=20
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * top current from 4.2 kohm resistors behind PMOS cascodes (100 uA at tt):
 * 0.7 nV/rtHz a side against about 1.3 for a PMOS source of the same current
 xrt1   vdd   up    vss  sky130_fd_pr__res_high_po_1p41 l=17.2
 xrt2   vdd   un    vss  sky130_fd_pr__res_high_po_1p41 l=17.2
-xmcp1  o1p   vbp   up   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24
+xmcp1  o1p   vbp   up   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24 mult=24
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcp2  o1n   vbp   un   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24
+xmcp2  o1n   vbp   un   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24 mult=24
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
@@ -81,7 +84,7 @@ xrs1p  o1p   g1cm  vss  sky130_fd_pr__res_high_po_0p35 l=149.8
 xrs1n  o1n   g1cm  vss  sky130_fd_pr__res_high_po_0p35 l=149.8
 
 * driver finger at 25 uA
-xmrid  vr1   ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5
+xmrid  vr1   ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 mult=5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrd   vr1   vr1   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5
 + ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -94,9 +97,9 @@ xmsen  cmd   g1cm  vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmref  vbn   vr1   vss  vss  sky130_fd_pr__nfet_01v8 w=3 l=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpd   cmd   cmd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=6
+xmpd   cmd   cmd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=6 mult=6
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpm   vbn   cmd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=6
+xmpm   vbn   cmd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=6 mult=6
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
@@ -104,21 +107,21 @@ xmpm   vbn   cmd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=6
 * ------------------------------------------------------------------------------
 * drivers, 15 fingers at the density of xmrd: 375 uA, which leaves the CMFB
 * sinks about 200 uA and the output common mode within 10 mV of vcm
-xmdrp  outp  o1p   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=15
+xmdrp  outp  o1p   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=15 mult=15
 + ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmdrn  outn  o1n   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=15
+xmdrn  outn  o1n   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 m=15 mult=15
 + ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * 565 uA sources, equal to driver plus sink at balance
-xmsrp  outp  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=113
+xmsrp  outp  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=113 mult=113
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsrn  outn  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=113
+xmsrn  outn  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=113 mult=113
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CMFB sinks, 10 times the CMFB diode: 200 uA nominal, 1 mA at full steer
-xmskp  outp  gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=10
+xmskp  outp  gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=10 mult=10
 + ad=0.36 as=0.36 pd=3.08 ps=3.08
-xmskn  outn  gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=10
+xmskn  outn  gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=10 mult=10
 + ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * ------------------------------------------------------------------------------
@@ -130,8 +133,8 @@ xmskn  outn  gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=10
 * takes the loop gain down above 50 MHz, where the cascode compensation
 * alone no longer sets it. Without it the margin at ss_85C_1v62 was
 * under 10 deg.
-xccp   outp  up    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=7
-xccn   outn  un    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=7
+xccp   outp  up    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=7 mult=7
+xccn   outn  un    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=7 mult=7
 xco1   o1p   o1n   sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
 * ------------------------------------------------------------------------------
@@ -145,13 +148,13 @@ xrcn   outn  cms   vss  sky130_fd_pr__res_high_po_0p35 l=39.2
 xcsp   outp  cms   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcsn   outn  cms   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-xmctl  ctail ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=20
+xmctl  ctail ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=20 mult=20
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcse  cdump cms   ctail ctail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=144
+xmcse  cdump cms   ctail ctail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=144 mult=144
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcrf  gcm   vcm   ctail ctail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=36
+xmcrf  gcm   vcm   ctail ctail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=36 mult=36
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcdd  cdump cdump vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=4
+xmcdd  cdump cdump vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=4 mult=4
 + ad=0.36 as=0.36 pd=3.08 ps=3.08
 xmcdg  gcm   gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 + ad=0.36 as=0.36 pd=3.08 ps=3.08

@@ -8,8 +8,8 @@ xota vdd vss inp inn outp outn vcm ibias gopiq_ota
 xfb  vdd vss inp inn outp outn g5 g4 g3 g2 g1 g0 gopiq_gaintrim rscale={rscale}
 
 * 21.2 pF, pole at 2.5 MHz with Rt = 3.0 kohm
-xcfp inp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
-xcfn inn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
+xcfp inp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12 mult=12
+xcfn inn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12 mult=12
 
 * ------------------------------------------------------------------------------
 * Input clamp

@@ -7,9 +7,9 @@
 * Series devices
 * ------------------------------------------------------------------------------
 * 24 x 10/0.15 each, 6.3 ohm for the pair at tt against 8
-xmsa pad on mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=24
+xmsa pad on mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=24 mult=24
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsb mid on com vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=24
+xmsb mid on com vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=24 mult=24
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
@@ -17,7 +17,7 @@ xmsb mid on com vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=24
 * ------------------------------------------------------------------------------
 * 2 x 10/0.15, about 75 ohm from the middle node to ground when off,
 * which gives 60 dB of isolation
-xmsh mid on_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2
+xmsh mid on_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 mult=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
