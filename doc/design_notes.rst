@@ -248,6 +248,79 @@ coupling capacitors unsettled, so the TIA inputs sat near 0 V. The
 T-switch is now fed from a voltage through 100 Ohm, and the bench turns
 the fallback off so that a failed operating point stops the run.
 
+3.11 Gain trim short of the bench error and its mismatch
+--------------------------------------------------------
+
+The first TIA-pair mismatch run (30 samples at tt, tia_mismatch bench) gave
+a Q/I gain sigma of 1.0%, while the gain trim reached only -6.4% to +5.9% of
+|Q/I| at 1 MHz and the bench error already took 4.3% of the upper side.
+The 1.41 um output arms of the T network were the largest term: their heads
+and bodies each mismatch by about 0.7%, and the T network passes 0.9 of it
+to Rt. The arms and the fixed shunt are now pairs of 5.73 um resistors, and
+Rt spans 2700 to 3300 Ohm over the codes (-8% to +8% of |Q/I| at 1 MHz,
+0.17 to 0.27% per code).
+
+3.12 Mismatch of m-copied devices
+---------------------------------
+
+The kit divides each device's mismatch draw by the square root of its own
+mult parameter, which an instance's m does not set. The OTA's input pair
+of 640 copies of 1/0.15 therefore drew the offset of a single finger, and
+the TIA outputs showed offsets of 245 mV sigma (an OTA offset of about
+20 mV times the DC noise gain of 12). Every m-copied device outside the
+drawn sign detector now carries mult equal to m, which gives the sigma of
+m independent copies. With it the TIA output offsets are 11 and 9 mV sigma.
+Note that the DC noise gain is near 13 in the receiver too: 2 mV at the I
+OTA's input moved the I output by 27 mV in a tt transient of the whole
+receive path.
+
+3.13 I and Q tails from small bias diodes
+-----------------------------------------
+
+After the OTA rework the Q/I phase sigma from TIA mismatch was 0.55 degrees.
+About 0.4 degrees came from the I and Q tail currents, which follow 10 uA
+diodes of two 4/0.5 units and 4/2 NMOS mirrors, about 4% apart: the loop gain
+at 1 MHz, and with it the lag of each TIA, follows the tail. The TIA biases
+are now 40 uA into eight units, from mirrors of four units, and the phase
+sigma is 0.43 degrees and the gain sigma 0.39%.
+
+3.14 Phase trim also moves the gain
+-----------------------------------
+
+Three attempts were made on the trim_rotation row (at most 0.01% of |Q/I|
+per phase code). The I TIA's output lags its ideal by its loop gain at
+1 MHz, which the ladder's R*C = Rt*Cf does not copy.
+
+1. Old OTA, ladder R*C = 1.3 Rt*Cf: 0.0002% at tt, from 0.024%.
+2. Reworked OTA, whose lag is about twice as large and spreads more over
+   the corners, R*C = Rt*Cf: 0.035 to 0.053%.
+3. Reworked OTA, R*C = 1.6 Rt*Cf: 0.001 to 0.021%. The lag falls with the
+   loop gain (most at ss_85C_1v62) while the ladder's lead grows with the
+   resistor and capacitor corners (most at ff_n40C_1v98), so no single
+   ratio meets 0.01% at both.
+
+The row stays pending at 0.021% (ss_85C_1v62). It also widened the phase
+trim to -5.0 to +5.0 degrees at 1 MHz.
+
+3.15 Phase trim cover
+---------------------
+
+The trim_cover_phase row asks that the phase trim keep 1% (of a radian)
+beyond the mean need less 3 sigma of TIA mismatch. Its bench applies the
+whole 3 degrees of LO skew to the Q input current, so the mean need at tt
+is 4.3 degrees: the skew, and about 1.1 degrees from the Q pole that the 5%
+resistor error moves (trims bench at mid codes). Three attempts:
+
+1. Reworked OTA as first built: -2.7% (phase sigma 0.55 degrees).
+2. Ladder lead of 3.14, which widens the range to 5.0 degrees: -1.8%.
+3. 40 uA I/Q biases of 3.13: -1.1% (mean 1.2%, sigma 0.77%).
+
+The row stays pending. In run C the whole receiver read a phase error of
+2.65 degrees at tt at mid codes, so the bench's full 3 degrees of skew is
+about 1.4 degrees more than the mixer passes on. The model will take the
+mixer's phase error from a transient with the skewed LO and settle which
+need is right.
+
 4. Receive path
 ===============
 
