@@ -1,24 +1,27 @@
 gopiq out-of-band IIP3: tones at LO + 10 MHz and LO + 19 MHz, IM3 at the 1 MHz IF
 * ==============================================================================
-* linearity.sp  Two-tone IM3 at two levels and in-band gain
+* linearity.sp  Two-tone IM3, no-tone floor and in-band gain
 * ==============================================================================
-* One receiver in receive mode sees three segments at the antenna port: two
-* tones at -28 dBm each, the same tones at -25 dBm, then one tone at
-* LO + 1 MHz and -40 dBm for the in-band gain. Segments are joined by 100 ns
-* ramps and each is fitted over one whole 1 us period after 300 ns of
-* settling (800 ns after start-up), so the transients stay out of the IM3
-* bin.
+* One receiver runs four transients of 1.6 us from its operating point: no
+* tone, two tones at -28 dBm, two tones at -25 dBm, and one in-band tone at
+* LO + 1 MHz and -40 dBm. Each run is fitted over the same 1 us window, so the
+* no-tone run shows the floor of the IM3 bin on the same time points.
 *
-* IM3 at these levels is tens of microvolts at the outputs. At the default
-* reltol of 1e-3 the solver leaves a floor near 0.1 mV in every 1 MHz bin,
-* so this deck runs at reltol 1e-4, and gopiq.linearity prints no IIP3
-* unless IM3 rises near 3 dB per dB between the two levels.
+* The step is fixed at 1/64 of the LO period and the truncation-error control
+* is switched off with a large trtol. Every LO period is then computed on the
+* same grid, so the solver's error repeats with the LO and stays out of the
+* 1 MHz bin. With adaptive steps at reltol 1e-4 the no-tone bin read 3 to
+* 10 uV. Gear integration is used because the trapezoidal rule on a fixed
+* grid gave IM3 that jumped between 20 and 72 uV with the grid.
+*
+* Tones rise over 250 ns on a raised cosine. A tone switched on at once leaves
+* a tail of its 118 mV output that decays with the 63 ns TIA pole and still
+* held about 10 uV at the window.
 *
 * The TIA outputs are loaded by 0.8 pF MIM caps in place of the sign
-* detector. The sign detector more than doubles the CPU time of this 4.6 us
-* run, and its 8 MHz sampling moves no product of the 10 and 19 MHz tones to
+* detector. Its 8 MHz sampling moves no product of the 10 and 19 MHz tones to
 * 1 MHz.
-.options reltol=1e-4
+.options reltol=1e-4 trtol=1e4 method=gear
 .param tlo      = {1/432.92e6}
 .param flo      = 432.92e6
 .param flow     = {flo+10e6}
@@ -27,21 +30,18 @@ gopiq out-of-band IIP3: tones at LO + 10 MHz and LO + 19 MHz, IM3 at the 1 MHz I
 .param emflow   = 25.1785e-3
 .param emfhigh  = 35.5656e-3
 .param emfgain  = 6.32456e-3
-.param lowstart  = 0.8u
-.param lowstop   = 1.8u
-.param highstart = 2.2u
-.param highstop  = 3.2u
-.param gainstart = 3.6u
-.param gainstop  = 4.6u
-.csparam emflow    = {emflow}
-.csparam emfhigh   = {emfhigh}
-.csparam emfgain   = {emfgain}
-.csparam lowstart  = {lowstart}
-.csparam lowstop   = {lowstop}
-.csparam highstart = {highstart}
-.csparam highstop  = {highstop}
-.csparam gainstart = {gainstart}
-.csparam gainstop  = {gainstop}
+.param rampstart   = 0
+.param ramptime    = 250n
+.param windowstart = 0.6u
+.param windowstop  = 1.6u
+.param tstep       = {tlo/64}
+.csparam flo         = {flo}
+.csparam emflow      = {emflow}
+.csparam emfhigh     = {emfhigh}
+.csparam emfgain     = {emfgain}
+.csparam windowstart = {windowstart}
+.csparam windowstop  = {windowstop}
+.csparam tstep       = {tstep}
 
 vdd   vdd   0 {vdd}
 vddlo vddlo 0 {vdd}
@@ -56,36 +56,34 @@ blo0    lo0_s    0 v={lophase(0)}
 blo90   lo90_s   0 v={lophase(tlo/4)}
 blo180  lo180_s  0 v={lophase(tlo/2)}
 blo270  lo270_s  0 v={lophase(3*tlo/4)}
+
+vhold hold_s 0 pulse({vdd} 0 20n 1n 1n 10u 20u)
+
+* ------------------------------------------------------------------------------
+* Antenna EMF
+* ------------------------------------------------------------------------------
+* Peak EMFs are the values of vtwo and vgain, which alter sets between runs.
+* The B-sources name their parameters bare, because brace expressions inside
+* a B-source formula are evaluated wrongly.
+vtwo  two  0 0
+vgain gain 0 0
+bramp ramp 0 v = 0.5*(1 - cos(pi*min(max((time - rampstart)/ramptime, 0), 1)))
+bant ant_s 0 v = v(ramp)*(v(two)*(sin(2*pi*flow*time) + sin(2*pi*fhigh*time))
++ + v(gain)*sin(2*pi*fgain*time))
+rant ant_s ant 50
+rcal cal   0   50
+
+* ------------------------------------------------------------------------------
+* Receiver, codes at mid scale
+* ------------------------------------------------------------------------------
 rlo0   lo0_s   lo0   50
 rlo90  lo90_s  lo90  50
 rlo180 lo180_s lo180 50
 rlo270 lo270_s lo270 50
+rhold  hold_s  hold  1k
+rmode  mode    0     1k
+iiref  vdd     iref  10u
 
-vhold hold_s 0 pulse({vdd} 0 20n 1n 1n 10u 20u)
-rhold hold_s hold 1k
-vmode mode_s 0 0
-rmode mode_s mode 1k
-
-iiref vdd iref 10u
-
-* ------------------------------------------------------------------------------
-* Antenna port
-* ------------------------------------------------------------------------------
-* Segment envelopes. The B-source names its parameters bare, because brace
-* expressions inside its formula are evaluated wrongly.
-vwlow  wlow  0 pwl(0 1 {lowstop} 1 {lowstop+100n} 0)
-vwhigh whigh 0 pwl(0 0 {lowstop} 0 {lowstop+100n} 1 {highstop} 1 {highstop+100n} 0)
-vwgain wgain 0 pwl(0 0 {highstop} 0 {highstop+100n} 1)
-bant ant_s 0 v = (emflow*v(wlow) + emfhigh*v(whigh))
-+ * (sin(2*pi*flow*time) + sin(2*pi*fhigh*time))
-+ + emfgain*v(wgain)*sin(2*pi*fgain*time)
-rant ant_s ant 50
-vcal cal_s 0 0
-rcal cal_s cal 50
-
-* ------------------------------------------------------------------------------
-* Receive path, codes at mid scale
-* ------------------------------------------------------------------------------
 xbias vdd 0 iref vcm ibi ibq ibc gopiq_bias
 xrx vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 mode hold
 + vdd 0 0 0 0 0 vdd 0 0 0 0 0
@@ -104,23 +102,44 @@ xcqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .control
 set num_threads=1
-save v(ip) v(in) v(qp) v(qn)
-tran 10p 4.6u 0 50p
-let out_i = v(ip) - v(in)
-let out_q = v(qp) - v(qn)
 set wr_singlescale
 set wr_vecnames
-wrdata linearity_waves.txt out_i out_q
+save v(ip) v(in) v(qp) v(qn)
+
+* one run per record, each from its own operating point
+tran $&tstep $&windowstop 0 $&tstep
+let out_i = v(ip) - v(in)
+let out_q = v(qp) - v(qn)
+wrdata linearity_floor.txt out_i out_q
+
+alter vtwo = $&emflow
+tran $&tstep $&windowstop 0 $&tstep
+let out_i = v(ip) - v(in)
+let out_q = v(qp) - v(qn)
+wrdata linearity_low.txt out_i out_q
+
+alter vtwo = $&emfhigh
+tran $&tstep $&windowstop 0 $&tstep
+let out_i = v(ip) - v(in)
+let out_q = v(qp) - v(qn)
+wrdata linearity_high.txt out_i out_q
+
+alter vtwo = 0
+alter vgain = $&emfgain
+tran $&tstep $&windowstop 0 $&tstep
+let out_i = v(ip) - v(in)
+let out_q = v(qp) - v(qn)
+wrdata linearity_gain.txt out_i out_q
+
 echo "im3_hz 1e6" > linearity_settings.txt
+echo "blocker_low_hz 10e6" >> linearity_settings.txt
+echo "blocker_high_hz 19e6" >> linearity_settings.txt
+echo "lo_hz $&flo" >> linearity_settings.txt
+echo "window_start_s $&windowstart" >> linearity_settings.txt
+echo "window_stop_s $&windowstop" >> linearity_settings.txt
 echo "low_emf_v $&emflow" >> linearity_settings.txt
-echo "low_start_s $&lowstart" >> linearity_settings.txt
-echo "low_stop_s $&lowstop" >> linearity_settings.txt
 echo "high_emf_v $&emfhigh" >> linearity_settings.txt
-echo "high_start_s $&highstart" >> linearity_settings.txt
-echo "high_stop_s $&highstop" >> linearity_settings.txt
 echo "gain_emf_v $&emfgain" >> linearity_settings.txt
-echo "gain_start_s $&gainstart" >> linearity_settings.txt
-echo "gain_stop_s $&gainstop" >> linearity_settings.txt
 rusage time
 .endc
 .end

@@ -228,6 +228,42 @@ close to IM3 outputs of 15 to 68 uV for a valid slope. gopiq.linearity prints
 no IIP3 unless both outputs show a slope between 2.5 and 3.5 dB per dB, so
 the iip3 row reads as not measured.
 
+4.4 What filled the IM3 bin
+---------------------------
+
+Three things besides IM3 filled the 1 MHz bin of the old bench. They were
+found with the receiver at tt and -25 dBm tones, fitted over 1 us windows
+slid in 100 ns steps.
+
+- Adaptive steps give every LO period its own grid, so the solver's error
+  does not repeat with the LO and spreads into the 1 MHz bin. With no tone
+  the bin read 150 to 500 uV at reltol 1e-3 and 3 to 10 uV at 1e-4, against
+  IM3 of 20 to 60 uV.
+- Tones switched on at once leave a tail of their 118 mV output that decays
+  with the 63 ns TIA pole. The even-order shift of the input common mode
+  (about 3 mV) settles with about 130 ns. A window opened 300 ns after the
+  switch-on read 347 uV, and one opened 400 ns after read 72 uV.
+- A 1 us window holds 432.92 LO periods, so LO ripple leaks into the bin.
+  At the TIA inputs this gave about 3 uV.
+
+The bench now runs one transient per record (no tone, two tones at -28 dBm
+and at -25 dBm, and the in-band tone) on a fixed step of 1/64 LO period with
+the truncation-error control switched off, so every LO period is computed
+on the same grid. The tones rise on a 250 ns raised cosine, the window opens
+at 0.6 us, and every record is averaged over one LO period before the fit.
+The no-tone record then reads about 0.1 uV.
+
+A fixed grid is itself a distortion. The trapezoidal rule gave 72, 20, 63
+and 42 uV of IM3 on out_i on grids of 1/48, 1/64, 1/96 and 1/128 LO
+period. Gear integration converges steadily, with 37 uV at 1/64 and 41 uV at
+1/128, against 44 uV from adaptive steps at reltol 1e-5. At 1/64 the bench
+therefore reads IM3 about 1.7 dB low and IIP3 about 0.9 dB high at tt. The
+no-tone record cannot show this error, because it needs the tones.
+
+Four receivers side by side in one transient cost 1.65 times as much per
+receiver as one receiver alone (12.8 CPU minutes at tt), so the four records
+run one after the other from their own operating points.
+
 5. Tool traps
 =============
 

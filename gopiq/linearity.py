@@ -3,12 +3,13 @@
 # ==============================================================================
 """Input-referred IM3 and IIP3 of the two-tone test, per output.
 
-The linearity bench writes linearity_waves.txt with the time and the
-differential outputs out_i and out_q, and linearity_settings.txt with the IM3
-frequency (im3_hz) and three segments, each with the peak EMF of its tones
-and its fit window: low and high (two tones each) and gain (one in-band tone
-at the IM3 frequency). IM3 is referred to the input by the in-band gain of
-the same output, and every level is an available power into 50 ohm.
+The linearity bench writes one file per run, linearity_RECORD.txt with the
+time and the differential outputs out_i and out_q, for the records floor (no
+tone), low and high (two tones) and gain (one in-band tone at the IM3
+frequency). linearity_settings.txt holds the IM3 and blocker frequencies, the
+LO frequency, the fit window shared by all runs and the peak EMF of each
+record's tones. IM3 is referred to the input by the in-band gain of the same
+output, and every level is an available power into 50 ohm.
 """
 
 import math
@@ -16,14 +17,16 @@ import os
 import sys
 from pathlib import Path
 
-from gopiq.rf_waveforms import available_dbm, read_settings, read_wrdata, tone_amplitude
+from gopiq.rf_waveforms import (available_dbm, period_average, read_settings, read_wrdata,
+                                tone_amplitude)
 
 OUTPUTS = ("i", "q")
-COLUMN_NAMES = tuple(f"out_{name}" for name in OUTPUTS)
-SEGMENTS = ("low", "high", "gain")
+RECORDS = ("floor", "low", "high", "gain")
+COLUMN_NAMES = tuple(f"out_{output}" for output in OUTPUTS)
+SETTINGS = ("im3_hz", "blocker_low_hz", "blocker_high_hz", "lo_hz", "window_start_s",
+            "window_stop_s", "low_emf_v", "high_emf_v", "gain_emf_v")
 SLOPE_RANGE = (2.5, 3.5)
-SETTINGS = ("im3_hz",) + tuple(f"{segment}_{key}" for segment in SEGMENTS
-                               for key in ("emf_v", "start_s", "stop_s"))
+FLOOR_MARGIN_DB = 20.0
 
 
 def iip3_dbm(tone_dbm, im3_input_dbm):
@@ -38,48 +41,83 @@ def slope(low_dbm, high_dbm, low_db, high_db):
     return (high_db - low_db) / (high_dbm - low_dbm)
 
 
-def check_slopes(figures):
-    """Raise unless IM3 of every output rises near 3 dB per dB."""
+def problems(figures):
+    """What keeps the IM3 bins from giving an IIP3, as a list of sentences."""
+    found = []
     low, high = SLOPE_RANGE
-    wrong = {output: figures[f"im3_slope_{output}"] for output in OUTPUTS
-             if not low <= figures[f"im3_slope_{output}"] <= high}
-    if wrong:
-        text = ", ".join(f"{output} {value:.2f}" for output, value in wrong.items())
-        raise ValueError(f"IM3 slope outside {low} to {high} dB/dB ({text}): "
-                         "the 1 MHz bin does not hold third-order products")
+    for output in OUTPUTS:
+        value = figures[f"im3_slope_{output}"]
+        if not low <= value <= high:
+            found.append(f"IM3 of {output} rises {value:.2f} dB/dB, outside {low} to {high}")
+        margin = figures[f"floor_margin_{output}_db"]
+        if not margin >= FLOOR_MARGIN_DB:
+            found.append(f"IM3 of {output} stands {margin:.1f} dB over the no-tone floor, "
+                         f"under {FLOOR_MARGIN_DB:.0f} dB")
+    return found
 
 
 def measure(directory):
     directory = Path(directory)
     settings = read_settings(directory / "linearity_settings.txt", SETTINGS)
-    waves = read_wrdata(directory / "linearity_waves.txt", ("time",) + COLUMN_NAMES)
-    frequency = settings["im3_hz"]
+    start = settings["window_start_s"]
+    stop = settings["window_stop_s"]
+    if not 0 < settings["im3_hz"] < settings["lo_hz"]:
+        raise ValueError("the IM3 frequency must lie between 0 and the LO frequency")
 
-    def amplitude(output, segment):
-        return tone_amplitude(waves["time"], waves[f"out_{output}"], frequency,
-                              settings[f"{segment}_start_s"], settings[f"{segment}_stop_s"])
+    # LO ripple and its harmonics leak into a window of a fractional number of
+    # LO periods, so every record is averaged over one LO period first
+    smooth = {}
+    for record in RECORDS:
+        waves = read_wrdata(directory / f"linearity_{record}.txt", ("time",) + COLUMN_NAMES)
+        for output in OUTPUTS:
+            smooth[output, record] = period_average(waves["time"], waves[f"out_{output}"],
+                                                    1.0 / settings["lo_hz"])
 
-    tone_dbm = {segment: available_dbm(settings[f"{segment}_emf_v"] / 2.0)
-                for segment in ("low", "high")}
+    def amplitude(output, record, frequency):
+        return tone_amplitude(*smooth[output, record], frequency, start, stop,
+                              settings["im3_hz"])
+
+    tone_dbm = {level: available_dbm(settings[f"{level}_emf_v"] / 2.0)
+                for level in ("low", "high")}
+    blockers = (settings["blocker_low_hz"], settings["blocker_high_hz"])
     figures = {}
     iip3 = {}
-    slopes = {}
     for output in OUTPUTS:
-        gain = amplitude(output, "gain") / (settings["gain_emf_v"] / 2.0)
-        im3_db = {}
-        for segment in ("low", "high"):
-            im3 = amplitude(output, segment)
-            im3_db[segment] = 20.0 * math.log10(im3)
-            referred = available_dbm(im3 / gain)
-            figures[f"iip3_{output}_{segment}_dbm"] = iip3_dbm(tone_dbm[segment], referred)
-        iip3[output] = figures[f"iip3_{output}_high_dbm"]
-        slopes[output] = slope(tone_dbm["low"], tone_dbm["high"], im3_db["low"], im3_db["high"])
-        figures[f"im3_slope_{output}"] = slopes[output]
+        gain = amplitude(output, "gain", settings["im3_hz"]) / (settings["gain_emf_v"] / 2.0)
+        if not gain > 0:
+            raise ValueError(f"no in-band tone in the gain record of {output}")
+        floor = amplitude(output, "floor", settings["im3_hz"])
         figures[f"gain_{output}_db"] = 20.0 * math.log10(gain)
+        figures[f"floor_{output}_uv"] = floor * 1e6
+
+        im3 = {}
+        for level in ("low", "high"):
+            im3[level] = amplitude(output, level, settings["im3_hz"])
+            if not im3[level] > 0:
+                raise ValueError(f"no IM3 in the {level} record of {output}")
+            figures[f"im3_{output}_{level}_uv"] = im3[level] * 1e6
+            referred = available_dbm(im3[level] / gain)
+            figures[f"iip3_{output}_{level}_dbm"] = iip3_dbm(tone_dbm[level], referred)
+        iip3[output] = figures[f"iip3_{output}_high_dbm"]
+        figures[f"im3_slope_{output}"] = slope(tone_dbm["low"], tone_dbm["high"],
+                                               20.0 * math.log10(im3["low"]),
+                                               20.0 * math.log10(im3["high"]))
+        if not floor > 0:
+            raise ValueError(f"the floor record of {output} is empty")
+        figures[f"floor_margin_{output}_db"] = 20.0 * math.log10(min(im3.values()) / floor)
+
+        # gain of each blocker from the low to the high level, 0 dB while linear
+        steps = []
+        for frequency in blockers:
+            low_out, high_out = (amplitude(output, level, frequency) for level in ("low", "high"))
+            steps.append(20.0 * math.log10(high_out / low_out)
+                         - (tone_dbm["high"] - tone_dbm["low"]))
+        figures[f"compression_{output}_db"] = min(steps)
 
     worst = min(OUTPUTS, key=iip3.get)
     figures["iip3_dbm"] = iip3[worst]
-    figures["im3_slope"] = slopes[worst]
+    figures["im3_slope"] = figures[f"im3_slope_{worst}"]
+    figures["floor_margin_db"] = min(figures[f"floor_margin_{output}_db"] for output in OUTPUTS)
     return figures
 
 
@@ -92,11 +130,10 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
-    # IIP3 is printed only where the bin holds IM3
-    try:
-        check_slopes(figures)
-    except ValueError as error:
-        sys.exit(f"linearity: {error}")
+    # IIP3 is printed only where the bins hold IM3 well above the floor
+    found = problems(figures)
+    if found:
+        sys.exit("linearity: " + "; ".join(found))
     print(f"iip3_dbm = {iip3:.4f}")
 
 

@@ -125,6 +125,31 @@ def tone_amplitude(time, signal, frequency, start, stop=None, base_frequency=Non
     return abs(tone_phasor(time, signal, frequency, start, stop, base_frequency))
 
 
+def period_average(time, signal, period):
+    """Running mean over one period, ending at each time point.
+
+    The mean nulls the tone of that period and all its harmonics, and scales a
+    tone of frequency f by sinc(f period). Points of the first period are
+    dropped, so the result starts at time[0] + period.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise ValueError("time and signal must be one-dimensional and equal in length")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise strictly")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    if time[-1] - time[0] <= period:
+        raise ValueError("record shorter than one period")
+
+    # integral of the piecewise-linear record, read one period apart
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))))
+    kept = time >= time[0] + period
+    ends = time[kept]
+    return ends, (integral[kept] - np.interp(ends - period, time, integral)) / period
+
+
 # ------------------------------------------------------------------------------
 # Levels
 # ------------------------------------------------------------------------------
