@@ -264,6 +264,28 @@ Four receivers side by side in one transient cost 1.65 times as much per
 receiver as one receiver alone (12.8 CPU minutes at tt), so the four records
 run one after the other from their own operating points.
 
+With the floor gone, the slope check still fails at every corner. The table
+below gives the worst output of each corner from the linearity bench at
+commit 97cca7c.
+
+==============  ==========  ==========  ==============  ==============
+Corner          Floor (uV)  Margin (dB)  IM3 slope (q)  IM3 slope (i)
+==============  ==========  ==========  ==============  ==============
+tt_27C_1v80     0.14        36.7        3.91            3.79
+ss_85C_1v62     0.014       56.3        4.34            2.06
+ss_n40C_1v62    0.54        36.0        4.01            3.77
+ff_n40C_1v98    0.70        22.8        1.39            0.76
+==============  ==========  ==========  ==============  ==============
+
+At tt, ss_n40C_1v62 and ff_n40C_1v98 the IM3 phase is the same at both
+levels within 2 degrees, so the bin holds one coherent odd-order product
+and no floor or tail. A slope away from 3 then means that fifth-order terms
+(or the distortion of the fixed grid) are as large as the third-order term
+at -28 and -25 dBm, which fits an IIP3 of +11 to +22 dBm. At ss_85C_1v62 the
+phase turns by about 170 degrees between the levels, and a 2.2 us run of the
+-28 dBm record showed the IM3 phasor drift by 1.5 uV as the window moved,
+against 6 to 9 uV of IM3.
+
 5. Tool traps
 =============
 
