@@ -268,14 +268,14 @@ With the floor gone, the slope check still fails at every corner. The table
 below gives the worst output of each corner from the linearity bench at
 commit 97cca7c.
 
-==============  ==========  ==========  ==============  ==============
-Corner          Floor (uV)  Margin (dB)  IM3 slope (q)  IM3 slope (i)
-==============  ==========  ==========  ==============  ==============
-tt_27C_1v80     0.14        36.7        3.91            3.79
-ss_85C_1v62     0.014       56.3        4.34            2.06
-ss_n40C_1v62    0.54        36.0        4.01            3.77
-ff_n40C_1v98    0.70        22.8        1.39            0.76
-==============  ==========  ==========  ==============  ==============
+==============  ============  =============  ===============  ===============
+Corner          Floor (uV)    Margin (dB)    IM3 slope (q)    IM3 slope (i)
+==============  ============  =============  ===============  ===============
+tt_27C_1v80     0.14          36.7           3.91             3.79
+ss_85C_1v62     0.014         56.3           4.34             2.06
+ss_n40C_1v62    0.54          36.0           4.01             3.77
+ff_n40C_1v98    0.70          22.8           1.39             0.76
+==============  ============  =============  ===============  ===============
 
 At tt, ss_n40C_1v62 and ff_n40C_1v98 the IM3 phase is the same at both
 levels within 2 degrees, so the bin holds one coherent odd-order product
