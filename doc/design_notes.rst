@@ -408,6 +408,21 @@ phase turns by about 170 degrees between the levels, and a 2.2 us run of the
 -28 dBm record showed the IM3 phasor drift by 1.5 uV as the window moved,
 against 6 to 9 uV of IM3.
 
+4.5 IIP3 after the OTA rework
+-----------------------------
+
+With the reworked OTA of section 3 the same bench reads IM3 of 0.5 to
+3.2 mV instead of 10 to 40 uV, slopes of 3.13 to 3.35 dB per dB, floor
+margins of 57 to 87 dB, and an IIP3 of -3.1 dBm (ss_n40C_1v62) to -0.9 dBm,
+against -5 dBm. The old OTA gave +11 to +22 dBm. The cause of the drop was
+not isolated; the plan ties this figure to the loop gain at 10 and 19 MHz,
+which the new compensation changed. The row is met with 1.9 dB to spare at
+ss_n40C_1v62, far less than the plan's estimate of +14 dBm.
+
+At ss_n40C_1v62 the grid was checked once outside CI: 1/48, 1/64 and 1/128
+of the LO period read -2.68, -3.08 and -2.95 dBm. The bench keeps 1/64,
+which agrees with 1/128 within 0.14 dB, under a tenth of the margin.
+
 5. Crossed corners
 ==================
 
