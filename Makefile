@@ -8,7 +8,7 @@ CORNER   ?= tt_27C_1v80
 
 COSIM_SOURCES = rtl/gopiq_cal.sv benches/gopiq_cal_cosim.sv
 
-.PHONY: all deps cosim logic-check test function signoff clean
+.PHONY: all deps cosim logic-check test function layout signoff clean
 
 all: cosim
 
@@ -28,6 +28,15 @@ logic-check:
 	mkdir -p build/logic
 	$(IVERILOG) -g2012 -o build/logic/count.vvp rtl/gopiq_cal.sv tests/logic/gopiq_cal_count_tb.sv
 	vvp -N build/logic/count.vvp
+
+# Sign detector layout
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/gopiq_signdet.gds
+
+build/layout/gopiq_signdet.gds: layout/gopiq_signdet.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gopiq_signdet.tcl < /dev/null
 
 # Logic check and unit tests of the measurement code
 test: deps cosim logic-check

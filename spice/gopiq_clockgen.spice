@@ -114,21 +114,4 @@ xmep evalb c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 xmen evalb c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads, removed when drawn
-* ------------------------------------------------------------------------------
-cw_clk    clk    vss 5f
-cw_clkb   clkb   vss 2f
-cw_c      c      vss 5f
-cw_d4     d4     vss 2f
-cw_d6     d6     vss 3f
-cw_d8     d8     vss 2f
-cw_storeb storeb vss 5f
-cw_trackb trackb vss 2f
-cw_shareb shareb vss 2f
-cw_sharem sharem vss 2f
-cw_store  store  vss 5f
-cw_track  track  vss 5f
-cw_share  share  vss 5f
-cw_evalb  evalb  vss 5f
 .ends gopiq_clockgen

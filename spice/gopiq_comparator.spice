@@ -6,13 +6,19 @@
 * ------------------------------------------------------------------------------
 * Preamp, first stage
 * ------------------------------------------------------------------------------
-* 30 uA tail; 8/0.5 NMOS pair near weak inversion for gm
+* 30 uA tail; 8/0.5 NMOS pair near weak inversion for gm. Each side is two
+* 4/0.5 units, drawn as a common-centroid quad, so each unit draws its own
+* mismatch here too.
 xmt1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=3
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm1a a1 inp t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm1b b1 inn t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm1a1 a1 inp t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1a2 a1 inp t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b1 b1 inn t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1b2 b1 inn t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 30 kOhm loads, gain about 6 at tt, 0.37 V drop leaves the next tail its headroom
 xr1a vdd a1 vss sky130_fd_pr__res_high_po_0p35 l=26.4
 xr1b vdd b1 vss sky130_fd_pr__res_high_po_0p35 l=26.4
@@ -22,10 +28,15 @@ xr1b vdd b1 vss sky130_fd_pr__res_high_po_0p35 l=26.4
 * ------------------------------------------------------------------------------
 xmt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 m=3
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm2a a2 a1 t2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2b b2 b1 t2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* same quad as the first stage
+xm2a1 a2 a1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2a2 a2 a1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2b1 b2 b1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2b2 b2 b1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr2a vdd a2 vss sky130_fd_pr__res_high_po_0p35 l=26.4
 xr2b vdd b2 vss sky130_fd_pr__res_high_po_0p35 l=26.4
 
@@ -46,11 +57,16 @@ xmcb lb store vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 xmlt tl evalb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/0.3 pair; its offset is divided by the preamp gain of 35
-xmla xa la tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlb xb lb tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.3 pair in two 2/0.3 units a side, a common-centroid quad; its offset
+* is divided by the preamp gain of 35
+xmla1 xa la tl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmla2 xa la tl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlb1 xb lb tl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlb2 xb lb tl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpa sa sb xa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb sb sa xb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -101,24 +117,4 @@ xmrn1 outb sab  nr  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xmrn2 nr   out  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads, removed when drawn
-* ------------------------------------------------------------------------------
-cw_t1   t1   vss 3f
-cw_a1   a1   vss 5f
-cw_b1   b1   vss 5f
-cw_t2   t2   vss 3f
-cw_a2   a2   vss 5f
-cw_b2   b2   vss 5f
-cw_la   la   vss 3f
-cw_lb   lb   vss 3f
-cw_tl   tl   vss 2f
-cw_xa   xa   vss 2f
-cw_xb   xb   vss 2f
-cw_sa   sa   vss 2f
-cw_sb   sb   vss 2f
-cw_sab  sab  vss 2f
-cw_sbb  sbb  vss 2f
-cw_outb outb vss 2f
-cw_out  out  vss 5f
 .ends gopiq_comparator

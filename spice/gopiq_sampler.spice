@@ -60,18 +60,4 @@ xmqp bp storeb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xmqn bn storeb vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads, removed when drawn
-* ------------------------------------------------------------------------------
-cw_ap1 ap1 vss 2f
-cw_ap2 ap2 vss 2f
-cw_an1 an1 vss 2f
-cw_an2 an2 vss 2f
-cw_tp1 tp1 vss 3f
-cw_tp2 tp2 vss 3f
-cw_tn1 tn1 vss 3f
-cw_tn2 tn2 vss 3f
-cw_mid mid vss 3f
-cw_bp  bp  vss 5f
-cw_bn  bn  vss 5f
 .ends gopiq_sampler

@@ -58,33 +58,4 @@ xcmpq vdd vss qbn qbp vbn vrefl store evalb sq    gopiq_comparator
 xcmps vdd vss sbn sbp vbn vrefl store evalb ssum  gopiq_comparator
 xcmpd vdd vss dbn dbp vbn vrefl store evalb sdiff gopiq_comparator
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads, removed when drawn
-* ------------------------------------------------------------------------------
-cw_ip    ip    vss 15f
-cw_in    in    vss 15f
-cw_qp    qp    vss 15f
-cw_qn    qn    vss 15f
-cw_clk   clk   vss 5f
-cw_ibias ibias vss 15f
-cw_vbn   vbn   vss 15f
-cw_vrefa vrefa vss 15f
-cw_vrefl vrefl vss 15f
-cw_store store vss 30f
-cw_storeb storeb vss 30f
-cw_track track vss 30f
-cw_share share vss 30f
-cw_evalb evalb vss 30f
-cw_ibp   ibp   vss 3f
-cw_ibn   ibn   vss 3f
-cw_qbp   qbp   vss 3f
-cw_qbn   qbn   vss 3f
-cw_sbp   sbp   vss 3f
-cw_sbn   sbn   vss 3f
-cw_dbp   dbp   vss 3f
-cw_dbn   dbn   vss 3f
-cw_si    si    vss 5f
-cw_sq    sq    vss 5f
-cw_ssum  ssum  vss 5f
-cw_sdiff sdiff vss 5f
 .ends gopiq_signdet

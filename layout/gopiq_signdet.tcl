@@ -1,0 +1,685 @@
+# ==============================================================================
+# gopiq_signdet.tcl  Layout of the sign detector core
+# ==============================================================================
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#       layout/gopiq_signdet.tcl
+# Every cell is built bottom-up from rows of devices. Each row has a channel
+# of metal2 tracks above it for the diffusion, resistor-head and cap-plate
+# terminals and one below it for the gates, one track per net; nets that
+# leave a channel go up and down on metal1 risers at the right of the cell.
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+cd $out_dir
+
+snap internal
+drc off
+
+# ------------------------------------------------------------------------------
+# Rules and pitches (um)
+# ------------------------------------------------------------------------------
+set track_pitch   0.42
+set cap_pitch     0.90
+set riser_pitch   0.42
+set channel_gap   0.40
+set device_gap    0.45
+set contact_pitch 0.29
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+proc u {x} { expr {int(round($x * 200.0))} }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc wire {layer x1 y1 x2 y2 width} {
+    set h [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x2 + $h}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y2 + $h}]
+    }
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via stack centred at (x, y) from metal `from` up to metal `to`
+proc vias {x y from to} {
+    set cut  {1 via1 2 via2 3 via3}
+    set size {1 0.26 2 0.32 3 0.40}
+    set pad  {1 0.26 2 0.56 3 0.60 4 0.60}
+    for {set level $from} {$level < $to} {incr level} {
+        if {$level > $from} { square m$level $x $y [dict get $pad $level] }
+        square [dict get $cut $level] $x $y [dict get $size $level]
+    }
+    if {$to >= 3} { square m$to $x $y [dict get $pad $to] }
+}
+
+proc label_at {name layer x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+}
+
+# ------------------------------------------------------------------------------
+# Devices, drawn relative to the row origin
+# ------------------------------------------------------------------------------
+# Each device proc paints at (x, y0) when asked and returns its width with its
+# terminals: up {net x y} for stubs into the channel above, down for below.
+
+# MOSFET strip: one diffusion, fingers with their gate nets, contacts between
+proc mos {kind x y0 w l gates contacts draw} {
+    global contact_pitch
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    set nf [llength $gates]
+    set pitch [expr {$l + $contact_pitch}]
+    set width [expr {$nf * $pitch + $contact_pitch}]
+    set up {}
+    set down {}
+    if {$draw} { rect $diff $x $y0 [expr {$x + $width}] [expr {$y0 + $w}] }
+
+    # source and drain contacts, metal1 stubs up
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$x + $k * $pitch + 0.145}]
+        set x1 [expr {$cx - 0.085}]
+        set x2 [expr {$cx + 0.085}]
+        set top [expr {$y0 + $w - 0.06}]
+        if {$draw} {
+            rect $cont $x1 [expr {$y0 + 0.06}] $x2 $top
+            rect li $x1 [expr {$y0 - 0.02}] $x2 [expr {$top + 0.08}]
+            rect mcon $x1 [expr {$top - 0.17}] $x2 $top
+            rect m1 [expr {$cx - 0.13}] [expr {$top - 0.23}] [expr {$cx + 0.13}] $top
+        }
+        lappend up [list [lindex $contacts $k] $cx [expr {$top - 0.23}]]
+    }
+
+    # gates, one poly bar and contact for each run of fingers on one net
+    set k 0
+    while {$k < $nf} {
+        set net [lindex $gates $k]
+        set last $k
+        while {$last + 1 < $nf && [lindex $gates [expr {$last + 1}]] eq $net} { incr last }
+        set gx1 [expr {$x + $contact_pitch + $k * $pitch}]
+        set gx2 [expr {$x + $contact_pitch + $last * $pitch + $l}]
+        set gc [expr {($gx1 + $gx2) / 2.0}]
+        set bar1 [expr {min($gx1, $gc - 0.165)}]
+        set bar2 [expr {max($gx2, $gc + 0.165)}]
+        set yb [expr {$y0 - 0.60}]
+        if {$draw} {
+            for {set f $k} {$f <= $last} {incr f} {
+                set fx [expr {$x + $contact_pitch + $f * $pitch}]
+                rect poly $fx [expr {$yb + 0.2}] [expr {$fx + $l}] [expr {$y0 + $w + 0.13}]
+            }
+            rect poly $bar1 $yb $bar2 [expr {$yb + 0.33}]
+            rect pc [expr {$gc - 0.085}] [expr {$yb + 0.08}] [expr {$gc + 0.085}] [expr {$yb + 0.25}]
+            rect li [expr {$gc - 0.085}] $yb [expr {$gc + 0.085}] [expr {$yb + 0.33}]
+            rect mcon [expr {$gc - 0.085}] [expr {$yb + 0.08}] [expr {$gc + 0.085}] [expr {$yb + 0.25}]
+            rect m1 [expr {$gc - 0.13}] [expr {$yb + 0.02}] [expr {$gc + 0.13}] [expr {$yb + 0.31}]
+        }
+        lappend down [list $net $gc [expr {$yb + 0.31}]]
+        set k [expr {$last + 1}]
+    }
+    return [list width $width up $up down $down height $w]
+}
+
+# well tap with one contact, stub up
+proc tap {kind x y0 net draw} {
+    set diff [expr {$kind eq "n" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "n" ? "psc" : "nsc"}]
+    if {$draw} {
+        rect $diff $x $y0 [expr {$x + 0.41}] [expr {$y0 + 0.41}]
+        rect $cont [expr {$x + 0.12}] [expr {$y0 + 0.12}] [expr {$x + 0.29}] [expr {$y0 + 0.29}]
+        rect li [expr {$x + 0.12}] [expr {$y0 + 0.04}] [expr {$x + 0.29}] [expr {$y0 + 0.37}]
+        rect mcon [expr {$x + 0.12}] [expr {$y0 + 0.12}] [expr {$x + 0.29}] [expr {$y0 + 0.29}]
+        rect m1 [expr {$x + 0.075}] [expr {$y0 + 0.06}] [expr {$x + 0.335}] [expr {$y0 + 0.35}]
+    }
+    return [list width 0.41 up [list [list $net [expr {$x + 0.205}] [expr {$y0 + 0.06}]]] down {} height 0.41]
+}
+
+# res_high_po_0p35 standing upright: top head stub up, bottom head stub down
+proc resistor {x y0 l top bottom draw} {
+    set body [expr {$l - 0.16}]
+    set head 2.16
+    set xc [expr {$x + 0.175}]
+    set y1 [expr {$y0 + $head}]
+    set y2 [expr {$y1 + $body}]
+    set y3 [expr {$y2 + $head}]
+    if {$draw} {
+        rect xpc $x $y0 [expr {$x + 0.35}] $y1
+        rect xhrpoly $x $y1 [expr {$x + 0.35}] $y2
+        rect xpc $x $y2 [expr {$x + 0.35}] $y3
+        rect viali [expr {$xc - 0.095}] [expr {$y0 + 0.085}] [expr {$xc + 0.095}] [expr {$y1 - 0.085}]
+        rect viali [expr {$xc - 0.095}] [expr {$y2 + 0.085}] [expr {$xc + 0.095}] [expr {$y3 - 0.085}]
+        rect m1 [expr {$xc - 0.13}] [expr {$y0 + 0.025}] [expr {$xc + 0.13}] [expr {$y1 - 0.025}]
+        rect m1 [expr {$xc - 0.13}] [expr {$y2 + 0.025}] [expr {$xc + 0.13}] [expr {$y3 - 0.025}]
+    }
+    return [list width 0.35 height [expr {$y3 - $y0}] \
+                up [list [list $top $xc [expr {$y3 - 0.025}]]] \
+                down [list [list $bottom $xc [expr {$y0 + 0.025}]]]]
+}
+
+# ------------------------------------------------------------------------------
+# MIM unit and arrays
+# ------------------------------------------------------------------------------
+# A unit is cap_mim_m3_1 with its bottom plate brought up to metal4 by a via3
+# strip beside the capm. Array units keep their strip on the right (inner
+# units) or on the outer side (ring dummies), so the gaps between columns
+# stay free for the plate wires.
+proc mim_unit {x y size strip} {
+    set s $size
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $s + 0.2}] [expr {$y + $s + 0.2}]
+    rect mimcap $x $y [expr {$x + $s}] [expr {$y + $s}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $s - 0.2}] [expr {$y + $s - 0.2}]
+    rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $s - 0.195}] [expr {$y + $s - 0.195}]
+    switch $strip {
+        right {
+            rect m3 [expr {$x + $s}] [expr {$y - 0.2}] [expr {$x + $s + 1.66}] [expr {$y + $s + 0.2}]
+            rect via3 [expr {$x + $s + 1.24}] [expr {$y - 0.06}] [expr {$x + $s + 1.56}] [expr {$y + $s + 0.06}]
+            rect m4 [expr {$x + $s + 1.16}] [expr {$y - 0.14}] [expr {$x + $s + 1.64}] [expr {$y + $s + 0.14}]
+            return [list [expr {$x + $s + 1.40}] [expr {$y - 0.14}] [expr {$y + $s + 0.14}]]
+        }
+        left {
+            rect m3 [expr {$x - 1.66}] [expr {$y - 0.2}] $x [expr {$y + $s + 0.2}]
+            rect via3 [expr {$x - 1.56}] [expr {$y - 0.06}] [expr {$x - 1.24}] [expr {$y + $s + 0.06}]
+            rect m4 [expr {$x - 1.64}] [expr {$y - 0.14}] [expr {$x - 1.16}] [expr {$y + $s + 0.14}]
+            return [list [expr {$x - 1.40}] [expr {$y - 0.14}] [expr {$y + $s + 0.14}]]
+        }
+        bottom {
+            rect m3 [expr {$x - 0.2}] [expr {$y - 1.66}] [expr {$x + $s + 0.2}] $y
+            rect via3 [expr {$x - 0.06}] [expr {$y - 1.56}] [expr {$x + $s + 0.06}] [expr {$y - 1.24}]
+            rect m4 [expr {$x - 0.14}] [expr {$y - 1.64}] [expr {$x + $s + 0.14}] [expr {$y - 1.16}]
+        }
+        top {
+            rect m3 [expr {$x - 0.2}] [expr {$y + $s}] [expr {$x + $s + 0.2}] [expr {$y + $s + 1.66}]
+            rect via3 [expr {$x - 0.06}] [expr {$y + $s + 1.24}] [expr {$x + $s + 0.06}] [expr {$y + $s + 1.56}]
+            rect m4 [expr {$x - 0.14}] [expr {$y + $s + 1.16}] [expr {$x + $s + 0.14}] [expr {$y + $s + 1.64}]
+        }
+    }
+    return {}
+}
+
+# Array of cols x rows units, outer ring dummies shorted to `ring`. Each
+# entry of `units` is {col row top bottom}; lower units send their wires
+# down into the channel below, upper ones up into the channel above.
+proc mim_array {x y0 size cols rows units ring draw} {
+    set px [expr {$size + 3.0}]
+    set py [expr {$size + 1.7}]
+    set ox [expr {$x + 1.86}]
+    set oy [expr {$y0 + 1.86}]
+    set width [expr {($cols - 1) * $px + $size + 3.72}]
+    set height [expr {($rows - 1) * $py + $size + 3.72}]
+    set ytop [expr {$y0 + $height}]
+    set up {}
+    set down {}
+    set inner {}
+    foreach unit $units { dict set inner [lrange $unit 0 1] [lrange $unit 2 3] }
+    for {set c 0} {$c < $cols} {incr c} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set ux [expr {$ox + $c * $px}]
+            set uy [expr {$oy + $r * $py}]
+            if {[dict exists $inner [list $c $r]]} {
+                lassign [dict get $inner [list $c $r]] top bottom
+                set lower [expr {$r < $rows / 2.0}]
+                set ty [expr {$lower ? $uy + 0.195 : $uy + $size - 0.195}]
+                set tx [expr {$ux - 0.75}]
+                if {$draw} {
+                    lassign [mim_unit $ux $uy $size right] sx sy1 sy2
+                    rect m4 $tx [expr {$ty - 0.3}] [expr {$ux + 0.6}] [expr {$ty + 0.3}]
+                    set ty2 [expr {$lower ? $y0 : $ytop}]
+                    wire m4 $tx $ty $tx $ty2 0.5
+                    wire m4 $sx [expr {$lower ? $sy1 : $sy2}] $sx $ty2 0.48
+                } else {
+                    set sx [expr {$ux + $size + 1.40}]
+                }
+                set tend [expr {$lower ? "down" : "up"}]
+                lappend $tend [list $top $tx [expr {$lower ? $y0 : $ytop}] m4] \
+                              [list $bottom $sx [expr {$lower ? $y0 : $ytop}] m4]
+                continue
+            }
+            if {!$draw} { continue }
+            set side [expr {$c == 0 ? "left" : $c == $cols - 1 ? "right" : $r == 0 ? "bottom" : "top"}]
+            mim_unit $ux $uy $size $side
+            # dummy: top plate onto its own strip, plates joined round the ring
+            switch $side {
+                left   { rect m4 [expr {$ux - 1.2}] [expr {$uy + 1.0}] [expr {$ux + 1.0}] [expr {$uy + 2.0}] }
+                right  { rect m4 [expr {$ux + $size - 1.0}] [expr {$uy + 1.0}] [expr {$ux + $size + 1.2}] [expr {$uy + 2.0}] }
+                bottom { rect m4 [expr {$ux + 1.0}] [expr {$uy - 1.2}] [expr {$ux + 2.0}] [expr {$uy + 1.0}] }
+                top    { rect m4 [expr {$ux + 1.0}] [expr {$uy + $size - 1.0}] [expr {$ux + 2.0}] [expr {$uy + $size + 1.2}] }
+            }
+            if {$c + 1 < $cols && ($r == 0 || $r == $rows - 1)} {
+                rect m3 [expr {$ux + $size}] [expr {$uy + 1.0}] [expr {$ux + $px}] [expr {$uy + 2.0}]
+            }
+            if {$r + 1 < $rows && ($c == 0 || $c == $cols - 1)} {
+                rect m3 [expr {$ux + 1.0}] [expr {$uy + $size}] [expr {$ux + 2.0}] [expr {$uy + $py}]
+            }
+        }
+    }
+    # ring tied to its net at the lower left corner
+    if {$ring ne ""} {
+        set rx [expr {$ox - 1.40}]
+        if {$draw} { wire m4 $rx [expr {$oy - 0.14}] $rx $y0 0.48 }
+        lappend down [list $ring $rx $y0 m4]
+    }
+    return [list width $width height $height up $up down $down]
+}
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+# A row is {kind items}: kind n or p for transistors and taps, r for
+# resistors, c for one MIM array. Items are placed left to right.
+proc place_row {kind items x0 y0 draw} {
+    global device_gap
+    set x $x0
+    set up {}
+    set down {}
+    set height 0
+    foreach item $items {
+        set args [lrange $item 1 end]
+        switch [lindex $item 0] {
+            mos  { set d [mos $kind $x $y0 {*}[lrange $args 1 end] $draw] }
+            tap  { set d [tap $kind $x $y0 {*}$args $draw] }
+            res  { set d [resistor $x $y0 {*}[lrange $args 1 end] $draw] }
+            caps { set d [mim_array $x $y0 {*}$args $draw] }
+            gap  { set x [expr {$x + [lindex $args 0]}]; continue }
+        }
+        set up   [concat $up [dict get $d up]]
+        set down [concat $down [dict get $d down]]
+        set height [expr {max($height, [dict get $d height])}]
+        set x [expr {$x + [dict get $d width] + ($kind eq "r" ? 0.85 : $device_gap)}]
+    }
+    if {$draw && $kind eq "p"} {
+        rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.35}] [expr {$x - $device_gap + 0.5}] [expr {$y0 + $height + 0.35}]
+    }
+    return [list width [expr {$x - $x0}] up $up down $down height $height]
+}
+
+# ------------------------------------------------------------------------------
+# Channels and risers
+# ------------------------------------------------------------------------------
+# ::tracks holds net -> {y {x1 x2 height}}; stubs are drawn at once, tracks
+# and risers when the cell is closed. Nets earlier in `order` take the lower
+# tracks.
+proc channel {stubs ybase order pitch dir} {
+    set ranked {}
+    foreach net [stub_nets $stubs] {
+        set rank [lsearch $order $net]
+        lappend ranked [list [expr {$rank < 0 ? 1000 : $rank}] $net]
+    }
+    set ys {}
+    set i 0
+    set margin [expr {$pitch / 2.0 + 0.2}]
+    foreach pair [lsort -integer -index 0 $ranked] {
+        dict set ys [lindex $pair 1] [expr {$ybase + $margin + $i * $pitch}]
+        incr i
+    }
+
+    set cap [expr {$pitch > 0.5}]
+    set th [expr {$cap ? 0.5 : 0.26}]
+    foreach stub $stubs {
+        lassign $stub net x yterm
+        set y [dict get $ys $net]
+        if {$cap} {
+            wire m4 $x $yterm $x $y 0.5
+            vias $x $y 2 4
+        } else {
+            set end [expr {$dir eq "up" ? $y + 0.16 : $y - 0.16}]
+            wire m1 $x $yterm $x $end 0.26
+            square via1 $x $y 0.26
+        }
+        if {[info exists ::tracks($net)] && [dict exists $::tracks($net) $y]} {
+            lassign [dict get $::tracks($net) $y] x1 x2
+            dict set ::tracks($net) $y [list [expr {min($x1, $x)}] [expr {max($x2, $x)}] $th]
+        } else {
+            dict set ::tracks($net) $y [list $x $x $th]
+        }
+    }
+    return [expr {2 * $margin + ($i - 1) * $pitch}]
+}
+
+proc stub_nets {stubs} {
+    set nets {}
+    foreach stub $stubs {
+        if {[lindex $stub 0] ni $nets} { lappend nets [lindex $stub 0] }
+    }
+    return $nets
+}
+
+# Build the rows of the open cell from y = 0 up; returns {width top}
+proc build_rows {rows order} {
+    global track_pitch cap_pitch channel_gap
+    set y 0.0
+    set width 0
+    foreach row $rows {
+        lassign $row kind items
+        set dry [place_row $kind $items 0 0 0]
+        set pitch [expr {$kind eq "c" ? $cap_pitch : $track_pitch}]
+        set clear [dict get {n 0.75 p 0.85 r 0.35 c 0.5} $kind]
+
+        # channel below, the row, channel above
+        set nd [llength [stub_nets [dict get $dry down]]]
+        set hd [expr {$nd ? 2 * ($pitch / 2.0 + 0.2) + ($nd - 1) * $pitch : 0}]
+        set y0 [expr {$y + $hd + $clear}]
+        set drawn [place_row $kind $items 0 $y0 1]
+        if {$nd} { channel [dict get $drawn down] $y $order $pitch down }
+        set width [expr {max($width, [dict get $drawn width])}]
+
+        set ybase [expr {$y0 + [dict get $drawn height] + $clear - 0.45}]
+        if {[llength [dict get $drawn up]]} {
+            set ybase [expr {$ybase + [channel [dict get $drawn up] $ybase $order $pitch up]}]
+        }
+        set y [expr {$ybase + $channel_gap}]
+    }
+    return [list $width $y]
+}
+
+# Extend every track to its riser and draw the risers. Nets that use more
+# than one track get risers of their own from x0, in `order` first; port
+# nets go to the columns of `columns` {name width ...} placed after them,
+# which run down to y = 0, or up to `top` for the nets in `outputs`.
+# Returns the column positions, name -> x.
+proc close_cell {x0 top ports outputs order columns} {
+    global riser_pitch
+    set inner {}
+    foreach net [array names ::tracks] {
+        if {![dict exists $ports $net] && [dict size $::tracks($net)] > 1} { lappend inner $net }
+    }
+    set ranked {}
+    foreach net $inner {
+        set rank [lsearch $order $net]
+        lappend ranked [list [expr {$rank < 0 ? 1000 : $rank}] $net]
+    }
+    set x $x0
+    set rxs {}
+    foreach pair [lsort -integer -index 0 [lsort -index 1 $ranked]] {
+        dict set rxs [lindex $pair 1] [list $x 0.26]
+        set x [expr {$x + $riser_pitch}]
+    }
+    set x [expr {$x + 0.3}]
+    set positions {}
+    foreach {name width} $columns {
+        set x [expr {$x + $width / 2.0}]
+        dict set positions $name $x
+        set x [expr {$x + $width / 2.0 + 0.2}]
+    }
+    dict for {net column} $ports {
+        if {[dict exists $positions $column]} {
+            dict set rxs $net [list [dict get $positions $column] [dict get $columns $column]]
+        }
+    }
+
+    foreach net [lsort [array names ::tracks]] {
+        set list $::tracks($net)
+        set rx {}
+        if {[dict exists $rxs $net]} { lassign [dict get $rxs $net] rx width }
+        dict for {ty span} $list {
+            lassign $span a b th
+            if {$rx ne {}} {
+                set a [expr {min($a, $rx)}]
+                set b [expr {max($b, $rx)}]
+                square via1 $rx $ty 0.26
+            }
+            wire m2 [expr {$a - 0.2}] $ty [expr {$b + 0.2}] $ty $th
+        }
+        if {$rx eq {}} { continue }
+        set ys [lsort -real [dict keys $list]]
+        set ylo [expr {[lindex $ys 0] - 0.16}]
+        set yhi [expr {[lindex $ys end] + 0.16}]
+        if {[dict exists $ports $net]} {
+            if {$net in $outputs} { set yhi $top } else { set ylo 0 }
+        }
+        wire m1 $rx $ylo $rx $yhi $width
+    }
+    return [list $x $positions]
+}
+
+# ------------------------------------------------------------------------------
+# Slice: one sampler and its comparator
+# ------------------------------------------------------------------------------
+# Nets carry their slice names: the comparator's inp is bn, inn is bp and
+# its reference is vrefl; the sampler's reference is vrefa.
+set slice_columns {
+    p1 0.26  p2 0.26  n1 0.26  n2 0.26
+    vss 1.0  track 0.26  share 0.26  storeb 0.26  vrefa 0.26
+    vdd 1.0  store 0.26  evalb 0.26  vbn 0.26  vrefl 0.26  out 0.26
+}
+set slice_rows {
+    {c {{caps 9.8 4 4 {{1 1 bp tp1} {2 1 bn tn1} {1 2 bn tn2} {2 2 bp tp2}} vss}}}
+    {r {{res rap1 13.3 ap1 p1} {res ran1 13.3 an1 n1} {res ran2 13.3 an2 n2} {res rap2 13.3 ap2 p2}}}
+    {n {{tap vss}
+        {mos mtp1 1 0.15 {track} {ap1 tp1}} {mos mtn1 1 0.15 {track} {an1 tn1}}
+        {mos mtn2 1 0.15 {track} {an2 tn2}} {mos mtp2 1 0.15 {track} {ap2 tp2}}
+        {mos msp1 0.5 0.15 {share} {tp1 mid}} {mos msn1 0.5 0.15 {share} {tn1 mid}}
+        {mos msn2 0.5 0.15 {share} {tn2 mid}} {mos msp2 0.5 0.15 {share} {tp2 mid}} {tap vss}}}
+    {p {{tap vdd} {mos mq 2 0.15 {storeb storeb} {bp vrefa bn}}}}
+    {n {{tap vss} {mos mt1 3 1 {vbn vbn vbn} {t1 vss t1 vss}} {mos mt2 3 1 {vbn vbn vbn} {t2 vss t2 vss}}}}
+    {n {{tap vss} {mos d 4 0.5 {vss} {vss vss}} {mos m1x 4 0.5 {bn bp} {a1 t1 b1}} {mos d 4 0.5 {vss} {vss vss}}
+        {mos m2x 4 0.5 {a1 b1} {a2 t2 b2}} {mos d 4 0.5 {vss} {vss vss}}}}
+    {n {{tap vss} {mos d 4 0.5 {vss} {vss vss}} {mos m1y 4 0.5 {bp bn} {b1 t1 a1}} {mos d 4 0.5 {vss} {vss vss}}
+        {mos m2y 4 0.5 {b1 a1} {b2 t2 a2}} {mos d 4 0.5 {vss} {vss vss}}}}
+    {r {{res r2a 26.4 vdd a2} {res r1a 26.4 vdd a1} {res r1b 26.4 vdd b1} {res r2b 26.4 vdd b2}}}
+    {n {{tap vss}
+        {mos mca 0.42 0.15 {store} {la vrefl}} {mos mcb 0.42 0.15 {store} {lb vrefl}}
+        {mos mna 1 0.15 {sb} {sa vss}} {mos mnb 1 0.15 {sa} {sb vss}}
+        {mos mra 0.42 0.15 {evalb evalb} {sa vss xa}} {mos mrb 0.42 0.15 {evalb evalb} {sb vss xb}}
+        {mos mja 0.42 0.15 {sa} {sab vss}} {mos mjb 0.42 0.15 {sb} {sbb vss}}
+        {mos mqn1 1 0.15 {sbb} {out nq}} {mos mqn2 1 0.15 {outb} {nq vss}}
+        {mos mrn1 1 0.15 {sab} {outb nr}} {mos mrn2 1 0.15 {out} {nr vss}} {tap vss}}}
+    {p {{tap vdd} {mos mlt 4 0.15 {evalb} {tl vdd}} {mos d 2 0.3 {vdd} {vdd vdd}} {mos mlx 2 0.3 {la lb} {xa tl xb}} {mos d 2 0.3 {vdd} {vdd vdd}}
+        {mos mpa 1 0.15 {sb} {sa xa}} {mos mpb 1 0.15 {sa} {sb xb}} {tap vdd}}}
+    {p {{tap vdd} {mos d 2 0.3 {vdd} {vdd vdd}} {mos mly 2 0.3 {lb la} {xb tl xa}} {mos d 2 0.3 {vdd} {vdd vdd}}
+        {mos mia 0.84 0.15 {sa} {sab vdd}} {mos mib 0.84 0.15 {sb} {sbb vdd}}
+        {mos mqp1 1 0.15 {sbb} {out vdd}} {mos mqp2 1 0.15 {outb} {out vdd}}
+        {mos mrp1 1 0.15 {sab} {outb vdd}} {mos mrp2 1 0.15 {out} {outb vdd}} {tap vdd}}}
+    {c {{caps 8.5 4 3 {{1 1 la a2} {2 1 lb b2}} vss}}}
+}
+set slice_order {vss bp bn la lb tp1 tn1 tn2 tp2 a1 b1 a2 b2 vdd}
+
+
+# ------------------------------------------------------------------------------
+# Clock generator
+# ------------------------------------------------------------------------------
+# Its columns copy the slice columns, so each phase leaves it exactly half
+# way between the taps of the clock tree.
+set clock_rows {
+    {n {{tap vss}
+        {mos mbn1 0.5 0.15 {clk} {clkb vss}} {mos mbn2 1 0.15 {clkb} {c vss}}
+        {mos mdn1 0.42 1 {c} {d1 vss}} {mos mdn2 0.42 1 {d1} {d2 vss}}
+        {mos mdn3 0.42 1 {d2} {d3 vss}} {mos mdn4 0.42 1 {d3} {d4 vss}}
+        {mos mdn5 0.42 1 {d4} {d5 vss}} {mos mdn6 0.42 1 {d5} {d6 vss}}
+        {mos mdn7 0.42 1 {d6} {d7 vss}} {mos mdn8 0.42 1 {d7} {d8 vss}} {tap vss}}}
+    {n {{tap vss}
+        {mos msn1 2 0.15 {c} {storeb ns}} {mos msn2 2 0.15 {d6} {ns vss}} {mos msn3 1 0.15 {storeb} {store vss}}
+        {mos mtn1 1 0.15 {d4} {trackb nt}} {mos mtn2 1 0.15 {d6} {nt vss}} {mos mtn3 1 0.15 {trackb} {track vss}}
+        {tap vss}
+        {mos mxn1 0.5 0.15 {c} {shareb vss}} {mos mxn2 0.5 0.15 {d8} {shareb vss}}
+        {mos mxn3 0.5 0.15 {shareb} {sharem vss}} {mos mxn4 1 0.15 {sharem} {share vss}}
+        {mos men 2 0.15 {c} {evalb vss}} {tap vss}}}
+    {p {{tap vdd}
+        {mos mbp1 1 0.15 {clk} {clkb vdd}} {mos mbp2 2 0.15 {clkb} {c vdd}}
+        {mos mdp1 0.84 1 {c} {d1 vdd}} {mos mdp2 0.84 1 {d1} {d2 vdd}}
+        {mos mdp3 0.84 1 {d2} {d3 vdd}} {mos mdp4 0.84 1 {d3} {d4 vdd}}
+        {mos mdp5 0.84 1 {d4} {d5 vdd}} {mos mdp6 0.84 1 {d5} {d6 vdd}}
+        {mos mdp7 0.84 1 {d6} {d7 vdd}} {mos mdp8 0.84 1 {d7} {d8 vdd}} {tap vdd}}}
+    {p {{tap vdd}
+        {mos msp1 2 0.15 {c} {storeb vdd}} {mos msp2 2 0.15 {d6} {storeb vdd}} {mos msp3 2 0.15 {storeb} {store vdd}}
+        {mos mtp1 1 0.15 {d4} {trackb vdd}} {mos mtp2 1 0.15 {d6} {trackb vdd}} {mos mtp3 2 0.15 {trackb} {track vdd}}
+        {tap vdd}
+        {mos mxp1 2 0.15 {c} {nx vdd}} {mos mxp2 2 0.15 {d8} {shareb nx}}
+        {mos mxp3 1 0.15 {shareb} {sharem vdd}} {mos mxp4 2 0.15 {sharem} {share vdd}}
+        {mos mep 4 0.15 {c} {evalb vdd}} {tap vdd}}}
+}
+
+# ------------------------------------------------------------------------------
+# Bias and reference decaps
+# ------------------------------------------------------------------------------
+set bias_columns {ibias 0.26 vbn 0.26 vrefa 0.26 vrefl 0.26 vss 1.0 vdd 1.0}
+set bias_rows {
+    {n {{tap vss} {mos mbn 3 1 {vbn} {vbn vss}} {mos mra 3 1 {vbn} {vrefa vss}} {tap vss}}}
+    {p {{tap vdd} {mos mbd 2 1 {ibias} {ibias vdd}} {mos mbp 2 1 {ibias} {vbn vdd}}
+        {mos mrl 2 1 {ibias} {vrefl vdd}} {tap vdd}}}
+    {r {{res rra 17.75 vdd vrefa} {gap 2} {res rrl 44.4 vrefl vss}}}
+    {c {{caps 15 1 1 {{0 0 ibias vdd}} ""}}}
+    {c {{caps 15 1 1 {{0 0 vbn vss}} ""}}}
+    {c {{caps 22 1 1 {{0 0 vrefa vdd}} ""}}}
+    {c {{caps 22 1 1 {{0 0 vrefl vss}} ""}}}
+}
+
+# Build one cell; returns {right top columns}
+proc build_cell {name rows order columns outputs} {
+    load $name
+    array unset ::tracks
+    lassign [build_rows $rows $order] width top
+    set ports {}
+    foreach {column width_col} $columns { dict set ports $column $column }
+    set result [list {*}[close_cell [expr {$width + 0.6}] $top $ports $outputs $order $columns] $top]
+    select top cell
+    set ::origin($name) [lrange [box values] 0 1]
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+# getcell puts the lower left corner of the cell's bounding box at the box
+proc place {cell name x y} {
+    lassign $::origin($cell) llx lly
+    box values [expr {[u $x] + $llx}] [expr {[u $y] + $lly}] [expr {[u $x] + $llx}] [expr {[u $y] + $lly}]
+    getcell $cell
+    identify $name
+}
+
+lassign [build_cell signdet_slice $slice_rows $slice_order $slice_columns {out}] \
+    slice_right slice_cols slice_top
+lassign [build_cell signdet_clock $clock_rows {} [concat $slice_columns {clk 0.26}] {store storeb track share evalb vdd vss}] \
+    clock_right clock_cols clock_top
+lassign [build_cell signdet_bias $bias_rows {} $bias_columns {}] \
+    bias_right bias_cols bias_top
+
+load gopiq_signdet
+set slice_pitch [expr {ceil($slice_right) + 4.0}]
+set inputs {
+    xsami {p1 ip p2 ip n1 in n2 in} xsamq {p1 qp p2 qp n1 qn n2 qn}
+    xsams {p1 ip p2 qp n1 in n2 qn} xsamd {p1 ip p2 qn n1 in n2 qp}
+}
+set outputs {si sq ssum sdiff}
+set phases {storeb track share store evalb}
+
+# bus tracks under the slices, top down: name height
+set buses {vss 2.0 vdd 2.0 vrefl 0.5 vrefa 0.5 vbn 0.5 ip 0.5 in 0.5 qp 0.5 qn 0.5}
+foreach phase $phases { lappend buses ${phase}2 0.5 }
+foreach phase $phases { lappend buses ${phase}1 0.5 }
+set y [expr {$clock_top + 2.0}]
+set bus_y {}
+foreach {height name} [lreverse $buses] {
+    set y [expr {$y + $height / 2.0 + 0.5}]
+    dict set bus_y $name [list $y $height]
+    set y [expr {$y + $height / 2.0}]
+}
+set slice_y [expr {$y + 2.0}]
+set left 0.0
+set bias_x [expr {$left + 8.0 + 4 * $slice_pitch}]
+set right [expr {$bias_x + $bias_right + 2.0}]
+
+# tap a bus track from a column end at (x, yfrom)
+proc tap_bus {bus x yfrom width} {
+    lassign [dict get $::bus_y $bus] y height
+    set end [expr {$y < $yfrom ? $y - $height / 2.0 : $y + $height / 2.0}]
+    wire m1 $x $yfrom $x $end $width
+    for {set v [expr {$y - $height / 2.0 + 0.25}]} {$v < $y + $height / 2.0 - 0.2} {set v [expr {$v + 0.6}]} {
+        square via1 $x [expr {$height > 0.6 ? $v + 0.08 : $y}] 0.26
+        if {$height < 0.6} { break }
+    }
+    lappend ::bus_span($bus) $x
+}
+
+# slices and their columns
+set index 0
+foreach {name map} $inputs {
+    set x [expr {$left + 8.0 + $index * $slice_pitch}]
+    place signdet_slice $name $x $slice_y
+    foreach {column net} $map {
+        tap_bus $net [expr {$x + [dict get $slice_cols $column]}] $slice_y 0.26
+    }
+    foreach net {vss vdd} { tap_bus $net [expr {$x + [dict get $slice_cols $net]}] $slice_y 1.0 }
+    foreach net {vrefa vrefl vbn} { tap_bus $net [expr {$x + [dict get $slice_cols $net]}] $slice_y 0.26 }
+    foreach phase $phases {
+        set cx [expr {$x + [dict get $slice_cols $phase]}]
+        tap_bus ${phase}2 $cx $slice_y 0.26
+        lappend tap_x($phase) $cx
+    }
+    set ox [expr {$x + [dict get $slice_cols out]}]
+    set oy [expr {$slice_y + $slice_top}]
+    rect m1 [expr {$ox - 0.13}] [expr {$oy - 0.5}] [expr {$ox + 0.13}] $oy
+    label_at [lindex $outputs $index] m1 $ox [expr {$oy - 0.25}]
+    incr index
+}
+
+# bias block beside the slices
+place signdet_bias xbias $bias_x $slice_y
+foreach {net width} $bias_columns {
+    set bx [expr {$bias_x + [dict get $bias_cols $net]}]
+    if {$net eq "ibias"} {
+        wire m1 $bx $slice_y $bx 0 0.26
+        label_at ibias m1 $bx 0.25
+    } else {
+        tap_bus $net $bx $slice_y $width
+    }
+}
+
+# Clock tree: trunk from the clock generator at the centre of each phase's
+# four taps, a first level to the midpoints of the slice pairs, a second
+# level to the taps, every path the same length on the same layers
+set clock_x [expr {([lindex $tap_x(track) 0] + [lindex $tap_x(track) 3]) / 2.0 - [dict get $clock_cols track]}]
+place signdet_clock xclk $clock_x 0
+foreach phase $phases {
+    lassign $tap_x($phase) t0 t1 t2 t3
+    set xl [expr {($t0 + $t1) / 2.0}]
+    set xr [expr {($t2 + $t3) / 2.0}]
+    lassign [dict get $bus_y ${phase}1] y1
+    lassign [dict get $bus_y ${phase}2] y2
+    wire m2 [expr {$xl - 0.3}] $y1 [expr {$xr + 0.3}] $y1 0.5
+    foreach {a b} [list $t0 $t1 $t2 $t3] { wire m2 [expr {$a - 0.3}] $y2 [expr {$b + 0.3}] $y2 0.5 }
+    foreach xj [list $xl $xr] {
+        vias $xj $y1 2 3
+        vias $xj $y2 2 3
+        wire m3 $xj $y1 $xj $y2 0.3
+    }
+    set cx [expr {$clock_x + [dict get $clock_cols $phase]}]
+    wire m1 $cx $clock_top $cx [expr {$y1 + 0.25}] 0.26
+    square via1 $cx $y1 0.26
+}
+foreach net {vss vdd} {
+    set cx [expr {$clock_x + [dict get $clock_cols $net]}]
+    tap_bus $net $cx $clock_top 1.0
+}
+set cx [expr {$clock_x + [dict get $clock_cols clk]}]
+wire m1 $cx 0 $cx 0.5 0.26
+label_at clk m1 $cx 0.25
+
+# supply and reference buses, inputs from the left edge
+foreach {name height} $buses {
+    if {[string match *1 $name] || [string match *2 $name]} { continue }
+    lassign [dict get $bus_y $name] y
+    set xs $bus_span($name)
+    set x1 [expr {$name in {ip in qp qn vss vdd} ? $left : [tcl::mathfunc::min {*}$xs] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
+    wire m2 $x1 $y $x2 $y $height
+    if {$name in {ip in qp qn vss vdd}} { label_at $name m2 [expr {$left + 0.3}] $y }
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+select top cell
+gds write gopiq_signdet.gds
+quit -noprompt
