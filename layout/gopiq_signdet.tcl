@@ -650,9 +650,9 @@ foreach phase $phases {
     wire m2 [expr {$xl - 0.3}] $y1 [expr {$xr + 0.3}] $y1 0.5
     foreach {a b} [list $t0 $t1 $t2 $t3] { wire m2 [expr {$a - 0.3}] $y2 [expr {$b + 0.3}] $y2 0.5 }
     foreach xj [list $xl $xr] {
-        vias $xj $y1 2 3
-        vias $xj $y2 2 3
-        wire m3 $xj $y1 $xj $y2 0.3
+        square via1 $xj $y1 0.26
+        square via1 $xj $y2 0.26
+        wire m1 $xj [expr {$y1 - 0.16}] $xj [expr {$y2 + 0.16}] 0.26
     }
     set cx [expr {$clock_x + [dict get $clock_cols $phase]}]
     wire m1 $cx $clock_top $cx [expr {$y1 + 0.25}] 0.26
