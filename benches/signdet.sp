@@ -106,13 +106,15 @@ cld lsd 0 5f
 * ------------------------------------------------------------------------------
 * Held samples
 * ------------------------------------------------------------------------------
-* What each channel holds once its bottom plates float: the top-plate
-* difference less the bottom-plate difference, which the comparator then
-* sees after charge sharing
-bhi hi 0 v=(v(xsd.xsami.tp1) + v(xsd.xsami.tp2) - v(xsd.xsami.tn1) - v(xsd.xsami.tn2))/2 - v(xsd.ibp) + v(xsd.ibn)
-bhq hq 0 v=(v(xsd.xsamq.tp1) + v(xsd.xsamq.tp2) - v(xsd.xsamq.tn1) - v(xsd.xsamq.tn2))/2 - v(xsd.qbp) + v(xsd.qbn)
-bhs hs 0 v=(v(xsd.xsams.tp1) + v(xsd.xsams.tp2) - v(xsd.xsams.tn1) - v(xsd.xsams.tn2))/2 - v(xsd.sbp) + v(xsd.sbn)
-bhd hd 0 v=(v(xsd.xsamd.tp1) + v(xsd.xsamd.tp2) - v(xsd.xsamd.tn1) - v(xsd.xsamd.tn2))/2 - v(xsd.dbp) + v(xsd.dbn)
+* What each channel holds once its bottom plates float, read as the
+* comparator sees it: once the share switches have joined the plates, the
+* bottom-plate difference is minus the held sample. The plates tp1 to tn2
+* of xsami and xsamq are alike in the schematic, so LVS cannot name them in
+* the extracted netlist, and the bench reads only nets that it can name.
+bhi hi 0 v=v(xsd.ibn) - v(xsd.ibp)
+bhq hq 0 v=v(xsd.qbn) - v(xsd.qbp)
+bhs hs 0 v=v(xsd.sbn) - v(xsd.sbp)
+bhd hd 0 v=v(xsd.dbn) - v(xsd.dbp)
 
 .control
 set num_threads=1
@@ -137,18 +139,21 @@ while k <= 32
   let ts = -1
   let tr = -1
   let tn = -1
+  let tsh = -1
   meas tran ts when v(xsd.storeb)=$&vth rise=$&k > /dev/null
+  meas tran tsh when v(xsd.share)=$&vth fall=$&k > /dev/null
   meas tran tr when v(clk)=$&vth rise=$&k > /dev/null
   let kn = k + 1
   meas tran tn when v(clk)=$&vth rise=$&kn > /dev/null
-  if ts < 0 or tr < 0 or tn < 0
+  if ts < 0 or tsh < 0 or tr < 0 or tn < 0
     echo "meas_failed $&k" >> signdet_samples.txt
     break
   end
-  meas tran si_s find v(hi) at=$&ts > /dev/null
-  meas tran sq_s find v(hq) at=$&ts > /dev/null
-  meas tran ss_s find v(hs) at=$&ts > /dev/null
-  meas tran sd_s find v(hd) at=$&ts > /dev/null
+  let th = tsh - 1n
+  meas tran si_s find v(hi) at=$&th > /dev/null
+  meas tran sq_s find v(hq) at=$&th > /dev/null
+  meas tran ss_s find v(hs) at=$&th > /dev/null
+  meas tran sd_s find v(hd) at=$&th > /dev/null
   let td = tr + 10n
   meas tran si_d find v(si)    at=$&td > /dev/null
   meas tran sq_d find v(sq)    at=$&td > /dev/null

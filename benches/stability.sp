@@ -85,6 +85,7 @@ cgcmq xotaq.gcm vss 1e-18
 xptrim vdd vss fpi fni bqp bqn p5 p4 p3 p2 p1 p0 gopiq_phasetrim
 
 * samplers of the sign detector, tracking
+.include $ROOT/spice/gopiq_sampler.spice
 xsami vdd vss fpi fpi fni fni ibp ibn vref track share storeb gopiq_sampler
 xsamq vdd vss fpq fpq fnq fnq qbp qbn vref track share storeb gopiq_sampler
 xsams vdd vss fpi fpq fni fnq sbp sbn vref track share storeb gopiq_sampler

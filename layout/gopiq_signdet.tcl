@@ -419,6 +419,8 @@ proc close_cell {x0 top ports outputs order columns} {
 
     foreach net [lsort [array names ::tracks]] {
         set list $::tracks($net)
+        set first [lindex [dict keys $list] 0]
+        set ::probe($net) [list [lindex [dict get $list $first] 0] $first]
         set rx {}
         if {[dict exists $rxs $net]} { lassign [dict get $rxs $net] rx width }
         dict for {ty span} $list {
@@ -560,6 +562,8 @@ proc place {cell name x y} {
 
 lassign [build_cell signdet_slice $slice_rows $slice_order $slice_columns {out}] \
     slice_right slice_cols slice_top
+set slice_probes {}
+foreach net {tp1 tp2 tn1 tn2 ap1 ap2 an1 an2} { dict set slice_probes $net $::probe($net) }
 lassign [build_cell signdet_clock $clock_rows {} [concat $slice_columns {clk 0.26}] {store storeb track share evalb vdd vss}] \
     clock_right clock_cols clock_top
 lassign [build_cell signdet_bias $bias_rows {} $bias_columns {}] \
@@ -616,6 +620,12 @@ foreach {name map} $inputs {
         set cx [expr {$x + [dict get $slice_cols $phase]}]
         tap_bus ${phase}2 $cx $slice_y 0.26
         lappend tap_x($phase) $cx
+    }
+    # Inner nets of the samplers that are alike in xsami and xsamq carry
+    # their schematic names, so that the extracted netlist keeps them.
+    dict for {net point} $slice_probes {
+        lassign $point px py
+        label_at ${name}_$net m2 [expr {$x + $px}] [expr {$slice_y + $py}]
     }
     set ox [expr {$x + [dict get $slice_cols out]}]
     set oy [expr {$slice_y + $slice_top}]
