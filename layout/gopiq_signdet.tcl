@@ -449,10 +449,13 @@ proc close_cell {x0 top ports outputs order columns} {
 # ------------------------------------------------------------------------------
 # Nets carry their slice names: the comparator's inp is bn, inn is bp and
 # its reference is vrefl; the sampler's reference is vrefa.
+# The sampled plates bp and bn run between quiet columns, so clock edges and
+# the preamp outputs couple alike into both.
 set slice_columns {
+    vrefl 0.26  bp 0.26  vbn 0.26  bn 0.26  vrefa 0.26
     p1 0.26  p2 0.26  n1 0.26  n2 0.26
-    vss 1.0  track 0.26  share 0.26  storeb 0.26  vrefa 0.26
-    vdd 1.0  store 0.26  evalb 0.26  vbn 0.26  vrefl 0.26  out 0.26
+    vss 1.0  track 0.26  share 0.26  storeb 0.26
+    vdd 1.0  store 0.26  evalb 0.26  out 0.26
 }
 set slice_rows {
     {c {{caps 9.8 4 4 {{1 1 bp tp1} {2 1 bn tn1} {1 2 bn tn2} {2 2 bp tp2}} vss}}}
@@ -484,7 +487,7 @@ set slice_rows {
         {mos mrp1 1 0.15 {sab} {outb vdd}} {mos mrp2 1 0.15 {out} {outb vdd}} {tap vdd}}}
     {c {{caps 8.5 4 3 {{1 1 la a2} {2 1 lb b2}} vss}}}
 }
-set slice_order {vss bp bn la lb tp1 tn1 tn2 tp2 a1 b1 a2 b2 vdd}
+set slice_order {bp bn vss la lb tp1 tn1 tn2 tp2 a1 b1 a2 b2 vdd}
 
 
 # ------------------------------------------------------------------------------
