@@ -25,6 +25,7 @@ set riser_pitch   0.42
 set channel_gap   0.40
 set device_gap    0.45
 set contact_pitch 0.29
+set float_offset  2.00
 
 # ------------------------------------------------------------------------------
 # Drawing primitives
@@ -62,6 +63,17 @@ proc vias {x y from to} {
         square [dict get $cut $level] $x $y [dict get $size $level]
     }
     if {$to >= 3} { square m$to $x $y [dict get $pad $to] }
+}
+
+# via stack with a pad on every metal above the first
+proc stack {x y from to} {
+    set cut  {1 via1 2 via2 3 via3}
+    set size {1 0.26 2 0.32 3 0.40}
+    set pad  {2 0.50 3 0.60 4 0.60}
+    for {set level $from} {$level <= $to} {incr level} {
+        if {$level > 1} { square m$level $x $y [dict get $pad $level] }
+        if {$level < $to} { square [dict get $cut $level] $x $y [dict get $size $level] }
+    }
 }
 
 proc label_at {name layer x y} {
@@ -272,25 +284,100 @@ proc mim_array {x y0 size cols rows units ring draw} {
     return [list width $width height $height up $up down $down]
 }
 
+# Sampling array, a mirror image about its centre line: the p units stacked
+# in the left column, the n units in the right one, a dummy column at each
+# side and a grounded metal4 shield between the halves. Driven plates leave
+# at the bottom on metal3; the floating top plates of each half are joined
+# by one straight metal4 wire that leaves at the top, 2 um off the centre
+# line, and is the start of that side's float wire.
+proc sampler_array {x y0 size p1 p2 n1 n2 pnet nnet ring draw} {
+    global float_offset
+    set s $size
+    set px [expr {$s + 3.4}]
+    set py [expr {$s + 1.7}]
+    set ox [expr {$x + 1.86}]
+    set oy [expr {$y0 + 1.2}]
+    set width [expr {3 * $px + $s + 3.72}]
+    set height [expr {$py + $s + 2.4}]
+    set ytop [expr {$y0 + $height}]
+    set axis [expr {$ox + 1.5 * $px + $s / 2.0}]
+    set ::axis $axis
+    set down {}
+
+    # active units: column, side (-1 left, +1 right), lower and upper plates
+    foreach {c side lower upper} [list 1 -1 $p1 $p2 2 1 $n1 $n2] {
+        set ux [expr {$ox + $c * $px}]
+        set uy0 $oy
+        set uy1 [expr {$oy + $py}]
+        set xe [expr {$ux + $s / 2.0}]
+        set xg [expr {$side < 0 ? $ux - 1.7 : $ux + $s + 1.7}]
+        set xf [expr {$axis + $side * $float_offset}]
+        if {$draw} {
+            mim_unit $ux $uy0 $s none
+            mim_unit $ux $uy1 $s none
+            rect m3 [expr {$xe - 0.3}] $y0 [expr {$xe + 0.3}] [expr {$uy0 - 0.1}]
+            # 0.3 wide, so that it keeps 1.34 um from the lower MIM (capm.11)
+            wire m3 $xg $y0 $xg [expr {$uy1 + 2.0}] 0.3
+            set edge [expr {$side < 0 ? $ux : $ux + $s}]
+            rect m3 $xg [expr {$uy1 + 1.0}] $edge [expr {$uy1 + 2.0}]
+            wire m4 $xf [expr {$uy0 + $s - 0.5}] $xf $ytop 0.4
+        }
+        lappend down [list $lower $xe $y0 m3] [list $upper $xg $y0 m3]
+    }
+
+    # dummy columns, plates shorted, tied down to the ring net
+    foreach {c side} {0 left 3 right} {
+        set ux [expr {$ox + $c * $px}]
+        set rx [expr {$side eq "left" ? $ux - 1.40 : $ux + $s + 1.40}]
+        if {$draw} {
+            for {set r 0} {$r < 2} {incr r} {
+                set uy [expr {$oy + $r * $py}]
+                mim_unit $ux $uy $s $side
+                if {$side eq "left"} {
+                    rect m4 [expr {$ux - 1.2}] [expr {$uy + 1.0}] [expr {$ux + 1.0}] [expr {$uy + 2.0}]
+                } else {
+                    rect m4 [expr {$ux + $s - 1.0}] [expr {$uy + 1.0}] [expr {$ux + $s + 1.2}] [expr {$uy + 2.0}]
+                }
+            }
+            rect m3 [expr {$ux + 1.0}] [expr {$oy + $s}] [expr {$ux + 2.0}] [expr {$oy + $py}]
+            wire m4 $rx [expr {$oy - 0.14}] $rx $y0 0.48
+        }
+        lappend down [list $ring $rx $y0 m4]
+    }
+
+    if {$draw} { wire m4 $axis $y0 $axis $ytop 0.4 }
+    lappend down [list $ring $axis $y0 m4]
+    set up [list [list $pnet [expr {$axis - $float_offset}] $ytop m4] \
+                 [list $nnet [expr {$axis + $float_offset}] $ytop m4]]
+    return [list width $width height $height up $up down $down]
+}
+
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
 # A row is {kind items}: kind n or p for transistors and taps, r for
-# resistors, c for one MIM array. Items are placed left to right.
+# resistors, c for one MIM array. Items are placed left to right; {axis d}
+# puts the next item d to the left of the sampler's centre line.
 proc place_row {kind items x0 y0 draw} {
     global device_gap
     set x $x0
+    set first {}
     set up {}
     set down {}
     set height 0
     foreach item $items {
         set args [lrange $item 1 end]
         switch [lindex $item 0] {
-            mos  { set d [mos $kind $x $y0 {*}[lrange $args 1 end] $draw] }
-            tap  { set d [tap $kind $x $y0 {*}$args $draw] }
-            res  { set d [resistor $x $y0 {*}[lrange $args 1 end] $draw] }
-            caps { set d [mim_array $x $y0 {*}$args $draw] }
             gap  { set x [expr {$x + [lindex $args 0]}]; continue }
+            axis { set x [expr {$::axis - [lindex $args 0]}]; continue }
+        }
+        if {$first eq {}} { set first $x }
+        switch [lindex $item 0] {
+            mos     { set d [mos $kind $x $y0 {*}[lrange $args 1 end] $draw] }
+            tap     { set d [tap $kind $x $y0 {*}$args $draw] }
+            res     { set d [resistor $x $y0 {*}[lrange $args 1 end] $draw] }
+            caps    { set d [mim_array $x $y0 {*}$args $draw] }
+            sampler { set d [sampler_array $x $y0 {*}$args $draw] }
         }
         set up   [concat $up [dict get $d up]]
         set down [concat $down [dict get $d down]]
@@ -298,7 +385,7 @@ proc place_row {kind items x0 y0 draw} {
         set x [expr {$x + [dict get $d width] + ($kind eq "r" ? 0.85 : $device_gap)}]
     }
     if {$draw && $kind eq "p"} {
-        rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.35}] [expr {$x - $device_gap + 0.5}] [expr {$y0 + $height + 0.35}]
+        rect nwell [expr {$first - 0.5}] [expr {$y0 - 0.35}] [expr {$x - $device_gap + 0.5}] [expr {$y0 + $height + 0.35}]
     }
     return [list width [expr {$x - $x0}] up $up down $down height $height]
 }
@@ -329,8 +416,9 @@ proc channel {stubs ybase order pitch dir} {
         lassign $stub net x yterm
         set y [dict get $ys $net]
         if {$cap} {
-            wire m4 $x $yterm $x $y 0.5
-            vias $x $y 2 4
+            set layer [expr {[llength $stub] > 3 ? [lindex $stub 3] : "m4"}]
+            wire $layer $x $yterm $x $y 0.5
+            vias $x $y 2 [string index $layer 1]
         } else {
             set end [expr {$dir eq "up" ? $y + 0.16 : $y - 0.16}]
             wire m1 $x $yterm $x $end 0.26
@@ -344,6 +432,21 @@ proc channel {stubs ybase order pitch dir} {
         }
     }
     return [expr {2 * $margin + ($i - 1) * $pitch}]
+}
+
+# Stubs of the floating nets get no channel track. With `record` set their
+# pins are kept in ::pins for route_floating.
+proc public {stubs {record ""}} {
+    set kept {}
+    foreach stub $stubs {
+        lassign $stub net x y
+        if {$net in $::private} {
+            if {$record ne ""} { lappend ::pins($net) [list $x $y $record {*}[lrange $stub 3 end]] }
+        } else {
+            lappend kept $stub
+        }
+    }
+    return $kept
 }
 
 proc stub_nets {stubs} {
@@ -366,16 +469,18 @@ proc build_rows {rows order} {
         set clear [dict get {n 0.75 p 0.85 r 0.35 c 0.5} $kind]
 
         # channel below, the row, channel above
-        set nd [llength [stub_nets [dict get $dry down]]]
+        set nd [llength [stub_nets [public [dict get $dry down]]]]
         set hd [expr {$nd ? 2 * ($pitch / 2.0 + 0.2) + ($nd - 1) * $pitch : 0}]
         set y0 [expr {$y + $hd + $clear}]
         set drawn [place_row $kind $items 0 $y0 1]
-        if {$nd} { channel [dict get $drawn down] $y $order $pitch down }
+        set down [public [dict get $drawn down] down]
+        set up [public [dict get $drawn up] up]
+        if {$nd} { channel $down $y $order $pitch down }
         set width [expr {max($width, [dict get $drawn width])}]
 
         set ybase [expr {$y0 + [dict get $drawn height] + $clear - 0.45}]
-        if {[llength [dict get $drawn up]]} {
-            set ybase [expr {$ybase + [channel [dict get $drawn up] $ybase $order $pitch up]}]
+        if {[llength $up]} {
+            set ybase [expr {$ybase + [channel $up $ybase $order $pitch up]}]
         }
         set y [expr {$ybase + $channel_gap}]
     }
@@ -425,6 +530,13 @@ proc close_cell {x0 top ports outputs order columns} {
         if {[dict exists $rxs $net]} { lassign [dict get $rxs $net] rx width }
         dict for {ty span} $list {
             lassign $span a b th
+            if {[llength $::mirror]} {
+                lassign $::mirror xlo xhi ylo yhi
+                if {$ty > $ylo && $ty < $yhi && $b > $xlo && $a < $xhi} {
+                    set a [expr {min($a, $xlo)}]
+                    set b [expr {max($b, $xhi)}]
+                }
+            }
             if {$rx ne {}} {
                 set a [expr {min($a, $rx)}]
                 set b [expr {max($b, $rx)}]
@@ -445,32 +557,95 @@ proc close_cell {x0 top ports outputs order columns} {
 }
 
 # ------------------------------------------------------------------------------
+# Floating plates
+# ------------------------------------------------------------------------------
+# Each floating net is one metal4 wire from its array pin straight up to its
+# highest pin. A pin on the wire's own side joins it on metal2 at pad height.
+# A pin on the other side crosses the other net's pin once: the left net on
+# metal3 1.45 um above the vias, the right one on metal2 2.95 um above them.
+# Channel tracks near the wires are stretched across both, so every track
+# that crosses one crosses the other.
+proc route_floating {} {
+    set ::mirror {}
+    if {![array exists ::pins]} { return }
+    set axis $::axis
+    set top 0
+    foreach net [array names ::pins] {
+        foreach pin $::pins($net) {
+            lassign $pin x y dir layer
+            if {$layer eq "m4"} {
+                set xv($net) $x
+                set bottom $y
+            } else {
+                set top [expr {max($top, $y)}]
+            }
+        }
+    }
+    foreach net [array names ::pins] {
+        set xf $xv($net)
+        foreach pin $::pins($net) {
+            lassign $pin x y dir layer
+            if {$layer eq "m4"} { continue }
+            # via1 goes on an m1 tongue over the device, clear of the mcon
+            if {$dir eq "up"} {
+                set yc [expr {$y - 0.22}]
+                wire m1 $x [expr {$yc - 0.2}] $x [expr {$y + 0.33}] 0.26
+            } else {
+                set yc [expr {$y + 0.24}]
+                wire m1 $x [expr {$y - 0.1}] $x [expr {$yc + 0.2}] 0.26
+            }
+            if {($x - $axis) * ($xf - $axis) > 0} {
+                square via1 $x $yc 0.26
+                wire m2 $x [expr {$yc - 0.2}] $x [expr {$yc + 0.2}] 0.26
+                wire m2 $x $yc $xf $yc 0.26
+                stack $xf $yc 2 4
+            } elseif {$xf < $axis} {
+                set yh [expr {$yc + 1.45}]
+                stack $x $yc 1 3
+                wire m3 $x $yc $x [expr {$yh + 0.15}] 0.3
+                wire m3 $x $yh $xf $yh 0.3
+                stack $xf $yh 3 4
+            } else {
+                set yh [expr {$yc + 2.95}]
+                square via1 $x $yc 0.26
+                wire m2 $x [expr {$yc - 0.2}] $x [expr {$yh + 0.13}] 0.26
+                wire m2 $x $yh $xf $yh 0.26
+                stack $xf $yh 2 4
+            }
+        }
+        wire m4 $xf $bottom $xf [expr {$top + 0.3}] 0.4
+    }
+    set reach [expr {$::float_offset + 0.8}]
+    set ::mirror [list [expr {$axis - $reach}] [expr {$axis + $reach}] $bottom [expr {$top + 0.3}]]
+}
+
+# ------------------------------------------------------------------------------
 # Slice: one sampler and its comparator
 # ------------------------------------------------------------------------------
 # Nets carry their slice names: the comparator's inp is bn, inn is bp and
-# its reference is vrefl; the sampler's reference is vrefa.
-# The sampled plates bp and bn run between quiet columns, so clock edges and
-# the preamp outputs couple alike into both.
+# its reference is vrefl; the sampler's reference is vrefa. The sampler sits
+# under the reset switch and the input quad, which are centred on its centre
+# line, so the floating plates bp and bn run as mirror images and stay
+# clear of the channels and columns.
 set slice_columns {
-    vrefl 0.26  bp 0.26  vbn 0.26  bn 0.26  vrefa 0.26
     p1 0.26  p2 0.26  n1 0.26  n2 0.26
-    vss 1.0  track 0.26  share 0.26  storeb 0.26
-    vdd 1.0  store 0.26  evalb 0.26  out 0.26
+    vss 1.0  track 0.26  share 0.26  storeb 0.26  vrefa 0.26
+    vdd 1.0  store 0.26  evalb 0.26  vbn 0.26  vrefl 0.26  out 0.26
 }
 set slice_rows {
-    {c {{caps 9.8 4 4 {{1 1 bp tp1} {2 1 bn tn1} {1 2 bn tn2} {2 2 bp tp2}} vss}}}
     {r {{res rap1 13.3 ap1 p1} {res ran1 13.3 an1 n1} {res ran2 13.3 an2 n2} {res rap2 13.3 ap2 p2}}}
     {n {{tap vss}
         {mos mtp1 1 0.15 {track} {ap1 tp1}} {mos mtn1 1 0.15 {track} {an1 tn1}}
         {mos mtn2 1 0.15 {track} {an2 tn2}} {mos mtp2 1 0.15 {track} {ap2 tp2}}
         {mos msp1 0.5 0.15 {share} {tp1 mid}} {mos msn1 0.5 0.15 {share} {tn1 mid}}
         {mos msn2 0.5 0.15 {share} {tn2 mid}} {mos msp2 0.5 0.15 {share} {tp2 mid}} {tap vss}}}
-    {p {{tap vdd} {mos mq 2 0.15 {storeb storeb} {bp vrefa bn}}}}
-    {n {{tap vss} {mos mt1 3 1 {vbn vbn vbn} {t1 vss t1 vss}} {mos mt2 3 1 {vbn vbn vbn} {t2 vss t2 vss}}}}
-    {n {{tap vss} {mos d 4 0.5 {vss} {vss vss}} {mos m1x 4 0.5 {bn bp} {a1 t1 b1}} {mos d 4 0.5 {vss} {vss vss}}
+    {c {{sampler 9.8 tp1 tp2 tn1 tn2 bp bn vss}}}
+    {p {{axis 1.445} {tap vdd} {mos mq 2 0.15 {storeb storeb} {bp vrefa bn}} {tap vdd}}}
+    {n {{axis 3.325} {tap vss} {mos d 4 0.5 {vss} {vss vss}} {mos m1x 4 0.5 {bn bp} {a1 t1 b1}} {mos d 4 0.5 {vss} {vss vss}}
         {mos m2x 4 0.5 {a1 b1} {a2 t2 b2}} {mos d 4 0.5 {vss} {vss vss}}}}
-    {n {{tap vss} {mos d 4 0.5 {vss} {vss vss}} {mos m1y 4 0.5 {bp bn} {b1 t1 a1}} {mos d 4 0.5 {vss} {vss vss}}
+    {n {{axis 3.325} {tap vss} {mos d 4 0.5 {vss} {vss vss}} {mos m1y 4 0.5 {bp bn} {b1 t1 a1}} {mos d 4 0.5 {vss} {vss vss}}
         {mos m2y 4 0.5 {b1 a1} {b2 t2 a2}} {mos d 4 0.5 {vss} {vss vss}}}}
+    {n {{tap vss} {mos mt1 3 1 {vbn vbn vbn} {t1 vss t1 vss}} {mos mt2 3 1 {vbn vbn vbn} {t2 vss t2 vss}}}}
     {r {{res r2a 26.4 vdd a2} {res r1a 26.4 vdd a1} {res r1b 26.4 vdd b1} {res r2b 26.4 vdd b2}}}
     {n {{tap vss}
         {mos mca 0.42 0.15 {store} {la vrefl}} {mos mcb 0.42 0.15 {store} {lb vrefl}}
@@ -487,7 +662,7 @@ set slice_rows {
         {mos mrp1 1 0.15 {sab} {outb vdd}} {mos mrp2 1 0.15 {out} {outb vdd}} {tap vdd}}}
     {c {{caps 8.5 4 3 {{1 1 la a2} {2 1 lb b2}} vss}}}
 }
-set slice_order {bp bn vss la lb tp1 tn1 tn2 tp2 a1 b1 a2 b2 vdd}
+set slice_order {vss la lb tp1 tn1 tn2 tp2 a1 b1 a2 b2 vdd}
 
 
 # ------------------------------------------------------------------------------
@@ -540,10 +715,13 @@ set bias_rows {
 }
 
 # Build one cell; returns {right top columns}
-proc build_cell {name rows order columns outputs} {
+proc build_cell {name rows order columns outputs {private {}}} {
     load $name
     array unset ::tracks
+    array unset ::pins
+    set ::private $private
     lassign [build_rows $rows $order] width top
+    route_floating
     set ports {}
     foreach {column width_col} $columns { dict set ports $column $column }
     set result [list {*}[close_cell [expr {$width + 0.6}] $top $ports $outputs $order $columns] $top]
@@ -563,7 +741,7 @@ proc place {cell name x y} {
     identify $name
 }
 
-lassign [build_cell signdet_slice $slice_rows $slice_order $slice_columns {out}] \
+lassign [build_cell signdet_slice $slice_rows $slice_order $slice_columns {out} {bp bn}] \
     slice_right slice_cols slice_top
 set slice_probes {}
 foreach net {tp1 tp2 tn1 tn2 ap1 ap2 an1 an2} { dict set slice_probes $net $::probe($net) }
