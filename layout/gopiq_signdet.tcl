@@ -143,8 +143,8 @@ proc mos {kind x y0 w l gates contacts draw} {
     return [list width $width up $up down $down height $w]
 }
 
-# well tap with one contact, stub up
-proc tap {kind x y0 net draw} {
+# well tap with one contact, stub up unless dir is down
+proc tap {kind x y0 net draw {dir up}} {
     set diff [expr {$kind eq "n" ? "psd" : "nsd"}]
     set cont [expr {$kind eq "n" ? "psc" : "nsc"}]
     if {$draw} {
@@ -154,7 +154,9 @@ proc tap {kind x y0 net draw} {
         rect mcon [expr {$x + 0.12}] [expr {$y0 + 0.12}] [expr {$x + 0.29}] [expr {$y0 + 0.29}]
         rect m1 [expr {$x + 0.075}] [expr {$y0 + 0.06}] [expr {$x + 0.335}] [expr {$y0 + 0.35}]
     }
-    return [list width 0.41 up [list [list $net [expr {$x + 0.205}] [expr {$y0 + 0.06}]]] down {} height 0.41]
+    set stub [list [list $net [expr {$x + 0.205}] [expr {$y0 + 0.06}]]]
+    if {$dir eq "down"} { return [list width 0.41 up {} down $stub height 0.41] }
+    return [list width 0.41 up $stub down {} height 0.41]
 }
 
 # res_high_po_0p35 standing upright: top head stub up, bottom head stub down
@@ -290,6 +292,8 @@ proc mim_array {x y0 size cols rows units ring draw} {
 # at the bottom on metal3; the floating top plates of each half are joined
 # by one straight metal4 wire that leaves at the top, 2 um off the centre
 # line, and is the start of that side's float wire.
+proc sampler_axis {x size} { expr {$x + 1.86 + 1.5 * ($size + 3.4) + $size / 2.0} }
+
 proc sampler_array {x y0 size p1 p2 n1 n2 pnet nnet ring draw} {
     global float_offset
     set s $size
@@ -300,8 +304,9 @@ proc sampler_array {x y0 size p1 p2 n1 n2 pnet nnet ring draw} {
     set width [expr {3 * $px + $s + 3.72}]
     set height [expr {$py + $s + 2.4}]
     set ytop [expr {$y0 + $height}]
-    set axis [expr {$ox + 1.5 * $px + $s / 2.0}]
-    set ::axis $axis
+    set axis [sampler_axis $x $s]
+    set ::driven_reach [expr {1.5 * $px + 1.0}]
+    if {$draw} { set ::array_bottom $y0 }
     set down {}
 
     # active units: column, side (-1 left, +1 right), lower and upper plates
@@ -374,7 +379,7 @@ proc place_row {kind items x0 y0 draw} {
         if {$first eq {}} { set first $x }
         switch [lindex $item 0] {
             mos     { set d [mos $kind $x $y0 {*}[lrange $args 1 end] $draw] }
-            tap     { set d [tap $kind $x $y0 {*}$args $draw] }
+            tap     { set d [tap $kind $x $y0 [lindex $args 0] $draw {*}[lrange $args 1 end]] }
             res     { set d [resistor $x $y0 {*}[lrange $args 1 end] $draw] }
             caps    { set d [mim_array $x $y0 {*}$args $draw] }
             sampler { set d [sampler_array $x $y0 {*}$args $draw] }
@@ -530,8 +535,8 @@ proc close_cell {x0 top ports outputs order columns} {
         if {[dict exists $rxs $net]} { lassign [dict get $rxs $net] rx width }
         dict for {ty span} $list {
             lassign $span a b th
-            if {[llength $::mirror]} {
-                lassign $::mirror xlo xhi ylo yhi
+            foreach region $::mirror {
+                lassign $region xlo xhi ylo yhi
                 if {$ty > $ylo && $ty < $yhi && $b > $xlo && $a < $xhi} {
                     set a [expr {min($a, $xlo)}]
                     set b [expr {max($b, $xhi)}]
@@ -564,7 +569,8 @@ proc close_cell {x0 top ports outputs order columns} {
 # A pin on the other side crosses the other net's pin once: the left net on
 # metal3 1.45 um above the vias, the right one on metal2 2.95 um above them.
 # Channel tracks near the wires are stretched across both, so every track
-# that crosses one crosses the other.
+# that crosses one crosses the other; below the array every track is
+# stretched across the whole array for the driven plates.
 proc route_floating {} {
     set ::mirror {}
     if {![array exists ::pins]} { return }
@@ -616,29 +622,33 @@ proc route_floating {} {
         wire m4 $xf $bottom $xf [expr {$top + 0.3}] 0.4
     }
     set reach [expr {$::float_offset + 0.8}]
-    set ::mirror [list [expr {$axis - $reach}] [expr {$axis + $reach}] $bottom [expr {$top + 0.3}]]
+    lappend ::mirror [list [expr {$axis - $reach}] [expr {$axis + $reach}] $bottom [expr {$top + 0.3}]]
+
+    # the driven plates, their switches and resistors below the array
+    set reach $::driven_reach
+    lappend ::mirror [list [expr {$axis - $reach}] [expr {$axis + $reach}] -1 $::array_bottom]
 }
 
 # ------------------------------------------------------------------------------
 # Slice: one sampler and its comparator
 # ------------------------------------------------------------------------------
 # Nets carry their slice names: the comparator's inp is bn, inn is bp and
-# its reference is vrefl; the sampler's reference is vrefa. The sampler sits
-# under the reset switch and the input quad, which are centred on its centre
-# line, so the floating plates bp and bn run as mirror images and stay
-# clear of the channels and columns.
+# its reference is vrefl; the sampler's reference is vrefa. The sampler's
+# resistors and switches, its array, the reset switch and the input quad are
+# mirror images about one centre line, so p and n see the same wiring and
+# the floating plates bp and bn stay clear of the channels and columns.
 set slice_columns {
     p1 0.26  p2 0.26  n1 0.26  n2 0.26
     vss 1.0  track 0.26  share 0.26  storeb 0.26  vrefa 0.26
     vdd 1.0  store 0.26  evalb 0.26  vbn 0.26  vrefl 0.26  out 0.26
 }
 set slice_rows {
-    {r {{res rap1 13.3 ap1 p1} {res ran1 13.3 an1 n1} {res ran2 13.3 an2 n2} {res rap2 13.3 ap2 p2}}}
-    {n {{tap vss}
-        {mos mtp1 1 0.15 {track} {ap1 tp1}} {mos mtn1 1 0.15 {track} {an1 tn1}}
-        {mos mtn2 1 0.15 {track} {an2 tn2}} {mos mtp2 1 0.15 {track} {ap2 tp2}}
-        {mos msp1 0.5 0.15 {share} {tp1 mid}} {mos msn1 0.5 0.15 {share} {tn1 mid}}
-        {mos msn2 0.5 0.15 {share} {tn2 mid}} {mos msp2 0.5 0.15 {share} {tp2 mid}} {tap vss}}}
+    {r {{axis 1.975} {res rap2 13.3 ap2 p2} {res rap1 13.3 ap1 p1} {res ran1 13.3 an1 n1} {res ran2 13.3 an2 n2}}}
+    {n {{axis 5.355} {tap vss down}
+        {mos mtp2 1 0.15 {track} {ap2 tp2}} {mos msp2 0.5 0.15 {share} {tp2 mid}}
+        {mos mtp1 1 0.15 {track} {ap1 tp1}} {mos msp1 0.5 0.15 {share} {tp1 mid}}
+        {mos msn1 0.5 0.15 {share} {mid tn1}} {mos mtn1 1 0.15 {track} {tn1 an1}}
+        {mos msn2 0.5 0.15 {share} {mid tn2}} {mos mtn2 1 0.15 {track} {tn2 an2}} {tap vss down}}}
     {c {{sampler 9.8 tp1 tp2 tn1 tn2 bp bn vss}}}
     {p {{axis 1.445} {tap vdd} {mos mq 2 0.15 {storeb storeb} {bp vrefa bn}} {tap vdd}}}
     {n {{axis 3.325} {tap vss} {mos d 4 0.5 {vss} {vss vss}} {mos m1x 4 0.5 {bn bp} {a1 t1 b1}} {mos d 4 0.5 {vss} {vss vss}}
@@ -662,7 +672,8 @@ set slice_rows {
         {mos mrp1 1 0.15 {sab} {outb vdd}} {mos mrp2 1 0.15 {out} {outb vdd}} {tap vdd}}}
     {c {{caps 8.5 4 3 {{1 1 la a2} {2 1 lb b2}} vss}}}
 }
-set slice_order {vss la lb tp1 tn1 tn2 tp2 a1 b1 a2 b2 vdd}
+# p and n nets in mirror order, so each sees the same neighbours in a channel
+set slice_order {p2 p1 n1 n2 ap2 ap1 tp2 tp1 mid vss tn1 tn2 an1 an2 la lb a1 b1 a2 b2 vdd}
 
 
 # ------------------------------------------------------------------------------
@@ -741,6 +752,7 @@ proc place {cell name x y} {
     identify $name
 }
 
+set axis [sampler_axis 0 9.8]
 lassign [build_cell signdet_slice $slice_rows $slice_order $slice_columns {out} {bp bn}] \
     slice_right slice_cols slice_top
 set slice_probes {}

@@ -30,7 +30,8 @@ xmtn2 an2 track tn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * ------------------------------------------------------------------------------
 * Sampling capacitors
 * ------------------------------------------------------------------------------
-* 9.8 x 9.8 um, 200 fF; the m3 plate (c1) faces the driven side
+* 9.8 x 9.8 um, 200 fF. The metal4 top plate (c1) is the floating bp or bn,
+* so the metal3 bottom plate (c2) with its substrate capacitance is driven.
 xcp1 bp tp1 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 xcp2 bp tp2 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 xcn1 bn tn1 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
