@@ -222,8 +222,9 @@ proc mim_unit {x y size strip} {
 }
 
 # Array of cols x rows units, outer ring dummies shorted to `ring`. Each
-# entry of `units` is {col row top bottom}; lower units send their wires
-# down into the channel below, upper ones up into the channel above.
+# entry of `units` is {col row top bottom ?strip?}; lower units send their
+# wires down into the channel below, upper ones up into the channel above.
+# A unit with its strip on the left takes its top-plate wire on the right.
 proc mim_array {x y0 size cols rows units ring draw} {
     set px [expr {$size + 3.0}]
     set py [expr {$size + 1.7}]
@@ -235,24 +236,31 @@ proc mim_array {x y0 size cols rows units ring draw} {
     set up {}
     set down {}
     set inner {}
-    foreach unit $units { dict set inner [lrange $unit 0 1] [lrange $unit 2 3] }
+    foreach unit $units { dict set inner [lrange $unit 0 1] [lrange $unit 2 end] }
     for {set c 0} {$c < $cols} {incr c} {
         for {set r 0} {$r < $rows} {incr r} {
             set ux [expr {$ox + $c * $px}]
             set uy [expr {$oy + $r * $py}]
             if {[dict exists $inner [list $c $r]]} {
-                lassign [dict get $inner [list $c $r]] top bottom
+                lassign [dict get $inner [list $c $r]] top bottom strip
+                if {$strip eq ""} { set strip right }
                 set lower [expr {$r < $rows / 2.0}]
                 set ty [expr {$lower ? $uy + 0.195 : $uy + $size - 0.195}]
-                set tx [expr {$ux - 0.75}]
+                if {$strip eq "right"} {
+                    set tx [expr {$ux - 0.75}]
+                    set tip [expr {$ux + 0.6}]
+                } else {
+                    set tx [expr {$ux + $size + 0.75}]
+                    set tip [expr {$ux + $size - 0.6}]
+                }
                 if {$draw} {
-                    lassign [mim_unit $ux $uy $size right] sx sy1 sy2
-                    rect m4 $tx [expr {$ty - 0.3}] [expr {$ux + 0.6}] [expr {$ty + 0.3}]
+                    lassign [mim_unit $ux $uy $size $strip] sx sy1 sy2
+                    rect m4 $tx [expr {$ty - 0.3}] $tip [expr {$ty + 0.3}]
                     set ty2 [expr {$lower ? $y0 : $ytop}]
                     wire m4 $tx $ty $tx $ty2 0.5
                     wire m4 $sx [expr {$lower ? $sy1 : $sy2}] $sx $ty2 0.48
                 } else {
-                    set sx [expr {$ux + $size + 1.40}]
+                    set sx [expr {$strip eq "right" ? $ux + $size + 1.40 : $ux - 1.40}]
                 }
                 set tend [expr {$lower ? "down" : "up"}]
                 lappend $tend [list $top $tx [expr {$lower ? $y0 : $ytop}] m4] \
@@ -501,6 +509,7 @@ proc close_cell {x0 top ports outputs order columns} {
     global riser_pitch
     set inner {}
     foreach net [array names ::tracks] {
+        if {[dict exists $::local $net]} { continue }
         if {![dict exists $ports $net] && [dict size $::tracks($net)] > 1} { lappend inner $net }
     }
     set ranked {}
@@ -533,6 +542,10 @@ proc close_cell {x0 top ports outputs order columns} {
         set ::probe($net) [list [lindex [dict get $list $first] 0] $first]
         set rx {}
         if {[dict exists $rxs $net]} { lassign [dict get $rxs $net] rx width }
+        if {[dict exists $::local $net] && [dict size $list] > 1} {
+            local_riser $net $list
+            continue
+        }
         dict for {ty span} $list {
             lassign $span a b th
             foreach region $::mirror {
@@ -559,6 +572,25 @@ proc close_cell {x0 top ports outputs order columns} {
         wire m1 $rx $ylo $rx $yhi $width
     }
     return [list $x $positions]
+}
+
+# Local riser: one metal3 wire at a fixed offset from the centre line, with
+# a via2 on each of the net's tracks; the tracks reach only as far as it.
+proc local_riser {net list} {
+    set rx [expr {$::axis + [dict get $::local $net]}]
+    set ys {}
+    dict for {ty span} $list {
+        lassign $span a b th
+        set a [expr {min($a, $rx)}]
+        set b [expr {max($b, $rx)}]
+        wire m2 [expr {$a - 0.2}] $ty [expr {$b + 0.2}] $ty $th
+        rect m2 [expr {$rx - 0.185}] [expr {$ty - 0.14}] [expr {$rx + 0.185}] [expr {$ty + 0.14}]
+        square via2 $rx $ty 0.28
+        square m3 $rx $ty 0.40
+        lappend ys $ty
+    }
+    set ys [lsort -real $ys]
+    wire m3 $rx [lindex $ys 0] $rx [lindex $ys end] 0.3
 }
 
 # ------------------------------------------------------------------------------
@@ -637,10 +669,12 @@ proc route_floating {} {
 # resistors and switches, its array, the reset switch and the input quad are
 # mirror images about one centre line, so p and n see the same wiring and
 # the floating plates bp and bn stay clear of the channels and columns.
+# evalb runs between the supply columns, clear of store, with a blank
+# column at each side to keep its load down
 set slice_columns {
     p1 0.26  p2 0.26  n1 0.26  n2 0.26
-    vss 1.0  track 0.26  share 0.26  storeb 0.26  vrefa 0.26
-    vdd 1.0  store 0.26  evalb 0.26  vbn 0.26  vrefl 0.26  out 0.26
+    track 0.26  share 0.26  storeb 0.26  vrefa 0.26  vbn 0.26  vrefl 0.26
+    store 0.26  vss 1.0  blank1 0.6  evalb 0.26  blank2 0.6  vdd 1.0  out 0.26
 }
 set slice_rows {
     {r {{axis 1.975} {res rap2 13.3 ap2 p2} {res rap1 13.3 ap1 p1} {res ran1 13.3 an1 n1} {res ran2 13.3 an2 n2}}}
@@ -655,25 +689,39 @@ set slice_rows {
         {mos m2x 4 0.5 {a1 b1} {a2 t2 b2}} {mos d 4 0.5 {vss} {vss vss}}}}
     {n {{axis 3.325} {tap vss} {mos d 4 0.5 {vss} {vss vss}} {mos m1y 4 0.5 {bp bn} {b1 t1 a1}} {mos d 4 0.5 {vss} {vss vss}}
         {mos m2y 4 0.5 {b1 a1} {b2 t2 a2}} {mos d 4 0.5 {vss} {vss vss}}}}
-    {n {{tap vss} {mos mt1 3 1 {vbn vbn vbn} {t1 vss t1 vss}} {mos mt2 3 1 {vbn vbn vbn} {t2 vss t2 vss}}}}
-    {r {{res r2a 26.4 vdd a2} {res r1a 26.4 vdd a1} {res r1b 26.4 vdd b1} {res r2b 26.4 vdd b2}}}
-    {n {{tap vss}
-        {mos mca 0.42 0.15 {store} {la vrefl}} {mos mcb 0.42 0.15 {store} {lb vrefl}}
-        {mos mna 1 0.15 {sb} {sa vss}} {mos mnb 1 0.15 {sa} {sb vss}}
-        {mos mra 0.42 0.15 {evalb evalb} {sa vss xa}} {mos mrb 0.42 0.15 {evalb evalb} {sb vss xb}}
-        {mos mja 0.42 0.15 {sa} {sab vss}} {mos mjb 0.42 0.15 {sb} {sbb vss}}
-        {mos mqn1 1 0.15 {sbb} {out nq}} {mos mqn2 1 0.15 {outb} {nq vss}}
-        {mos mrn1 1 0.15 {sab} {outb nr}} {mos mrn2 1 0.15 {out} {nr vss}} {tap vss}}}
-    {p {{tap vdd} {mos mlt 4 0.15 {evalb} {tl vdd}} {mos d 2 0.3 {vdd} {vdd vdd}} {mos mlx 2 0.3 {la lb} {xa tl xb}} {mos d 2 0.3 {vdd} {vdd vdd}}
-        {mos mpa 1 0.15 {sb} {sa xa}} {mos mpb 1 0.15 {sa} {sb xb}} {tap vdd}}}
-    {p {{tap vdd} {mos d 2 0.3 {vdd} {vdd vdd}} {mos mly 2 0.3 {lb la} {xb tl xa}} {mos d 2 0.3 {vdd} {vdd vdd}}
-        {mos mia 0.84 0.15 {sa} {sab vdd}} {mos mib 0.84 0.15 {sb} {sbb vdd}}
-        {mos mqp1 1 0.15 {sbb} {out vdd}} {mos mqp2 1 0.15 {outb} {out vdd}}
-        {mos mrp1 1 0.15 {sab} {outb vdd}} {mos mrp2 1 0.15 {out} {outb vdd}} {tap vdd}}}
-    {c {{caps 8.5 4 3 {{1 1 la a2} {2 1 lb b2}} vss}}}
+    {n {{axis 5.245} {tap vss} {mos mt1 3 1 {vbn vbn vbn} {t1 vss t1 vss}} {mos mt2 3 1 {vbn vbn vbn} {t2 vss t2 vss}}}}
+    {r {{axis 1.975} {res r2a 26.4 vdd a2} {res r1a 26.4 vdd a1} {res r1b 26.4 vdd b1} {res r2b 26.4 vdd b2}}}
+    {n {{axis 8.155} {tap vss down}
+        {mos mrn2 1 0.15 {out} {vss nr}} {mos mrn1 1 0.15 {sab} {nr outb}} {mos mja 0.42 0.15 {sa} {sab vss}}
+        {mos mca 0.42 0.15 {store} {vrefl la}} {mos mra 0.42 0.15 {evalb evalb} {xa vss sa}}
+        {mos mna 1 0.15 {sb} {sa vss}} {mos mnb 1 0.15 {sa} {vss sb}}
+        {mos mrb 0.42 0.15 {evalb evalb} {sb vss xb}} {mos mcb 0.42 0.15 {store} {lb vrefl}}
+        {mos mjb 0.42 0.15 {sb} {vss sbb}} {mos mqn1 1 0.15 {sbb} {out nq}} {mos mqn2 1 0.15 {outb} {nq vss}}
+        {tap vss down}}}
+    {p {{axis 4.985} {tap vdd}
+        {mos mrp2 1 0.15 {out} {vdd outb}} {mos mrp1 1 0.15 {sab} {outb vdd}} {mos mia 0.84 0.15 {sa} {vdd sab}}
+        {mos mlt 2 0.15 {evalb evalb} {vdd tl vdd}}
+        {mos mib 0.84 0.15 {sb} {sbb vdd}} {mos mqp1 1 0.15 {sbb} {vdd out}} {mos mqp2 1 0.15 {outb} {out vdd}}
+        {tap vdd}}}
+    {p {{axis 4.105} {tap vdd} {mos mpa 1 0.15 {sb} {sa xa}}
+        {mos d 2 0.3 {vdd} {vdd vdd}} {mos mlx 2 0.3 {la lb} {xa tl xb}} {mos d 2 0.3 {vdd} {vdd vdd}}
+        {mos mpb 1 0.15 {sa} {xb sb}} {tap vdd}}}
+    {p {{axis 2.925} {tap vdd} {mos d 2 0.3 {vdd} {vdd vdd}} {mos mly 2 0.3 {lb la} {xb tl xa}} {mos d 2 0.3 {vdd} {vdd vdd}} {tap vdd}}}
+    {c {{axis 23.36} {caps 8.5 4 3 {{1 1 la a2 left} {2 1 lb b2 right}} vss}}}
 }
-# p and n nets in mirror order, so each sees the same neighbours in a channel
-set slice_order {p2 p1 n1 n2 ap2 ap1 tp2 tp1 mid vss tn1 tn2 an1 an2 la lb a1 b1 a2 b2 vdd}
+# p and n nets in mirror order, so each sees the same neighbours in a
+# channel. sa and sb take the outer tracks, vss runs between store and evalb,
+# and out, which runs to its column, stays off evalb.
+set slice_order {
+    p2 p1 n1 n2 ap2 ap1 tp2 tp1 mid
+    sa xa la sab nr outb store vss evalb vrefl tl nq sbb lb xb sb out
+    tn1 tn2 an1 an2 a1 b1 a2 b2 vdd
+}
+
+# Latch nets rise on metal3 beside the centre line, a side's nets to its side
+set slice_local {
+    tl 0.0  sa -1.0  sb 1.0  xa -2.0  xb 2.0  la -3.0  lb 3.0  sab -4.0  sbb 4.0  outb -5.0
+}
 
 
 # ------------------------------------------------------------------------------
@@ -726,11 +774,12 @@ set bias_rows {
 }
 
 # Build one cell; returns {right top columns}
-proc build_cell {name rows order columns outputs {private {}}} {
+proc build_cell {name rows order columns outputs {private {}} {local {}}} {
     load $name
     array unset ::tracks
     array unset ::pins
     set ::private $private
+    set ::local $local
     lassign [build_rows $rows $order] width top
     route_floating
     set ports {}
@@ -753,7 +802,7 @@ proc place {cell name x y} {
 }
 
 set axis [sampler_axis 0 9.8]
-lassign [build_cell signdet_slice $slice_rows $slice_order $slice_columns {out} {bp bn}] \
+lassign [build_cell signdet_slice $slice_rows $slice_order $slice_columns {out} {bp bn} $slice_local] \
     slice_right slice_cols slice_top
 set slice_probes {}
 foreach net {tp1 tp2 tn1 tn2 ap1 ap2 an1 an2} { dict set slice_probes $net $::probe($net) }
@@ -769,7 +818,8 @@ set inputs {
     xsams {p1 ip p2 qp n1 in n2 qn} xsamd {p1 ip p2 qn n1 in n2 qp}
 }
 set outputs {si sq ssum sdiff}
-set phases {storeb track share store evalb}
+# evalb buses sit between track and share, away from store
+set phases {store track evalb share storeb}
 
 # bus tracks under the slices, top down: name height
 set buses {vss 2.0 vdd 2.0 vrefl 0.5 vrefa 0.5 vbn 0.5 ip 0.5 in 0.5 qp 0.5 qn 0.5}
