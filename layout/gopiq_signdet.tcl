@@ -574,10 +574,11 @@ proc close_cell {x0 top ports outputs order columns} {
     return [list $x $positions]
 }
 
-# Local riser: one metal3 wire at a fixed offset from the centre line, with
-# a via2 on each of the net's tracks; the tracks reach only as far as it.
+# Local riser: one metal3 wire at a fixed offset from the cell's origin for
+# local nets, with a via2 on each of the net's tracks; the tracks reach only
+# as far as it.
 proc local_riser {net list} {
-    set rx [expr {$::axis + [dict get $::local $net]}]
+    set rx [expr {$::local_origin + [dict get $::local $net]}]
     set ys {}
     dict for {ty span} $list {
         lassign $span a b th
@@ -758,6 +759,14 @@ set clock_rows {
         {mos mep 4 0.15 {c} {evalb vdd}} {tap vdd}}}
 }
 
+# The delay chain's nets rise on metal3 beside their own stages, because the
+# l = 1 inverters are slow enough that channel tracks to the right-hand
+# risers would stretch every non-overlap gap several times over.
+set clock_local {clkb 1.6  c 3.0}
+for {set stage 1} {$stage <= 8} {incr stage} {
+    dict set clock_local d$stage [expr {4.70 + ($stage - 1) * 2.03}]
+}
+
 # ------------------------------------------------------------------------------
 # Bias and reference decaps
 # ------------------------------------------------------------------------------
@@ -774,12 +783,13 @@ set bias_rows {
 }
 
 # Build one cell; returns {right top columns}
-proc build_cell {name rows order columns outputs {private {}} {local {}}} {
+proc build_cell {name rows order columns outputs {private {}} {local {}} {origin 0}} {
     load $name
     array unset ::tracks
     array unset ::pins
     set ::private $private
     set ::local $local
+    set ::local_origin $origin
     lassign [build_rows $rows $order] width top
     route_floating
     set ports {}
@@ -802,11 +812,12 @@ proc place {cell name x y} {
 }
 
 set axis [sampler_axis 0 9.8]
-lassign [build_cell signdet_slice $slice_rows $slice_order $slice_columns {out} {bp bn} $slice_local] \
+lassign [build_cell signdet_slice $slice_rows $slice_order $slice_columns {out} {bp bn} $slice_local $axis] \
     slice_right slice_cols slice_top
 set slice_probes {}
 foreach net {tp1 tp2 tn1 tn2 ap1 ap2 an1 an2} { dict set slice_probes $net $::probe($net) }
-lassign [build_cell signdet_clock $clock_rows {} [concat $slice_columns {clk 0.26}] {store storeb track share evalb vdd vss}] \
+lassign [build_cell signdet_clock $clock_rows {} [concat $slice_columns {clk 0.26}] {store storeb track share evalb vdd vss} \
+             {} $clock_local] \
     clock_right clock_cols clock_top
 lassign [build_cell signdet_bias $bias_rows {} $bias_columns {}] \
     bias_right bias_cols bias_top
