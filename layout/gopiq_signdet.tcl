@@ -761,8 +761,9 @@ set clock_rows {
 
 # The delay chain's nets rise on metal3 beside their own stages, because the
 # l = 1 inverters are slow enough that channel tracks to the right-hand
-# risers would stretch every non-overlap gap several times over.
-set clock_local {clkb 1.6  c 3.0}
+# risers would stretch every non-overlap gap several times over. The inner
+# nets of the phase logic rise between them.
+set clock_local {clkb 1.6  c 3.0  trackb 5.7  shareb 9.775  sharem 11.8}
 for {set stage 1} {$stage <= 8} {incr stage} {
     dict set clock_local d$stage [expr {4.70 + ($stage - 1) * 2.03}]
 }
