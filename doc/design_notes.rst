@@ -152,6 +152,35 @@ rising). After charge sharing this is exactly the input of the comparator,
 so a residue of the reset can no longer hide between the probe and the
 decision.
 
+2.7 Latch too slow on the drawn block
+-------------------------------------
+
+The first drawing ran every comparator net as a channel track to a riser at
+the right of the slice. On the extracted block sa and sb carried about
+70 fF each, 31 fF of it between them, and at ss_n40C_1v62 the StrongARM had
+not resolved 10 ns after the clock (72 errors in 90 checked decisions). The
+latch rows are now mirror images about the sampler's centre line, with the
+cross-coupled pairs on the line and the latch nets on short metal3 risers
+beside it. sa and sb carry 11 to 12 fF, 1 fF of it between them, and the
+extracted block makes no decision error at any corner.
+
+2.8 Slow clock phases raised the sampled LO ripple
+--------------------------------------------------
+
+On the extracted block the 3 mV samples at ss read as low as 1.7 mV. A fit
+against the previous sample looked like 0.3% crosstalk between I and Q with
+a rotation sign, but with the LO ripple of the bench set to zero it fell to
+0.1%, so most of it was ripple sampled at a phase that drifts from sample to
+sample. The ripple that reached the held samples grew with the clock
+generator's wiring. Its delay chain (l = 1 inverters) drove 20 to 33 fF of
+channel tracks on each stage, which stretched the non-overlap gaps from
+3 ns to 14 ns at ss_85C_1v62, and dropping only the wiring capacitance of
+the clock nets brought the ripple back to the schematic's level. The
+mechanism by which the longer gaps let in more ripple was not isolated. The
+delay chain and the inner nets of the phase logic now rise on metal3 beside
+their own stages (7 to 16 fF a net), the gaps are 5.3 ns at ss, and the
+smallest held 3 mV sample is 2.1 mV at every corner.
+
 3. TIA
 ======
 

@@ -7,7 +7,8 @@
 # Every cell is built bottom-up from rows of devices. Each row has a channel
 # of metal2 tracks above it for the diffusion, resistor-head and cap-plate
 # terminals and one below it for the gates, one track per net; nets that
-# leave a channel go up and down on metal1 risers at the right of the cell.
+# leave a channel go up and down on metal1 risers at the right of the cell,
+# or on local metal3 risers beside their devices.
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -669,7 +670,10 @@ proc route_floating {} {
 # its reference is vrefl; the sampler's reference is vrefa. The sampler's
 # resistors and switches, its array, the reset switch and the input quad are
 # mirror images about one centre line, so p and n see the same wiring and
-# the floating plates bp and bn stay clear of the channels and columns.
+# the floating plates bp and bn stay clear of the channels and columns. The
+# latch rows and the storage caps are mirrored about the same line, with the
+# cross-coupled pairs on it.
+
 # evalb runs between the supply columns, clear of store, with a blank
 # column at each side to keep its load down
 set slice_columns {
