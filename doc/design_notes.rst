@@ -146,11 +146,20 @@ ideal counts of the bench errors read -4 (gain) and +4 (phase), and 65 to
 
 The function bench read the top-plate difference at the sampling instant,
 and the sign detector bench its source voltages, which left out whatever
-the bottom plates still held. Both now read the top-plate difference less the
-bottom-plate difference at the instant the bottom plates float (storeb
-rising). After charge sharing this is exactly the input of the comparator,
-so a residue of the reset can no longer hide between the probe and the
-decision.
+the bottom plates still held. Both then read the top-plate difference less
+the bottom-plate difference at the instant the bottom plates float (storeb
+rising), so a residue of the reset could no longer hide between the probe
+and the decision.
+
+On the extracted block the plates of the I and Q samplers, whose two
+inputs on each side are the same net, are alike for LVS and keep no name,
+so that probe could not be read. Both benches now read minus the
+bottom-plate difference while share joins the top plates, up to its fall,
+where the comparator latches. The bottom plates float from storeb's rise,
+so this difference is the charge taken at that instant over the plate
+capacitance, with the parasitics of the bottom-plate nets included, and is
+exactly what the comparator decides on. An error made while share is high
+is no longer told apart from one made at the sampling instant.
 
 2.7 Latch too slow on the drawn block
 -------------------------------------
