@@ -138,3 +138,163 @@ whole-circuit bring-up, with the rerun that located it.
        impedance with its LO ripple) was run at every corner with
        ``signoff sim``. It joins CI with the sign detector's own
        configuration, which is not written yet.
+
+2. Review of the first landing and the changed plan
+===================================================
+
+The landed circuit and its records were reviewed with reruns of single
+benches (items F1 to F4), and the changed plan by hand calculation (items
+G1 to G4). The table below gives each item with the fix taken and the run
+that covers it. Run D is the whole ``.ci/run`` of the commit that closes
+the corners, described in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Three decision errors at tt on sampled inputs of 2.7 to 4.5 mV near
+       zero crossings of the tone.
+     - high
+     - As R14: PMOS bottom-plate reset near vdd, anti-alias resistors,
+       probes of what the sampler holds. The drawn block then needed
+       mirror-image floating nets, latch and clock wiring (design notes,
+       sections 2.7 and 2.8).
+     - Run D: function rows at every corner on the extracted sign
+       detector, and the decisions row of ``gopiq_signdet.toml`` at every
+       corner.
+   * - F2
+     - Noise figure 21.2 dB at ss_85C_1v62 against 10, from the OTA's
+       flicker noise.
+     - high
+     - OTA rework: 640-finger input pair, 1 kOhm fold resistors, 200 um2
+       cascodes, compensation into the PMOS cascode sources (design notes,
+       sections 3.7 to 3.9).
+     - Run D: nf at every corner, with the OTA's input noise and each
+       device's share printed.
+   * - F3
+     - IIP3 measured at one corner of four; the 1 MHz bin held more than
+       third-order products.
+     - medium
+     - One record a level on a fixed grid of 1/64 LO period from its own
+       operating point, a no-tone record as floor, an LO-period average
+       before the fit (design notes, sections 4.4 and 4.5).
+     - Run D: iip3 at every corner, with floor margin and slope printed.
+       The grid was checked against 1/128 once outside CI.
+   * - F4
+     - CI took 70 minutes, with the model, flow and extracted core still
+       to come.
+     - medium
+     - Benches simulate only what their figure needs; linearity runs one
+       receiver four times instead of four at once.
+     - Run D: the README's run notes give each bench's CPU time.
+   * - G1
+     - Resistor fold sinks expose the NMOS cascodes' gate noise.
+     - high
+     - 200 um2 cascodes, sized between noise and phase margin (design
+       notes, section 3.7).
+     - Run D: noise bench, share of xmcn1 and xmcn2 printed.
+   * - G2
+     - With resistor sinks the first-stage common-mode loop has little
+       range, and the drivers copy its correction.
+     - high
+     - The loop drives the NMOS cascode gates, which moves the fold voltage
+       and so the resistor current; the drivers are biased from their own
+       reference (design notes, section 3.8).
+     - Run D: pm_cm and startup at every corner; the powerup bench checks
+       the output common mode.
+   * - G3
+     - At ss_n40C_1v62 an NMOS bottom-plate reset is off, and capacitance
+       at the TIA outputs cannot cut the LO ripple.
+     - high
+     - As R14.
+     - Run D: function and decisions rows, as F1.
+   * - G4
+     - The CPU table summed wrongly, so CI would take about 70 minutes.
+     - high
+     - Per-bench budgets; faults aimed at short benches (stability, LVS,
+       the Icarus count check).
+     - Run D: total time in the README's run notes.
+
+3. Findings while closing the corners
+=====================================
+
+The items below were found with the runs named in the table, while the
+corners and mismatch were closed and the sign detector drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R15
+     - The README's table mixed a stopped CI run with single-corner runs,
+       and ``.ci/run`` only checked for ngspice and Icarus.
+     - medium
+     - The table comes from one whole run; ``.ci/run`` installs what it
+       uses from Debian's packages and checks the kit.
+     - Run D.
+   * - R16
+     - Devices copied with m draw the mismatch of one copy, so the TIA
+       outputs showed 245 mV sigma of offset.
+     - high
+     - mult equal to m on every copied device outside the drawn block
+       (design notes, section 3.12).
+     - Run D: ``tia_mismatch`` bench, 30 samples at tt.
+   * - R17
+     - The gain trim ended 1.6% above the bench error, and TIA mismatch
+       alone had 1.0% sigma.
+     - high
+     - Rt from 2700 to 3300 Ohm and 5.73 um poly pairs in the T network
+       (design notes, section 3.11).
+     - Run D: trim_cover_gain.
+   * - R18
+     - The TIA's DC noise gain is about 13, so OTA mismatch leaves 9 and
+       11 mV sigma of offset at the I and Q outputs, about ten times the
+       comparator offset target.
+     - medium
+     - None in the circuit yet. The offsets are printed by the
+       ``tia_mismatch`` bench for the model's sweep, which varies TIA output
+       offsets (R12).
+     - Run D prints the offsets; the model sweep is not built
+       (``signoff/pending``).
+   * - R19
+     - The I and Q tails follow small bias diodes, 4% apart, which moved
+       Q/I by 0.4 degrees through the loop gain at 1 MHz.
+     - medium
+     - 40 uA TIA biases into eight-unit diodes (design notes, section
+       3.13).
+     - Run D: trim_cover_phase, still pending.
+   * - R20
+     - The ladder's R*C = Rt*Cf leaves the I TIA's loop lag, so each phase
+       code moved |Q/I| by up to 0.053% with the reworked OTA.
+     - medium
+     - R*C = 1.6 Rt*Cf, 0.021% at worst; the row stays pending after three
+       attempts (design notes, section 3.14).
+     - Run D: trim_rotation.
+   * - R21
+     - On the first drawing the floating bottom-plate nets carried 93 to
+       107 fF, unequal, with 28 fF between them, and the latch and clock
+       nets 20 to 70 fF, so held samples fell to 0.72 of the schematic's
+       and the latch missed decisions at ss.
+     - high
+     - Mirror-image sampler array, latch rows and local risers (design
+       notes, sections 2.7 and 2.8).
+     - Run D: decisions row of ``gopiq_signdet.toml`` and the offset rows
+       on the extracted block.
+   * - R22
+     - The reworked OTA cut IIP3 from above +10 dBm to -3.1 dBm at
+       ss_n40C_1v62, 1.9 dB above the limit.
+     - medium
+     - None: the row is met. The margin is recorded (design notes,
+       section 4.5).
+     - Run D: iip3 at every corner.
