@@ -2,7 +2,7 @@ gopiq out-of-band IIP3: tones at LO + 10 MHz and LO + 19 MHz, IM3 at the 1 MHz I
 * ==============================================================================
 * linearity.sp  Two-tone IM3, no-tone floor and in-band gain
 * ==============================================================================
-* One receiver runs four transients of 1.6 us from its operating point: no
+* One receiver runs four transients of 1.5 us from its operating point: no
 * tone, two tones at -28 dBm, two tones at -25 dBm, and one in-band tone at
 * LO + 1 MHz and -40 dBm. Each run is fitted over the same 1 us window, so the
 * no-tone run shows the floor of the IM3 bin on the same time points.
@@ -16,7 +16,9 @@ gopiq out-of-band IIP3: tones at LO + 10 MHz and LO + 19 MHz, IM3 at the 1 MHz I
 *
 * Tones rise over 250 ns on a raised cosine. A tone switched on at once leaves
 * a tail of its 118 mV output that decays with the 63 ns TIA pole and still
-* held about 10 uV at the window.
+* held about 10 uV at the window. The window opens at 0.5 us: at
+* ss_n40C_1v62 and ff_n40C_1v98 a window from 0.6 us moved IIP3 by 0.02 and
+* 0.06 dB.
 *
 * The TIA outputs are loaded by 0.8 pF MIM caps in place of the sign
 * detector. Its 8 MHz sampling moves no product of the 10 and 19 MHz tones to
@@ -32,8 +34,8 @@ gopiq out-of-band IIP3: tones at LO + 10 MHz and LO + 19 MHz, IM3 at the 1 MHz I
 .param emfgain  = 6.32456e-3
 .param rampstart   = 0
 .param ramptime    = 250n
-.param windowstart = 0.6u
-.param windowstop  = 1.6u
+.param windowstart = 0.5u
+.param windowstop  = 1.5u
 .param tstep       = {tlo/64}
 .csparam flo         = {flo}
 .csparam emflow      = {emflow}

@@ -459,7 +459,10 @@ ss_n40C_1v62, far less than the plan's estimate of +14 dBm.
 
 At ss_n40C_1v62 the grid was checked once outside CI: 1/48, 1/64 and 1/128
 of the LO period read -2.68, -3.08 and -2.95 dBm. The bench keeps 1/64,
-which agrees with 1/128 within 0.14 dB, under a tenth of the margin.
+which agrees with 1/128 within 0.14 dB, under a tenth of the margin. The
+window then moved from 0.6 to 0.5 us after the start, which changed IIP3 by
+0.02 dB there and 0.06 dB at ff_n40C_1v98 and brought the bench under
+8 CPU minutes a corner.
 
 5. Crossed corners
 ==================
