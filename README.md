@@ -79,16 +79,21 @@ Each analog block is one subcircuit under `spice/`, listed in the following tabl
 |---|---|
 | gopiq_tswitch | Series-shunt-series NMOS T-switch, one for the antenna and one for the calibration port |
 | gopiq_mixer | C_ac of 47 pF, four NMOS switches with CMOS LO buffers on vddlo, 11 pF to ground at each output |
-| gopiq_ota | Folded-cascode two-stage Miller OTA with PMOS input pair and CMFB on the output stage |
-| gopiq_gaintrim | T feedback network with a 6-bit binary conductance bank in its shunt leg |
+| gopiq_ota | Folded-cascode two-stage Miller OTA: 640-finger PMOS input pair, 1 kOhm poly fold sinks, common mode on the cascode gates, CMFB on the output stage |
+| gopiq_gaintrim | T feedback network of 5.73 um poly pairs with a 6-bit binary conductance bank in its shunt leg, Rt 2700 to 3300 Ohm |
 | gopiq_tia | OTA, trimmed T network, Cf of 21.2 pF and input hold clamps |
-| gopiq_phasetrim | Two 6-bit R-2R ladders from the I outputs into the Q summing nodes, a MIM capacitor across every element |
-| gopiq_bias | 10 uA mirrors and the ratiometric common-mode reference vcm |
+| gopiq_phasetrim | Two 6-bit R-2R ladders from the I outputs into the Q summing nodes, a MIM capacitor across every element with R C = 1.6 Rt Cf |
+| gopiq_bias | Mirrors from the 10 uA reference (40 uA to each TIA) and the ratiometric common-mode reference vcm |
 | gopiq_sampler | 14 kOhm anti-alias resistors, bottom-plate sampling capacitors with charge sharing, PMOS bottom-plate reset to about 0.2 V under vdd |
 | gopiq_comparator | Output-offset-storage preamp, StrongARM latch and SR latch |
 | gopiq_clockgen | Non-overlapping store, track, share and latch phases from the 8 MHz clock |
-| gopiq_signdet | Four samplers, four comparators and the clock generator |
+| gopiq_signdet | Four samplers, four comparators and the clock generator; drawn in `layout/gopiq_signdet.tcl` and simulated from its extracted netlist |
 | gopiq_rx, gopiq | Receive path, and the top that joins it with the sign detector and bias |
+
+The drawn sign detector is shown in `doc/layout_signdet.png`, rendered by
+`layout/render.py`. Its four slices are mirror images about the centre line
+of each sampler array, with common-centroid input quads and dummy rings
+around the capacitor arrays.
 
 The logic `rtl/gopiq_cal.sv` holds the detection XORs, the two 14-bit signed
 accumulators, the period counter and the hold timer. Its codes stay at mid
@@ -138,12 +143,18 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
+| `make layout` | Draws the sign detector with Magic into `build/layout/gopiq_signdet.gds` |
 | `make function` | Installs the Python packages, builds the logic for d_cosim and runs the whole circuit at tt_27C_1v80 |
 | `make test` | Installs the Python packages, builds the logic and passes the tests of the measurement code |
 
-`.ci/run` installs make, Python, ngspice and Icarus Verilog from Debian's
-packages where the machine lacks them, runs `make test`, then `signoff run`
-whole on each configuration in `signoff/`, and prints `signoff/pending`.
+`make layout` must run before any bench that contains the sign detector,
+because the benches simulate its extracted netlist. `.ci/run` installs make,
+Python, ngspice, Icarus Verilog and Magic from Debian's packages where the
+machine lacks them, checks that `PDK_ROOT` holds sky130A, runs `make cosim`,
+`make layout` and `make test`, then `signoff run` whole on each
+configuration in `signoff/`, and prints `signoff/pending`. The crossed
+corners of `signoff/crossed/gopiq_crossed.toml` are run by hand with
+`signoff sim`, outside CI (design notes, section 5).
 
 ## 5. Run notes
 
