@@ -29,47 +29,68 @@ measurement code that reads their waveforms is the Python package `gopiq/`.
 
 ## 1. Results
 
-Every figure below comes from the schematic with estimated wire loads. None
-comes from an extracted layout, and none from the model, which is not built
-yet. All of them come from one run, run C, which is `.ci/run` on a clean
-clone of commit 87139c3 with an empty HOME, on 8 cores. It passed, with
-`signoff run signoff/gopiq.toml` ending SIGNOFF OPEN. The commit that lands
-differs from 87139c3 in documents, comments, the reasons in
-`signoff/pending`, the stimulus of the sign detector bench (which CI does
-not run) and the install step of `.ci/run`, none of which moves a figure of
-the table. The rows
-are summarised in the following table, with tt, ss_n40, ss_85 and ff_n40
-standing for the four locked corners.
+All figures below come from one run, run D: `.ci/run` on a clean clone of
+commit c34a846 with an empty HOME, on 8 cores. The sign detector is
+simulated from its extracted layout in every bench that contains it
+(function, calibration, conversion and offset), and the other blocks from
+their schematics with estimated wire loads. None comes from the model,
+which is not built yet. Run D ended with `signoff run
+signoff/gopiq_signdet.toml` at SIGNOFF PASS and `signoff run
+signoff/gopiq.toml` at SIGNOFF FAIL, because the patch of the planted
+`miller_cap` fault no longer applied to the OTA file; every spec item that
+failed was on `signoff/pending`. The patch was repaired (it still drops
+pm_dm to 18 to 23 degrees), and nothing that a bench simulates changed
+after c34a846. The rows are summarised in the following table, with tt,
+ss_n40, ss_85 and ff_n40 standing for the four locked corners.
 
 | Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | Status |
 |---|---|---|---|---|---|---|
-| Image rejection at mid-scale codes (dB) | 45 min | 30.5 | 30.8 | 30.7 | 30.9 | open, the model and stepper are not built |
-| Conversion gain (dB) | 26 min | 29.1 | 28.7 | 26.7 | 30.9 | met |
-| Out-of-band IIP3 (dBm) | -5 min | no figure | +10.9 | no figure | no figure | open, IM3 near the solver floor |
-| DSB noise figure, .noise estimate (dB) | 10 max | 21.3 | 21.5 | 21.2 | 21.1 | open, OTA noise |
-| Offset sigma I, Q, I+Q, I-Q (mV, 30 samples at tt) | 1.5 max | 0.17, 0.24, 0.20, 0.26 | | | | met |
-| Decision errors (count) | 0 max | 0 | 0 | 0 | 0 | met |
+| Image rejection at mid-scale codes (dB) | 45 min | 30.2 | 29.9 | 30.4 | 30.2 | open, the model and stepper are not built |
+| Conversion gain (dB) | 26 min | 29.1 | 28.8 | 26.5 | 31.1 | met |
+| Out-of-band IIP3 (dBm) | -5 min | -1.1 | -3.1 | -1.2 | -0.9 | met |
+| DSB noise figure, .noise estimate (dB) | 10 max | 8.2 | 7.5 | 9.5 | 7.2 | met |
+| Offset sigma I, Q, I+Q, I-Q (mV, 30 samples at tt, extracted) | 1.5 max | 0.28, 0.32, 0.32, 0.31 | | | | met |
+| Decision errors (count, extracted sign detector) | 0 max | 0 | 0 | 0 | 0 | met |
 | Tally errors (count) | 0 max | 0 | 0 | 0 | 0 | met |
-| Decisions checked above 2 mV (count) | 100 min | 124 | 124 | 126 | 127 | met |
-| Supply power, LO drive excluded (mW) | 10 max | 7.23 | 6.08 | 6.41 | 7.99 | met |
-| LO drive power (mW) | reported | 1.15 | 0.87 | 0.90 | 1.43 | reported |
-| DM loop phase margin, worst case (deg) | 45 min | 72.5 | 73.9 | 69.5 | 74.8 | met |
-| CM loop phase margin, worst case (deg) | 45 min | 84.3 | 78.8 | 89.9 | 80.5 | met |
-| Start-up settling, worst case (us) | 20 max | 2.14 | 2.41 | 2.18 | 2.01 | met |
-| Gain trim step at mid scale (%/code) | 0.1 to 0.4 | +0.195 | +0.148 | +0.171 | +0.211 | met |
-| Phase trim step (deg/code) | -0.3 to -0.05 | -0.149 | -0.151 | -0.145 | -0.150 | met |
-| Gain change per phase code (%/code) | 0.01 max | 0.024 | 0.029 | 0.028 | 0.018 | open |
+| Decisions checked above 2 mV (count) | 100 min | 125 | 125 | 121 | 128 | met |
+| Supply power, LO drive excluded (mW) | 10 max | 9.14 | | | | met |
+| LO drive power (mW) | reported | 1.14 | 0.87 | 0.90 | 1.43 | reported |
+| DM loop phase margin, worst case (deg) | 45 min | 55.3 | 47.5 | 61.9 | 50.7 | met |
+| CM loop phase margin, worst case (deg) | 45 min | 87.6 | 74.8 | 87.2 | 88.4 | met |
+| Start-up settling, worst case (us) | 20 max | 2.14 | 2.23 | 2.16 | 1.03 | met |
+| Gain trim step at mid scale (%/code) | 0.1 to 0.4 | +0.224 | +0.167 | +0.196 | +0.243 | met |
+| Phase trim step (deg/code) | -0.3 to -0.05 | -0.159 | -0.167 | -0.150 | -0.166 | met |
+| Gain change per phase code (%/code) | 0.01 max | 0.001 | 0.001 | 0.021 | 0.019 | open after three attempts |
+| Gain trim left, mean less 3 sigma of TIA mismatch (%) | 1 min | 1.13 | | | | met |
+| Phase trim left, mean less 3 sigma of TIA mismatch (%) | 1 min | -1.08 | | | | open after three attempts |
 | Settling of calibration, model agreement, logic bench, reset, flow | | | | | | not built |
 
-The last three trim rows are the project's own. They show the polarity of
-the sign table: a higher gcode raises |Q|, and a higher pcode lowers the
-phase of Q/I for the calibration tone. The power row is judged at tt alone.
+The drawn sign detector's own configuration gives the figures in the
+following table, all from its extracted layout in run D.
+
+| Item | Limit | Figure | Status |
+|---|---|---|---|
+| DRC, KLayout deck and Magic | 0 errors | 0 | pass |
+| LVS, netgen | match | 297 devices and 12 ports match | pass |
+| Decision errors, 3 mV after 100 mV of the other sign (count) | 0 max | 0 at every corner, 96 of 96 checked | met |
+| Area (um^2) | | 96,027 | |
+| Wiring capacitance (fF) | | 3,407 | |
+| Planted fault, a dropped via1 on the evalb trunk | caught | caught by LVS | pass |
+
+The trim rows from the gain step on are the project's own. The first two
+show the polarity of the sign table: a higher gcode raises |Q|, and a
+higher pcode lowers the phase of Q/I for the calibration tone. The last
+two judge 30 mismatch samples of the TIA pair at tt with the bench errors
+in the deck; the phase row takes the whole 3 degrees of LO skew as error
+(design notes, section 3.15). The same run prints TIA output offsets of
+11.0 and 9.3 mV sigma (I and Q), which the model's sweep will use. The
+power row is judged at tt alone.
 
 The function bench's log checks the sign of the 32-sample gain count
-against |Q| - |I| (review item R2). At tt and ss_n40 the counts are -6 and
--4 with |Q| below |I|, which is the right sign. At ss_85 and ff_n40 both
-32-sample counts read zero, so the log reports the sign as unresolved
-there. The trims bench shows the same polarity at every corner.
+against |Q| - |I| (review item R2). In run D the counts are -2, -2 and -4
+at tt, ss_n40 and ss_85 with |Q| below |I|, the right sign. At ff_n40 the
+count reads zero, so the log reports the sign as unresolved there. The
+trims bench shows the same polarity at every corner.
 
 ## 2. Blocks
 
@@ -158,31 +179,34 @@ corners of `signoff/crossed/gopiq_crossed.toml` are run by hand with
 
 ## 5. Run notes
 
-The time of each bench at one corner is given in the following table,
-from run C on 8 cores with the other benches beside it. Each ngspice run is
+The time of each bench at one corner is given in the following table, from
+run D on 8 cores with the other benches beside it. Each ngspice run is
 single-threaded, so its wall time, taken from its files, stands for its CPU
-time.
+time. The budget is the plan's for each run.
 
-| Bench | Runs in CI | CPU minutes each | Note |
-|---|---|---|---|
-| function | 4 | 15.6 to 19.5 | 7.27 us of the whole circuit with the logic under d_cosim |
-| linearity | 4 | 15.4 to 17.3 | 4.6 us of the receive path at reltol 1e-4 |
-| conversion | 4 | 7.3 to 9.2 | 2.8 us, both ports in one run |
-| calibration | 4 | 5.3 to 7.2 | 2.0 us of the whole circuit at mid-scale codes |
-| powerup | 4 | 2.8 to 3.1 | four cases, one with the LO running |
-| offset | 30 | 0.4 to 0.5 | mismatch samples at tt |
-| stability, trims, noise | 12 | under 1 | |
-| faults | 2 | 1 in all | the Icarus count check, and stability at 4 corners |
+| Bench | Runs in CI | CPU minutes each | Budget | Note |
+|---|---|---|---|---|
+| function | 4 | 25.4 to 29.6 | 25 | 7.27 us of the whole circuit with the logic under d_cosim and the extracted sign detector; 22.9 at tt with fewer runs beside it |
+| conversion | 4 | 11.9 to 15.4 | 6 | 2.8 us, both ports in one run, extracted sign detector |
+| calibration | 4 | 8.3 to 12.2 | 12 | 2.0 us of the whole circuit at mid-scale codes |
+| linearity | 4 | 7.9 to 8.6 | 8 | four 1.5 us records of one receiver on a fixed grid |
+| powerup | 4 | 2.7 to 3.6 | 2 | four cases, one with the LO running |
+| offset | 30 | 0.5 to 0.8 | 1.2 | mismatch samples at tt, extracted sign detector |
+| tia_mismatch | 30 | under 0.1 | 0.3 | AC runs of the TIA pair at tt |
+| signdet | 4 | 1.7 to 1.9 | 2 | in `gopiq_signdet.toml`, extracted |
+| stability, trims, noise | 12 | under 0.6 | 2 | |
+| faults | 3 | under 2 in all | | Icarus count check, stability at 4 corners, LVS |
 
-The whole `.ci/run` took 33 minutes (218 CPU minutes). The sign detector
-bench (`signdet`, 1.3 minutes a corner) has no row in this configuration,
-so CI does not run it. It was run with `signoff sim` at the four corners
-for the change of the bottom-plate reset (design notes, section 2.4).
+The whole `.ci/run` took 50 minutes (272 CPU minutes), against 75. Four
+benches run over their budgets: function by up to 4.6 minutes, conversion
+by up to 9.4, linearity by up to 0.6 and powerup by up to 1.6. The function
+and conversion benches grew when the extracted sign detector replaced the
+schematic; neither was shortened in this change.
 
 The logic fault (gain XOR written as XNOR) is caught by the Icarus count
 check rather than by tally_tt, because a rerun of the whole circuit would
-add 16 to 20 minutes to CI. The unit test of the tally check shows that the same
-slip gives 32 tally errors in 32 samples.
+add 25 to 30 minutes to CI. The unit test of the tally check shows that the
+same slip gives 32 tally errors in 32 samples.
 
 Every item still open, with its figure or reason, is listed in
 `signoff/pending`. The design review is kept in `doc/design_review.rst` and
