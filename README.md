@@ -40,7 +40,11 @@ signoff/gopiq.toml` at SIGNOFF FAIL, because the patch of the planted
 `miller_cap` fault no longer applied to the OTA file; every spec item that
 failed was on `signoff/pending`. The patch was repaired (it still drops
 pm_dm to 18 to 23 degrees), and nothing that a bench simulates changed
-after c34a846. The rows are summarised in the following table, with tt,
+after c34a846. Run E, `.ci/run` on a clean clone of 9dd475c, passed in
+49 minutes with both faults caught, `signoff/gopiq.toml` at SIGNOFF OPEN
+and `signoff/gopiq_signdet.toml` at SIGNOFF PASS, and printed the same
+figures as run D. The commit that lands differs from 9dd475c in this
+paragraph only. The rows are summarised in the following table, with tt,
 ss_n40, ss_85 and ff_n40 standing for the four locked corners.
 
 | Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | Status |
