@@ -145,7 +145,7 @@ while k <= 32
   meas tran tr when v(clk)=$&vth rise=$&k > /dev/null
   let kn = k + 1
   meas tran tn when v(clk)=$&vth rise=$&kn > /dev/null
-  if ts < 0 or tsh < 0 or tr < 0 or tn < 0
+  if ts < 0 or tsh < ts or tr < 0 or tn < 0
     echo "meas_failed $&k" >> signdet_samples.txt
     break
   end

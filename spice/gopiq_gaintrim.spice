@@ -8,9 +8,9 @@
 * resistance included, follows rscale; the second term puts back the ends.
 * Rt runs from 2700 to 3300 ohm over the codes (-10% to +10% about 3000),
 * which is -8% to +8% of |Q/I| at 1 MHz once the feedback pole moves along.
-* The arms and the fixed shunt are 5.73 um poly in parallel pairs: with the
-* kit's mismatch they hold the Q/I gain sigma near 0.2%, where 1.41 um arms
-* gave 1%.
+* The arms and the fixed shunt are 5.73 um poly in parallel pairs, because
+* the heads and bodies of 1.41 um output arms each mismatched by about 0.7%,
+* and the T network passes 0.9 of the output arm's error to Rt.
 
 * ------------------------------------------------------------------------------
 * Series arms, 350 ohm at the input, 1.5 kohm at the output
