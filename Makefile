@@ -8,7 +8,7 @@ CORNER   ?= tt_27C_1v80
 
 COSIM_SOURCES = rtl/gopiq_cal.sv benches/gopiq_cal_cosim.sv
 
-.PHONY: all deps cosim logic-check test function layout signoff clean
+.PHONY: all deps cosim logic-check test function layout flow signoff clean
 
 all: cosim
 
@@ -37,6 +37,10 @@ layout: build/layout/gopiq_signdet.gds
 build/layout/gopiq_signdet.gds: layout/gopiq_signdet.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gopiq_signdet.tcl < /dev/null
+
+# Calibration logic through the OpenROAD flow, routed and timed
+flow:
+	bash flow/run_flow.sh
 
 # Logic check and unit tests of the measurement code
 test: deps cosim logic-check

@@ -532,3 +532,15 @@ The traps below were met while writing the benches.
 - ``meas`` prints lines of the form ``name = value``, which the sign-off
   command records as figures.
 - Zero-amplitude PULSE sources still force their breakpoints.
+
+7. Calibration logic flow
+=========================
+
+7.1 Signed count ports stop the timer
+-------------------------------------
+
+With Yosys's own reader, the synthesised netlist kept phase_count and
+gain_count as signed output ports, and OpenSTA's Verilog reader stopped at
+that declaration (STA-0171) when the flow loaded the netlist. The flow now
+reads the RTL with slang (SYNTH_HDL_FRONTEND = slang), which writes them as
+plain vectors. The RTL is unchanged.

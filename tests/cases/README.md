@@ -11,3 +11,5 @@ the bench that its module reads, as listed in the following table.
 | offset_trace.txt | tests/test_offset.py | offset bench bisection trace |
 | powerup_settling.txt, powerup_garbled.txt | tests/test_powerup.py | the second is damaged for the failure test |
 | stability/, stability_*.txt | tests/test_stability.py | loop-gain records, the last three damaged or without a crossing for the failure tests |
+| flow_route.log, flow_derated_slow.rpt, flow_derated_fast.rpt | tests/test_flow.py | detailed-routing log and derated timing reports of the flow script |
+| flow_drc.rpt, flow_derated_garbled.rpt | tests/test_flow.py | a DRC report with three entries, and the slow report cut inside its last path |
