@@ -1,0 +1,244 @@
+# ==============================================================================
+# stepper.py  Gain and phase code stepper of gopiq_cal
+# ==============================================================================
+"""Gain and phase code stepper of gopiq_cal, one counting window at a time.
+
+Clocks are counted from the edge on which the logic leaves IDLE, as in
+rtl/gopiq_cal.sv, and sample indices of the window follow the same count.
+"""
+
+MID_CODE = 32
+TOP_CODE = 63
+COARSE_STEP = 4
+
+# ------------------------------------------------------------------------------
+# Sign table
+# ------------------------------------------------------------------------------
+GAIN_DIRECTION = -1     # a positive gain count (|Q| > |I|) lowers gcode
+PHASE_DIRECTION = +1    # a positive phase count raises pcode
+
+# ------------------------------------------------------------------------------
+# Window samples of each period setting
+# ------------------------------------------------------------------------------
+#                 any code coarse   both codes out of coarse
+WINDOW_SAMPLES = {
+    0:           (32,              32),
+    1:           (800,             1600),
+    2:           (1600,            3200),
+    3:           (3200,            3200),
+}
+
+# ------------------------------------------------------------------------------
+# Clock accounting
+# ------------------------------------------------------------------------------
+SETTLE_CLOCKS = 8
+STEP_CLOCKS = 1
+TIMEOUT_CLOCKS = 40000
+QUIET_WINDOWS = 4
+
+COARSE, UNIT, FOUND = "coarse", "unit", "found"
+
+
+def sign(value):
+    return (value > 0) - (value < 0)
+
+
+class CodeSearch:
+    """Coarse steps, then a unit-step search for both ends of the null.
+
+    below and above hold (code, |count|) of the highest code seen wanting up
+    and the lowest seen wanting down, zero the codes (low, high) seen with a
+    count of exactly zero.
+    """
+
+    def __init__(self, direction):
+        self.direction = direction
+        self.code = MID_CODE
+        self.mode = COARSE
+        self.fail = False
+        self.found_by = None
+        self.last_direction = 0
+        self.previous = None
+        self.below = None
+        self.above = None
+        self.zero = None
+
+    def step(self, count):
+        direction = self.direction * sign(count)
+        size = abs(count)
+        if self.mode != COARSE:
+            self._observe(direction, size)
+            self._decide(direction)
+            return
+
+        code = self.code
+        pushed = not 0 <= code + direction <= TOP_CODE
+        if direction == 0:
+            self.zero = (code, code)
+            if self.last_direction > 0:
+                self.below = self.previous
+            elif self.last_direction < 0:
+                self.above = self.previous
+            self._decide(direction)
+        elif direction == -self.last_direction:
+            if direction > 0:
+                self.below, self.above = (code, size), self.previous
+            else:
+                self.below, self.above = self.previous, (code, size)
+            self._decide(direction)
+        elif pushed:
+            self._observe(direction, size)
+            self._decide(direction)
+        else:
+            self.previous = (code, size)
+            self.last_direction = direction
+            self.code = min(max(code + COARSE_STEP * direction, 0), TOP_CODE)
+
+    # Bracket update
+    def _observe(self, direction, size):
+        code = self.code
+        if direction > 0:
+            self.below = (code, size)
+            if self.above is not None and self.above[0] <= code:
+                self.above = None
+            if self.zero is not None and self.zero[0] <= code <= self.zero[1]:
+                self.zero = None
+        elif direction < 0:
+            self.above = (code, size)
+            if self.below is not None and self.below[0] >= code:
+                self.below = None
+            if self.zero is not None and self.zero[0] <= code <= self.zero[1]:
+                self.zero = None
+        else:
+            if self.zero is not None and self.zero[0] - 1 <= code <= self.zero[1] + 1:
+                self.zero = (min(self.zero[0], code), max(self.zero[1], code))
+            else:
+                self.zero = (code, code)
+            if self.below is not None and self.below[0] >= code:
+                self.below = None
+            if self.above is not None and self.above[0] <= code:
+                self.above = None
+
+    def closed(self):
+        """Code to freeze at once the bracket is closed, else None."""
+        if self.below is None or self.above is None:
+            return None
+        (below, below_size), (above, above_size) = self.below, self.above
+        if above - below == 1:
+            # Opposite signs at adjacent codes close the null even when no
+            # zero is ever seen, because an offset can make every count odd.
+            return below if below_size <= above_size else above
+        if self.zero == (below + 1, above - 1):
+            return (self.zero[0] + self.zero[1]) // 2
+        return None
+
+    # Next code
+    def _decide(self, direction):
+        target = self.closed()
+        if target is not None:
+            self.mode = FOUND
+            self.found_by = "adjacent" if self.above[0] - self.below[0] == 1 else "null"
+            self.code = target
+            return
+
+        low, high = self.zero if self.zero is not None else (None, None)
+        if direction != 0:
+            probe = self.code + direction
+        elif self.below is None:
+            probe = low - 1
+        elif self.above is None or self.below[0] == low - 1:
+            probe = high + 1
+        else:
+            probe = low - 1
+
+        if 0 <= probe <= TOP_CODE:
+            self.mode = UNIT
+            self.found_by = None
+            self.code = probe
+        else:
+            self.mode = FOUND
+            self.found_by = "end"
+            self.fail = True
+
+
+class Stepper:
+    """Both code searches, the window length, freeze, time-out and no-tone check."""
+
+    def __init__(self, setting):
+        if setting not in WINDOW_SAMPLES:
+            raise ValueError(f"period setting must be 0 to 3, not {setting!r}")
+        self.setting = setting
+        self.gain = CodeSearch(GAIN_DIRECTION)
+        self.phase = CodeSearch(PHASE_DIRECTION)
+        self.clock = 0
+        self.windows = 0
+        self.quiet = 0
+        self.done = False
+        self.stopped = False
+        self.alarm = None
+
+    @property
+    def gcode(self):
+        return self.gain.code
+
+    @property
+    def pcode(self):
+        return self.phase.code
+
+    @property
+    def fail(self):
+        return self.alarm is not None or self.gain.fail or self.phase.fail
+
+    @property
+    def running(self):
+        return not (self.done or self.stopped)
+
+    def window_samples(self):
+        coarse, unit = WINDOW_SAMPLES[self.setting]
+        return coarse if COARSE in (self.gain.mode, self.phase.mode) else unit
+
+    def first_sample(self):
+        """Clock of the window's first counted sample."""
+        return self.clock + SETTLE_CLOCKS + 1
+
+    def step_clock(self):
+        """Clock on which the window's counts move the codes."""
+        return self.first_sample() + self.window_samples() - 1 + STEP_CLOCKS
+
+    def update(self, gain_count, phase_count):
+        """End of a window: both codes move at once, or everything freezes."""
+        if not self.running:
+            raise RuntimeError("the stepper has stopped")
+        samples = self.window_samples()
+        for name, count in (("gain", gain_count), ("phase", phase_count)):
+            if int(count) != count or abs(count) > samples or (count - samples) % 2:
+                raise ValueError(f"{name} count {count} cannot come from {samples} samples")
+
+        if self.setting == 0:
+            self.clock = self.first_sample() + samples - 1
+            self.windows += 1
+            self.stopped = True
+            return
+        if self.step_clock() >= TIMEOUT_CLOCKS:
+            self.expire()
+            return
+        self.clock = self.step_clock()
+        self.windows += 1
+
+        full_scale = samples in (abs(gain_count), abs(phase_count))
+        self.quiet = self.quiet + 1 if full_scale else 0
+        if self.quiet == QUIET_WINDOWS:
+            self.alarm = "no tone"
+            self.done = True
+            return
+
+        self.gain.step(gain_count)
+        self.phase.step(phase_count)
+        if self.gain.mode == FOUND and self.phase.mode == FOUND:
+            self.done = True
+
+    def expire(self):
+        """Time-out: both codes freeze where they are."""
+        self.clock = TIMEOUT_CLOCKS
+        self.alarm = "time-out"
+        self.done = True

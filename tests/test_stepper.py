@@ -1,0 +1,243 @@
+# ==============================================================================
+# test_stepper.py  Tests of the code stepper
+# ==============================================================================
+import pytest
+
+from gopiq import stepper
+from gopiq.stepper import COARSE, FOUND, UNIT, CodeSearch, Stepper
+
+
+def search(direction=+1, code=32, **fields):
+    code_search = CodeSearch(direction)
+    code_search.code = code
+    for name, value in fields.items():
+        setattr(code_search, name, value)
+    return code_search
+
+
+# ------------------------------------------------------------------------------
+# Sign table and coarse steps
+# ------------------------------------------------------------------------------
+def test_positive_gain_count_lowers_gcode():
+    steps = Stepper(1)
+    steps.update(100, 0)
+    assert steps.gcode == 28
+    steps = Stepper(1)
+    steps.update(-100, 0)
+    assert steps.gcode == 36
+
+
+def test_positive_phase_count_raises_pcode():
+    steps = Stepper(1)
+    steps.update(0, 100)
+    assert steps.pcode == 36
+    steps = Stepper(1)
+    steps.update(0, -100)
+    assert steps.pcode == 28
+
+
+def test_coarse_steps_clamp_at_the_ends():
+    up = search(code=61)
+    up.step(+10)
+    assert (up.code, up.mode, up.fail) == (63, COARSE, False)
+    down = search(code=2)
+    down.step(-10)
+    assert (down.code, down.mode, down.fail) == (0, COARSE, False)
+
+
+@pytest.mark.parametrize("code, count, previous", [(63, +10, 59), (0, -10, 4)])
+def test_push_against_an_end_fails_and_holds(code, count, previous):
+    end = search(code=code, last_direction=1 if count > 0 else -1, previous=(previous, 50))
+    end.step(count)
+    assert (end.code, end.mode, end.fail, end.found_by) == (code, FOUND, True, "end")
+
+
+# ------------------------------------------------------------------------------
+# Leaving coarse mode
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("first, second, below, above, probe", [
+    (+20, -6, (32, 20), (36, 6), 35),
+    (-20, +6, (32, 20), (28, 6), 29),
+])
+def test_reversal_brackets_and_probes(first, second, below, above, probe):
+    code_search = CodeSearch(+1)
+    code_search.step(first)
+    code_search.step(second)
+    if first > 0:
+        assert (code_search.below, code_search.above) == (below, above)
+    else:
+        assert (code_search.below, code_search.above) == (above, below)
+    assert (code_search.mode, code_search.code) == (UNIT, probe)
+
+
+def test_zero_after_a_coarse_step_keeps_the_previous_code():
+    code_search = CodeSearch(+1)
+    code_search.step(+30)
+    code_search.step(0)
+    assert code_search.zero == (36, 36)
+    assert code_search.below == (32, 30) and code_search.above is None
+    assert (code_search.mode, code_search.code) == (UNIT, 37)
+
+
+def test_zero_at_the_start_searches_downward_first():
+    code_search = CodeSearch(+1)
+    code_search.step(0)
+    assert code_search.zero == (32, 32) and code_search.below is None and code_search.above is None
+    assert (code_search.mode, code_search.code) == (UNIT, 31)
+
+
+def test_gain_search_moves_against_the_count():
+    code_search = CodeSearch(-1)
+    code_search.step(+30)
+    code_search.step(-8)
+    assert code_search.below == (28, 8) and code_search.above == (32, 30)
+    assert code_search.code == 29
+
+
+# ------------------------------------------------------------------------------
+# Unit steps and the closed bracket
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("below_size, above_size, target", [(3, 5, 20), (5, 3, 21), (4, 4, 20)])
+def test_adjacent_opposite_signs_close_on_the_smaller_count(below_size, above_size, target):
+    code_search = search(code=21, mode=UNIT, below=(20, below_size), above=(24, 30))
+    code_search.step(-above_size)
+    assert code_search.above == (21, above_size)
+    assert (code_search.mode, code_search.code, code_search.found_by) == (FOUND, target, "adjacent")
+
+
+def test_null_closes_on_its_centre():
+    code_search = search(code=24, mode=UNIT, below=(20, 9), above=(28, 12))
+    for code, count in ((24, 0), (23, 0), (22, 0), (21, 0)):
+        assert code_search.code == code
+        code_search.step(count)
+    assert code_search.zero == (21, 24) and code_search.mode == UNIT and code_search.code == 25
+    code_search.step(-2)
+    assert (code_search.mode, code_search.code, code_search.found_by) == (FOUND, 22, "null")
+
+
+def test_null_search_fills_the_open_gap():
+    code_search = search(code=25, mode=UNIT, below=(20, 9), above=(26, 12))
+    code_search.step(0)
+    assert code_search.code == 24
+    code_search = search(code=21, mode=UNIT, below=(20, 9), above=(26, 12), zero=(22, 23))
+    code_search.step(0)
+    assert code_search.zero == (21, 23) and code_search.code == 24
+
+
+def test_new_observation_drops_stale_ends():
+    code_search = search(code=22, mode=UNIT, below=(20, 9), above=(23, 4), zero=(21, 22))
+    code_search.step(+3)
+    assert code_search.below == (22, 3) and code_search.zero is None
+    assert (code_search.mode, code_search.code) == (FOUND, 22)
+
+    code_search = search(code=22, mode=UNIT, below=(22, 9), above=(26, 4))
+    code_search.step(0)
+    assert code_search.below is None and code_search.zero == (22, 22)
+    assert code_search.code == 21
+
+
+def test_found_code_reopens_on_a_contrary_count():
+    code_search = search(code=20, mode=FOUND, below=(20, 3), above=(21, 5))
+    code_search.step(+2)
+    assert (code_search.mode, code_search.code) == (FOUND, 20)
+    code_search.step(-2)
+    assert code_search.above == (20, 2) and code_search.below is None
+    assert (code_search.mode, code_search.code) == (UNIT, 19)
+
+
+def test_probe_beyond_an_end_fails_where_it_stands():
+    code_search = search(code=63, mode=UNIT, below=(62, 8))
+    code_search.step(+4)
+    assert (code_search.mode, code_search.code, code_search.fail) == (FOUND, 63, True)
+
+
+# ------------------------------------------------------------------------------
+# Windows, freeze, time-out and no tone
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("setting, coarse, unit", [(1, 800, 1600), (2, 1600, 3200), (3, 3200, 3200)])
+def test_window_doubles_once_both_codes_leave_coarse(setting, coarse, unit):
+    steps = Stepper(setting)
+    assert steps.window_samples() == coarse
+    steps.update(0, 2)
+    assert steps.gain.mode == UNIT and steps.phase.mode == COARSE
+    assert steps.window_samples() == coarse
+    steps.update(0, -2)
+    assert steps.window_samples() == unit
+
+
+def test_clock_accounting():
+    steps = Stepper(1)
+    assert (steps.first_sample(), steps.step_clock()) == (9, 809)
+    steps.update(30, 30)
+    assert steps.clock == 809 and steps.first_sample() == 818
+
+
+def test_both_found_freeze_with_done():
+    steps = Stepper(1)
+    steps.gain = search(-1, code=20, mode=UNIT, below=(19, 3), above=(24, 30))
+    steps.phase = search(+1, code=40, mode=UNIT, below=(39, 5), above=(44, 30))
+    steps.update(4, 0)
+    assert not steps.done and steps.gain.mode == FOUND and steps.phase.mode == UNIT
+    assert (steps.gcode, steps.pcode) == (19, 41)
+    steps.update(-2, -4)
+    assert steps.done and not steps.fail
+    assert (steps.gcode, steps.pcode) == (19, 40)
+    with pytest.raises(RuntimeError):
+        steps.update(0, 0)
+
+
+def test_time_out_freezes_where_the_codes_are():
+    steps = Stepper(1)
+    steps.update(-100, 100)
+    steps.clock = stepper.TIMEOUT_CLOCKS - 800
+    steps.update(-100, 100)
+    assert steps.done and steps.fail and steps.alarm == "time-out"
+    assert (steps.gcode, steps.pcode, steps.clock) == (36, 36, stepper.TIMEOUT_CLOCKS)
+
+
+def test_four_full_scale_windows_mean_no_tone():
+    steps = Stepper(3)
+    for _ in range(3):
+        steps.update(-3200, 10)
+    assert not steps.done
+    steps.update(20, 3200)
+    assert steps.done and steps.fail and steps.alarm == "no tone"
+    assert steps.gcode == 44 and steps.windows == 4
+
+
+def test_no_tone_needs_windows_running():
+    steps = Stepper(3)
+    for count in (3200, 3200, 3200, 30, 3200):
+        steps.update(count, 2)
+    assert not steps.done and steps.quiet == 1
+    assert (steps.gcode, steps.pcode) == (12, 52)
+
+
+def test_test_setting_counts_once_and_never_steps():
+    steps = Stepper(0)
+    assert steps.window_samples() == 32
+    steps.update(32, -32)
+    assert steps.stopped and not steps.done and not steps.fail
+    assert (steps.gcode, steps.pcode, steps.clock) == (32, 32, 40)
+    with pytest.raises(RuntimeError):
+        steps.update(0, 0)
+
+
+@pytest.mark.parametrize("gain, phase", [(801, 0), (0, 3), (2.5, 0), (0, -802)])
+def test_counts_that_cannot_come_from_the_window_raise(gain, phase):
+    with pytest.raises(ValueError):
+        Stepper(1).update(gain, phase)
+
+
+def test_unknown_setting_raises():
+    with pytest.raises(ValueError):
+        Stepper(4)
+
+
+@pytest.mark.parametrize("clock, expires", [(39190, False), (39191, True)])
+def test_time_out_at_5_ms(clock, expires):
+    steps = Stepper(1)
+    steps.clock = clock
+    steps.update(-100, 100)
+    assert steps.done == expires
+    assert steps.clock == (40000 if expires else 39999)
