@@ -8,7 +8,7 @@ CORNER   ?= tt_27C_1v80
 
 COSIM_SOURCES = rtl/gopiq_cal.sv benches/gopiq_cal_cosim.sv
 
-.PHONY: all deps cosim logic-check test function layout signoff clean
+.PHONY: all deps cosim logic-check logic test function layout signoff clean
 
 all: cosim
 
@@ -28,6 +28,10 @@ logic-check:
 	mkdir -p build/logic
 	$(IVERILOG) -g2012 -o build/logic/count.vvp rtl/gopiq_cal.sv tests/logic/gopiq_cal_count_tb.sv
 	vvp -N build/logic/count.vvp
+
+# Logic bench and reset test in Icarus
+logic:
+	$(PYTHON) -m gopiq.logic
 
 # Sign detector layout
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

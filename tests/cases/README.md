@@ -11,3 +11,5 @@ the bench that its module reads, as listed in the following table.
 | offset_trace.txt | tests/test_offset.py | offset bench bisection trace |
 | powerup_settling.txt, powerup_garbled.txt | tests/test_powerup.py | the second is damaged for the failure test |
 | stability/, stability_*.txt | tests/test_stability.py | loop-gain records, the last three damaged or without a crossing for the failure tests |
+| logic_bench_output.txt | tests/test_logic.py | stream bench output of an RTL whose null search probed upward first |
+| logic_reset_unreset.vcd | tests/test_logic.py | reset test snapshot of an RTL without the reset of below_size |
