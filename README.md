@@ -121,8 +121,28 @@ of each sampler array, with common-centroid input quads and dummy rings
 around the capacitor arrays.
 
 The logic `rtl/gopiq_cal.sv` holds the detection XORs, the two 14-bit signed
-accumulators, the period counter and the hold timer. Its codes stay at mid
-scale (100000), because the code stepper is not built yet.
+accumulators, the hold timer, the sequencer and the code stepper. The same
+stepper is written in Python in `gopiq/stepper.py` for the calibration
+model, and the logic bench holds the two equal on every clock. Each window
+settles for 8 clocks after a code change, counts its samples, and moves both
+codes on the next clock. The window length is set by the period pin, as
+given in the following table.
+
+| period | Samples while either code is coarse | Samples once both are not |
+|---|---|---|
+| 0 | 32, counted once, codes never move | 32 |
+| 1 | 800 | 1600 |
+| 2 | 1600 | 3200 |
+| 3 | 3200 | 3200 |
+
+Each code moves by 4 a window until its count reverses or reads zero, and
+then by single codes until both ends of its null are known. It settles on
+the centre of the codes that read exactly zero, or, where the count changes
+sign between adjacent codes without a zero, on the one with the smaller
+count. Both codes freeze together, done is asserted and calmode falls. A
+push against code 0 or 63, a time-out 40000 clocks (5 ms) after start, or a
+full-scale count in 4 windows running (no tone) also asserts fail. The
+time-out and the no-tone check freeze both codes where they are.
 
 ## 3. Ports
 
@@ -152,8 +172,8 @@ The logic `gopiq_cal` has the ports in the following table.
 | si, sq, ssum, sdiff | input | Comparator decisions |
 | gcode[5:0], pcode[5:0] | output | Trim codes |
 | calmode, hold | output | Port select, and TIA hold during reset and 16 clocks after |
-| done, fail | output | Held low until the stepper is built |
-| phase_count, gain_count | output | 14-bit signed accumulators, counting from 8 clocks after hold falls |
+| done, fail | output | Both codes frozen, and its failure (a push against an end, a time-out or no tone) |
+| phase_count, gain_count | output | 14-bit signed accumulators of the current window, cleared while it settles |
 
 A set phase XOR (sign(I) XOR sign(Q)) counts up, and so does a set gain XOR
 (sign(I+Q) XOR sign(I-Q)), which means |Q| > |I|.
@@ -171,6 +191,7 @@ Two commands do all the set-up on a fresh machine:
 | `make layout` | Draws the sign detector with Magic into `build/layout/gopiq_signdet.gds` |
 | `make function` | Installs the Python packages, builds the logic for d_cosim and runs the whole circuit at tt_27C_1v80 |
 | `make test` | Installs the Python packages, builds the logic and passes the tests of the measurement code |
+| `make logic` | Runs the logic bench and the reset test in Icarus |
 
 `make layout` must run before any bench that contains the sign detector,
 because the benches simulate its extracted netlist. `.ci/run` installs make,
