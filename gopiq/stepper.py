@@ -24,8 +24,8 @@ PHASE_DIRECTION = +1    # a positive phase count raises pcode
 WINDOW_SAMPLES = {
     0:           (32,              32),
     1:           (800,             1600),
-    2:           (1600,            3200),
-    3:           (3200,            3200),
+    2:           (1600,            1600),
+    3:           (2400,            2400),
 }
 
 # ------------------------------------------------------------------------------
@@ -63,9 +63,9 @@ class CodeSearch:
         self.above = None
         self.zero = None
 
-    def step(self, count):
+    def step(self, count, scale=1):
         direction = self.direction * sign(count)
-        size = abs(count)
+        size = abs(count) * scale
         if self.mode != COARSE:
             self._observe(direction, size)
             self._decide(direction)
@@ -142,7 +142,11 @@ class CodeSearch:
             return
 
         low, high = self.zero if self.zero is not None else (None, None)
-        if direction != 0:
+        if direction > 0 and low == self.code + 1:
+            probe = high + 1
+        elif direction < 0 and high == self.code - 1:
+            probe = low - 1
+        elif direction != 0:
             probe = self.code + direction
         elif self.below is None:
             probe = low - 1
@@ -232,8 +236,10 @@ class Stepper:
             self.done = True
             return
 
-        self.gain.step(gain_count)
-        self.phase.step(phase_count)
+        # A count from a short window weighs as much as one from a unit window
+        scale = WINDOW_SAMPLES[self.setting][1] // samples
+        self.gain.step(gain_count, scale)
+        self.phase.step(phase_count, scale)
         if self.gain.mode == FOUND and self.phase.mode == FOUND:
             self.done = True
 

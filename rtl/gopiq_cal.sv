@@ -88,8 +88,8 @@ module gopiq_cal #(
             //                                           coarse    unit
             2'd0:    {coarse_samples, unit_samples} = {12'd32,   12'd32};
             2'd1:    {coarse_samples, unit_samples} = {12'd800,  12'd1600};
-            2'd2:    {coarse_samples, unit_samples} = {12'd1600, 12'd3200};
-            default: {coarse_samples, unit_samples} = {12'd3200, 12'd3200};
+            2'd2:    {coarse_samples, unit_samples} = {12'd1600, 12'd1600};
+            default: {coarse_samples, unit_samples} = {12'd2400, 12'd2400};
         endcase
     end
 
@@ -220,7 +220,7 @@ module gopiq_cal #(
         logic [11:0] below_size_next, above_size_next;
 
         logic signed [13:0] count;
-        logic [11:0] size;
+        logic [11:0] size, magnitude;
         logic        positive, negative, up, down;
         logic        coarse_move, adjacent, null_fit;
         logic [5:0]  target;
@@ -238,8 +238,11 @@ module gopiq_cal #(
         assign found_next[k] = mode_next == FOUND;
         assign pushed[k]     = fail_latch;
         assign codes[k]      = code;
-        assign size          = 12'(negative ? -count : count);
-        assign sizes[k]      = size;
+        assign magnitude     = 12'(negative ? -count : count);
+        assign sizes[k]      = magnitude;
+
+        // A count from a short window weighs as much as one from a unit window
+        assign size          = period_samples != unit_samples ? magnitude << 1 : magnitude;
 
         always_comb begin
             mode_next          = mode;
@@ -326,8 +329,12 @@ module gopiq_cal #(
             else
                 target = 6'(zero_sum >> 1);
 
-            // Next probe
-            if (up)
+            // Next probe, across a stretch already read as zero
+            if (up && zero_known_next && {1'b0, zero_low_next} == {1'b0, code} + 7'd1)
+                probe = $signed({2'b00, zero_high_next}) + 8'sd1;
+            else if (down && zero_known_next && {1'b0, zero_high_next} + 7'd1 == {1'b0, code})
+                probe = $signed({2'b00, zero_low_next}) - 8'sd1;
+            else if (up)
                 probe = $signed({2'b00, code}) + 8'sd1;
             else if (down)
                 probe = $signed({2'b00, code}) - 8'sd1;

@@ -154,8 +154,8 @@ def test_probe_beyond_an_end_fails_where_it_stands():
 # ------------------------------------------------------------------------------
 # Windows, freeze, time-out and no tone
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("setting, coarse, unit", [(1, 800, 1600), (2, 1600, 3200), (3, 3200, 3200)])
-def test_window_doubles_once_both_codes_leave_coarse(setting, coarse, unit):
+@pytest.mark.parametrize("setting, coarse, unit", [(1, 800, 1600), (2, 1600, 1600), (3, 2400, 2400)])
+def test_unit_window_once_both_codes_leave_coarse(setting, coarse, unit):
     steps = Stepper(setting)
     assert steps.window_samples() == coarse
     steps.update(0, 2)
@@ -198,16 +198,16 @@ def test_time_out_freezes_where_the_codes_are():
 def test_four_full_scale_windows_mean_no_tone():
     steps = Stepper(3)
     for _ in range(3):
-        steps.update(-3200, 10)
+        steps.update(-2400, 10)
     assert not steps.done
-    steps.update(20, 3200)
+    steps.update(20, 2400)
     assert steps.done and steps.fail and steps.alarm == "no tone"
     assert steps.gcode == 44 and steps.windows == 4
 
 
 def test_no_tone_needs_windows_running():
     steps = Stepper(3)
-    for count in (3200, 3200, 3200, 30, 3200):
+    for count in (2400, 2400, 2400, 30, 2400):
         steps.update(count, 2)
     assert not steps.done and steps.quiet == 1
     assert (steps.gcode, steps.pcode) == (12, 52)
@@ -241,3 +241,33 @@ def test_time_out_at_5_ms(clock, expires):
     steps.update(-100, 100)
     assert steps.done == expires
     assert steps.clock == (40000 if expires else 39999)
+
+
+# ------------------------------------------------------------------------------
+# Probes across a known null, and counts of short windows
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("code, count, zero, probe", [(20, +5, (21, 23), 24), (30, -5, (26, 29), 25)])
+def test_probe_jumps_a_stretch_already_read_as_zero(code, count, zero, probe):
+    code_search = search(code=code, mode=UNIT, zero=zero)
+    code_search.step(count)
+    assert (code_search.mode, code_search.code) == (UNIT, probe)
+
+
+def test_probe_steps_one_code_without_a_known_stretch():
+    code_search = search(code=20, mode=UNIT, zero=(25, 26))
+    code_search.step(+5)
+    assert (code_search.mode, code_search.code) == (UNIT, 21)
+
+
+def test_short_window_counts_weigh_double():
+    # gain coarse, phase in unit mode: the window is 800 samples of the
+    # 1600 unit window, so the phase count 4 weighs 8 against the 6 stored
+    steps = Stepper(1)
+    steps.phase = search(+1, code=40, mode=UNIT, above=(41, 6))
+    steps.update(-100, 4)
+    assert steps.phase.mode == FOUND and steps.phase.below == (40, 8)
+    assert steps.pcode == 41
+    steps = Stepper(1)
+    steps.phase = search(+1, code=40, mode=UNIT, above=(41, 10))
+    steps.update(-100, 4)
+    assert steps.pcode == 40

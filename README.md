@@ -132,11 +132,13 @@ given in the following table.
 |---|---|---|
 | 0 | 32, counted once, codes never move | 32 |
 | 1 | 800 | 1600 |
-| 2 | 1600 | 3200 |
-| 3 | 3200 | 3200 |
+| 2 | 1600 | 1600 |
+| 3 | 2400 | 2400 |
 
 Each code moves by 4 a window until its count reverses or reads zero, and
-then by single codes until both ends of its null are known. It settles on
+then by single codes until both ends of its null are known, stepping over
+codes already read as zero. A count from a window shorter than the unit
+window is doubled before it is compared. The code settles on
 the centre of the codes that read exactly zero, or, where the count changes
 sign between adjacent codes without a zero, on the one with the smaller
 count. Both codes freeze together, done is asserted and calmode falls. A
@@ -168,7 +170,7 @@ The logic `gopiq_cal` has the ports in the following table.
 |---|---|---|
 | clk, rst_n | input | 8 MHz clock, asynchronous active-low reset |
 | start | input | Starts calibration: calmode is asserted |
-| period[1:0] | input | 32 (test setting), 800, 1600 or 3200 samples |
+| period[1:0] | input | 32 (test setting), 800, 1600 or 2400 samples |
 | si, sq, ssum, sdiff | input | Comparator decisions |
 | gcode[5:0], pcode[5:0] | output | Trim codes |
 | calmode, hold | output | Port select, and TIA hold during reset and 16 clocks after |
