@@ -142,17 +142,19 @@ class CalLogic:
 # Plants of the streams
 # ------------------------------------------------------------------------------
 class DriftingPlant(model.Plant):
-    """A plant whose phase error grows by drift_deg every sample."""
+    """A plant whose phase error swings by swing_deg over period_samples."""
 
-    def __init__(self, ratio, amplitude_v, drift_deg, **options):
+    def __init__(self, ratio, amplitude_v, swing_deg, period_samples, **options):
         super().__init__(ratio, amplitude_v, **options)
-        self.drift_deg = drift_deg
+        self.swing_deg = swing_deg
+        self.period_samples = period_samples
 
     def inputs(self, gcode, pcode, first_sample, count):
         n = np.arange(first_sample, first_sample + count)
         phasor = self.amplitude_v * np.exp(1j * (2 * np.pi * model.TONE_HZ / model.CLOCK_HZ * n
                                                   + self.start_phase))
-        ratio = self.ratio(gcode, pcode) * np.exp(1j * np.radians(self.drift_deg * n))
+        swing = self.swing_deg * np.sin(2 * np.pi * n / self.period_samples)
+        ratio = self.ratio(gcode, pcode) * np.exp(1j * np.radians(swing))
         i = phasor.real + self.tia_offsets_v[0]
         q = (ratio * phasor).real + self.tia_offsets_v[1]
         return np.column_stack([i, q, (i + q) / 2, (i - q) / 2]) + self.offsets_v
@@ -286,7 +288,10 @@ def streams():
     plans.append(("tone_stops_s1", stopping, 1, (), alarm("no tone")))
     plans.append(("reset_s1", model.Plant(model.linear_ratio(-0.05, 3.0), AMPLITUDE_V, 2.1, noise_v=NOISE_V),
                   1, ((7000, 3),), None))
-    plans.append(("timeout_s1", DriftingPlant(model.linear_ratio(0.05, 0.0), AMPLITUDE_V, 1.6e-4, start_phase=0.4),
+    # A phase error that swings by 2.5 degrees every 0.4 ms never holds still
+    # for the window that confirms a found pair
+    plans.append(("timeout_s1", DriftingPlant(model.linear_ratio(0.05, 0.0), AMPLITUDE_V, 2.5, 3200,
+                                              start_phase=0.4),
                   1, (), alarm("time-out")))
     return plans
 

@@ -91,3 +91,100 @@ def linear_ratio(gain_error=0.0, phase_error_deg=0.0, gain_step=0.0022, phase_st
         phase = np.radians(90 + phase_error_deg + phase_step_deg * (pcode - MID_CODE))
         return magnitude * np.exp(1j * phase)
     return ratio
+
+
+# ------------------------------------------------------------------------------
+# Receiver Q/I over the codes
+# ------------------------------------------------------------------------------
+class Receiver:
+    """Q/I of the receiver from its block runs.
+
+    zq[g] is the Q output for a Q drive over the gain codes, zi[p] and zx[p]
+    the I and Q outputs for an I drive over the phase codes, and mixer the
+    mixer's Q/I drive ratio over +j. The ladder current is amplified by the
+    Q TIA, so zx scales with zq[g] / zq[mid].
+    """
+
+    def __init__(self, zq, zi, zx, mixer):
+        self.zq = np.asarray(zq, dtype=complex)
+        self.zi = np.asarray(zi, dtype=complex)
+        self.zx = np.asarray(zx, dtype=complex)
+        if not len(self.zq) == len(self.zi) == len(self.zx) == CODES:
+            raise ValueError(f"transfers must cover {CODES} codes")
+        self.mixer = complex(mixer)
+
+    def ratio(self, gcode, pcode):
+        h_q = self.zq[gcode]
+        return (1j * self.mixer * h_q + self.zx[pcode] * h_q / self.zq[MID_CODE]) / self.zi[pcode]
+
+    def image_rejection_db(self, gcode, pcode):
+        return float(image_rejection_db(self.ratio(gcode, pcode)))
+
+    @staticmethod
+    def mixer_from(ratio_at_mid, zq_mid, zi_mid, zx_mid):
+        """Mixer factor that makes ratio(mid, mid) equal a measured Q/I."""
+        return (ratio_at_mid * zi_mid - zx_mid) / (1j * zq_mid)
+
+
+# ------------------------------------------------------------------------------
+# Start-up calibration
+# ------------------------------------------------------------------------------
+IRR_TARGET_DB = 45.0
+HOLD_AFTER_FREEZE_MS = 1.0
+
+
+def settle_ms(trace, end_ms, fail, target_db=IRR_TARGET_DB):
+    """Time after which the image rejection stays at target_db to end_ms.
+
+    trace holds (time_ms, irr_db) at each code change, starting at 0. A run
+    that ends below the target, or with fail set, counts with its whole
+    length.
+    """
+    if not trace or trace[0][0] != 0:
+        raise ValueError("the trace must start at time 0")
+    times = [time for time, _ in trace]
+    if any(later < earlier for earlier, later in zip(times, times[1:])) or end_ms < times[-1]:
+        raise ValueError("trace times must rise and end by end_ms")
+    if fail or not trace[-1][1] >= target_db:
+        return float(end_ms)
+    settled = trace[-1][0]
+    for time, irr in reversed(trace):
+        if not irr >= target_db:
+            break
+        settled = time
+    return float(settled)
+
+
+class Run:
+    """One start-up: codes, image rejection at each step, freeze and fail."""
+
+    def __init__(self, trace, freeze_ms, gcode, pcode, fail, alarm):
+        self.trace = trace
+        self.freeze_ms = freeze_ms
+        self.end_ms = freeze_ms + HOLD_AFTER_FREEZE_MS
+        self.gcode = gcode
+        self.pcode = pcode
+        self.fail = fail
+        self.alarm = alarm
+        self.irr_db = trace[-1][1]
+        self.settle_ms = settle_ms(trace, self.end_ms, fail)
+
+
+def calibrate(receiver, plant_options, setting, stepper_class):
+    """Run the stepper against the plant from mid-scale codes to its freeze."""
+    plant = Plant(receiver.ratio, **plant_options)
+    steps = stepper_class(setting)
+    trace = [(0.0, receiver.image_rejection_db(steps.gcode, steps.pcode))]
+    codes = [(0.0, steps.gcode, steps.pcode, trace[0][1])]
+    while steps.running:
+        window = plant.decisions(steps.gcode, steps.pcode, steps.first_sample(), steps.window_samples())
+        phase_count, gain_count = counts(window)
+        steps.update(gain_count, phase_count)
+        time_ms = 1e3 * steps.clock / CLOCK_HZ
+        irr = receiver.image_rejection_db(steps.gcode, steps.pcode)
+        if irr != trace[-1][1]:
+            trace.append((time_ms, irr))
+            codes.append((time_ms, steps.gcode, steps.pcode, irr))
+    run = Run(trace, 1e3 * steps.clock / CLOCK_HZ, steps.gcode, steps.pcode, steps.fail, steps.alarm)
+    run.steps = codes
+    return run

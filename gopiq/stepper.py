@@ -23,14 +23,28 @@ PHASE_DIRECTION = +1    # a positive phase count raises pcode
 #                 any code coarse   both codes out of coarse
 WINDOW_SAMPLES = {
     0:           (32,              32),
-    1:           (800,             1600),
-    2:           (1600,            1600),
-    3:           (2400,            2400),
+    1:           (800,             800),
+    2:           (800,             1600),
+    3:           (800,             2400),
 }
 
 # ------------------------------------------------------------------------------
 # Clock accounting
 # ------------------------------------------------------------------------------
+# Counts within samples / 400 of zero read as the null, because decision
+# noise flips a sample or two near each crossing and the counts move by 8
+# for each 0.45 degree step of the sample grid in a 1600-sample window.
+NULL_BAND_DIVISOR = 400
+
+# A found code keeps its place while its count stays within twice that band,
+# so that noise near the null cannot reopen the search.
+KEEP_BANDS = 2
+
+# A code out of coarse mode takes coarse steps again when its count exceeds
+# four bands, because the null moves with the other code (a gain code turns
+# Q by about 0.1 degree) and leaves the bracket ends stale.
+FAR_BANDS = 4
+
 SETTLE_CLOCKS = 8
 STEP_CLOCKS = 1
 TIMEOUT_CLOCKS = 40000
@@ -62,10 +76,24 @@ class CodeSearch:
         self.below = None
         self.above = None
         self.zero = None
+        self.pair_limit = float("inf")
 
-    def step(self, count, scale=1):
-        direction = self.direction * sign(count)
+    def step(self, count, scale=1, band=0, pair_limit=None):
+        self.pair_limit = float("inf") if pair_limit is None else pair_limit
+        direction = self.direction * sign(count) if abs(count) > band else 0
         size = abs(count) * scale
+        if self.mode == FOUND and abs(count) <= KEEP_BANDS * band:
+            return
+        if self.mode != COARSE and self._far(direction, count, band):
+            # The null has moved away with the other code: coarse steps again
+            self.previous = (self.code, size)
+            self.last_direction = direction
+            self.below = self.above = self.zero = None
+            self.mode = COARSE
+            self.found_by = None
+            self.fail = False
+            self.code = min(max(self.code + COARSE_STEP * direction, 0), TOP_CODE)
+            return
         if self.mode != COARSE:
             self._observe(direction, size)
             self._decide(direction)
@@ -93,6 +121,14 @@ class CodeSearch:
             self.previous = (code, size)
             self.last_direction = direction
             self.code = min(max(code + COARSE_STEP * direction, 0), TOP_CODE)
+
+    def _far(self, direction, count, band):
+        """A count far from zero, with room to move toward its null."""
+        if band == 0 or abs(count) <= FAR_BANDS * band:
+            return False
+        if direction > 0:
+            return self.code < TOP_CODE
+        return self.code > 0
 
     # Bracket update
     def _observe(self, direction, size):
@@ -127,6 +163,10 @@ class CodeSearch:
         if above - below == 1:
             # Opposite signs at adjacent codes close the null even when no
             # zero is ever seen, because an offset can make every count odd.
+            # Two large counts mean an end read while the other code was
+            # elsewhere, so the pair must be small to close.
+            if below_size + above_size > self.pair_limit:
+                return None
             return below if below_size <= above_size else above
         if self.zero == (below + 1, above - 1):
             return (self.zero[0] + self.zero[1]) // 2
@@ -138,6 +178,7 @@ class CodeSearch:
         if target is not None:
             self.mode = FOUND
             self.found_by = "adjacent" if self.above[0] - self.below[0] == 1 else "null"
+            self.fail = False
             self.code = target
             return
 
@@ -155,10 +196,19 @@ class CodeSearch:
         else:
             probe = low - 1
 
+        # A push against an end holds the code there with fail set, until a
+        # later count points back into the range
         if 0 <= probe <= TOP_CODE:
             self.mode = UNIT
             self.found_by = None
+            self.fail = False
             self.code = probe
+        elif direction == 0:
+            # A null that runs into an end is closed by it
+            self.mode = FOUND
+            self.found_by = "null"
+            self.code = (low + high) // 2
+            self.fail = self.code in (0, TOP_CODE)
         else:
             self.mode = FOUND
             self.found_by = "end"
@@ -191,7 +241,8 @@ class Stepper:
 
     @property
     def fail(self):
-        return self.alarm is not None or self.gain.fail or self.phase.fail
+        """Valid with done: a time-out, no tone, or a code frozen against an end."""
+        return self.alarm is not None or (self.done and (self.gain.fail or self.phase.fail))
 
     @property
     def running(self):
@@ -238,9 +289,17 @@ class Stepper:
 
         # A count from a short window weighs as much as one from a unit window
         scale = WINDOW_SAMPLES[self.setting][1] // samples
-        self.gain.step(gain_count, scale)
-        self.phase.step(phase_count, scale)
-        if self.gain.mode == FOUND and self.phase.mode == FOUND:
+        # Both codes freeze only when a window read at the found pair keeps
+        # both nulls: a null found while the other code was elsewhere may
+        # have moved since.
+        confirmed = self.gain.mode == FOUND and self.phase.mode == FOUND
+        codes = (self.gain.code, self.phase.code)
+        band = samples // NULL_BAND_DIVISOR
+        pair_limit = FAR_BANDS * (WINDOW_SAMPLES[self.setting][1] // NULL_BAND_DIVISOR)
+        self.gain.step(gain_count, scale, band, pair_limit)
+        self.phase.step(phase_count, scale, band, pair_limit)
+        if confirmed and self.gain.mode == FOUND and self.phase.mode == FOUND \
+                and (self.gain.code, self.phase.code) == codes:
             self.done = True
 
     def expire(self):

@@ -56,13 +56,14 @@ module gopiq_cal #(
     logic [11:0] sample_count;
     logic [11:0] period_samples;
     logic [11:0] coarse_samples, unit_samples;
+    logic [11:0] band, unit_band;
     logic [1:0]  setting;
     logic [15:0] run_clocks;
     logic [1:0]  quiet_windows;
     logic        alarm;
 
     wire  [1:0]       coarse;
-    wire  [1:0]       found_next;
+    wire  [1:0]       confirmed;
     wire  [1:0]       pushed;
     wire  [1:0][5:0]  codes;
     wire  [1:0][11:0] sizes;
@@ -87,13 +88,31 @@ module gopiq_cal #(
         case (setting)
             //                                           coarse    unit
             2'd0:    {coarse_samples, unit_samples} = {12'd32,   12'd32};
-            2'd1:    {coarse_samples, unit_samples} = {12'd800,  12'd1600};
-            2'd2:    {coarse_samples, unit_samples} = {12'd1600, 12'd1600};
-            default: {coarse_samples, unit_samples} = {12'd2400, 12'd2400};
+            2'd1:    {coarse_samples, unit_samples} = {12'd800,  12'd800};
+            2'd2:    {coarse_samples, unit_samples} = {12'd800,  12'd1600};
+            default: {coarse_samples, unit_samples} = {12'd800,  12'd2400};
         endcase
     end
 
     assign period_samples = coarse != 2'b00 ? coarse_samples : unit_samples;
+
+    // Null band
+    // Counts within samples / 400 of zero read as the null, because decision
+    // noise flips a sample or two near each crossing.
+    always_comb begin
+        case (period_samples)
+            12'd800:  band = 12'd2;
+            12'd1600: band = 12'd4;
+            12'd2400: band = 12'd6;
+            default:  band = 12'd0;
+        endcase
+        case (unit_samples)
+            12'd800:  unit_band = 12'd2;
+            12'd1600: unit_band = 12'd4;
+            12'd2400: unit_band = 12'd6;
+            default:  unit_band = 12'd0;
+        endcase
+    end
 
     // Hold timer
     always_ff @(posedge clk or negedge rst_n) begin
@@ -163,7 +182,7 @@ module gopiq_cal #(
                     end
                     STEP: begin
                         quiet_windows <= full_scale ? quiet_windows + 2'd1 : 2'd0;
-                        if (no_tone || found_next == 2'b11) begin
+                        if (no_tone || confirmed == 2'b11) begin
                             state   <= DONE;
                             calmode <= 1'b0;
                             done    <= 1'b1;
@@ -221,28 +240,39 @@ module gopiq_cal #(
 
         logic signed [13:0] count;
         logic [11:0] size, magnitude;
-        logic        positive, negative, up, down;
-        logic        coarse_move, adjacent, null_fit;
+        logic        positive, negative, up, down, keep, far;
+        logic        coarse_move, adjacent, null_fit, small_pair;
         logic [5:0]  target;
         logic [6:0]  zero_sum;
         logic signed [7:0] probe;
 
         // Direction of this window
         assign count     = k == 0 ? gain_count : phase_count;
-        assign positive  = !count[13] && count != 14'sd0;
-        assign negative  = count[13];
+        assign positive  = !count[13] && magnitude > band;
+        assign negative  = count[13] && magnitude > band;
         assign up        = DIRECTION > 0 ? positive : negative;
         assign down      = DIRECTION > 0 ? negative : positive;
 
         assign coarse[k]     = mode == COARSE;
-        assign found_next[k] = mode_next == FOUND;
+
+        // A found code keeps its place while its count stays within twice
+        // the band. Both freeze only after a window read at the found pair.
+        assign keep          = mode == FOUND && magnitude <= {band[10:0], 1'b0};
+        assign confirmed[k]  = mode == FOUND && mode_next == FOUND && code_next == code;
         assign pushed[k]     = fail_latch;
         assign codes[k]      = code;
-        assign magnitude     = 12'(negative ? -count : count);
+        assign magnitude     = 12'(count[13] ? -count : count);
         assign sizes[k]      = magnitude;
 
         // A count from a short window weighs as much as one from a unit window
-        assign size          = period_samples != unit_samples ? magnitude << 1 : magnitude;
+        assign size          = period_samples == unit_samples ? magnitude
+                             : unit_samples == 12'd1600  ? magnitude << 1
+                             : (magnitude << 1) + magnitude;
+
+        // Far from the null the code takes coarse steps again, because the
+        // null moves with the other code and leaves the bracket stale.
+        assign far           = mode != COARSE && !keep && band != 12'd0 && magnitude > {band[9:0], 2'b00}
+                               && ((up && code != TOP_CODE) || (down && code != 6'd0));
 
         always_comb begin
             mode_next          = mode;
@@ -266,7 +296,13 @@ module gopiq_cal #(
             // Bracket update
             // In coarse mode the bracket is still empty, so a push against
             // an end is an ordinary observation.
-            if (mode == COARSE && !up && !down) begin
+            if (keep) begin
+                // nothing moves
+            end else if (far) begin
+                below_known_next = 1'b0;
+                above_known_next = 1'b0;
+                zero_known_next  = 1'b0;
+            end else if (mode == COARSE && !up && !down) begin
                 zero_known_next  = 1'b1;
                 zero_low_next    = code;
                 zero_high_next   = code;
@@ -318,7 +354,10 @@ module gopiq_cal #(
             end
 
             // Closed bracket
-            adjacent = below_known_next && above_known_next
+            // Two large counts at adjacent codes mean an end read while the
+            // other code was elsewhere, so the pair must be small to close.
+            small_pair = {2'b00, below_size_next} + {2'b00, above_size_next} <= {unit_band, 2'b00};
+            adjacent = below_known_next && above_known_next && small_pair
                        && {1'b0, above_code_next} == {1'b0, below_code_next} + 7'd1;
             null_fit = below_known_next && above_known_next && zero_known_next
                        && {1'b0, zero_low_next} == {1'b0, below_code_next} + 7'd1
@@ -346,7 +385,13 @@ module gopiq_cal #(
                 probe = $signed({2'b00, zero_low_next}) - 8'sd1;
 
             // Next code
-            if (coarse_move) begin
+            // A push against an end holds the code there with fail set,
+            // until a later count points back into the range.
+            if (keep) begin
+                // nothing moves
+            end else if (far || coarse_move) begin
+                mode_next          = COARSE;
+                fail_next          = 1'b0;
                 last_up_next       = up;
                 last_down_next     = down;
                 previous_code_next = code;
@@ -357,10 +402,17 @@ module gopiq_cal #(
                     code_next = code < COARSE_STEP ? 6'd0 : code - COARSE_STEP;
             end else if (adjacent || null_fit) begin
                 mode_next = FOUND;
+                fail_next = 1'b0;
                 code_next = target;
             end else if (probe >= 8'sd0 && probe <= $signed({2'b00, TOP_CODE})) begin
                 mode_next = UNIT;
+                fail_next = 1'b0;
                 code_next = 6'(probe);
+            end else if (!up && !down) begin
+                // a null that runs into an end is closed by it
+                mode_next = FOUND;
+                code_next = 6'(zero_sum >> 1);
+                fail_next = target == 6'd0 || target == TOP_CODE;
             end else begin
                 mode_next = FOUND;
                 fail_next = 1'b1;
@@ -408,6 +460,6 @@ module gopiq_cal #(
 
     assign gcode = codes[0];
     assign pcode = codes[1];
-    assign fail  = alarm || pushed != 2'b00;
+    assign fail  = alarm || (done && pushed != 2'b00);
 
 endmodule

@@ -6,34 +6,36 @@
 
 * Every resistor length is scaled so that the whole resistance, end
 * resistance included, follows rscale; the second term puts back the ends.
-* Rt runs from 2700 to 3300 ohm over the codes (-10% to +10% about 3000),
-* which is -8% to +8% of |Q/I| at 1 MHz once the feedback pole moves along.
+* Rt runs from 2600 to 3400 ohm over the codes (-13% to +13% about 3000).
+* The calibration model needs that much: with the mixer's skew-dependent
+* gain, the rotation that the moving feedback pole adds, and the ff corner,
+* a range of 2700 to 3300 ohm left the best gain code at 63.
 * The arms and the fixed shunt are 5.73 um poly in parallel pairs, because
 * the heads and bodies of 1.41 um output arms each mismatched by about 0.7%,
 * and the T network passes 0.9 of the output arm's error to Rt.
 
 * ------------------------------------------------------------------------------
-* Series arms, 350 ohm at the input, 1.5 kohm at the output
+* Series arms, 468 ohm at the input, 1.5 kohm at the output
 * ------------------------------------------------------------------------------
-xria1 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
-xria2 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
+xria1 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={15.240*rscale+1.285*(rscale-1)}
+xria2 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={15.240*rscale+1.285*(rscale-1)}
 xroa1 ma   outn vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
 xroa2 ma   outn vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
-xrib1 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
-xrib2 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
+xrib1 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={15.240*rscale+1.285*(rscale-1)}
+xrib2 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={15.240*rscale+1.285*(rscale-1)}
 xrob1 mb   outp vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
 xrob2 mb   outp vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
 
 * ------------------------------------------------------------------------------
-* Fixed shunt, 1243 ohm between the midpoints (Rt = 2700 ohm at code 0)
+* Fixed shunt, 2220 ohm between the midpoints (Rt = 2600 ohm at code 0)
 * ------------------------------------------------------------------------------
-xrfa1 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={20.623*rscale+1.285*(rscale-1)}
-xrfa2 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={20.623*rscale+1.285*(rscale-1)}
-xrfb1 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={20.623*rscale+1.285*(rscale-1)}
-xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={20.623*rscale+1.285*(rscale-1)}
+xrfa1 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={37.902*rscale+1.285*(rscale-1)}
+xrfa2 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={37.902*rscale+1.285*(rscale-1)}
+xrfb1 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={37.902*rscale+1.285*(rscale-1)}
+xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={37.902*rscale+1.285*(rscale-1)}
 
 * ------------------------------------------------------------------------------
-* Binary bank, 9.04 uS per LSB between the midpoints (9.5 ohm of Rt)
+* Binary bank, 9.04 uS per LSB between the midpoints (12.7 ohm of Rt)
 * ------------------------------------------------------------------------------
 * Each branch is split around its switch, so the switch sits at vcm. The
 * halves are 0.47% short to make room for the switch (16 ohm of 3.46 kohm

@@ -3,7 +3,8 @@
 * ==============================================================================
 .subckt gopiq_phasetrim vdd vss ip in qsp qsn p5 p4 p3 p2 p1 p0
 
-* R = 34.29 kohm sets Rt/R = tan(5 deg). Every element carries a MIM
+* R = 26.33 kohm sets Rt/R = tan(6.5 deg), wide enough for the phase that
+* the gain trim adds as it moves the Q feedback pole. Every element carries a MIM
 * capacitor with R*C = 1.6 Rt*Cf, which at 1 MHz leads by about 10 degrees
 * and so offsets the lag that the I TIA's finite loop gain adds to its
 * output; with R*C = Rt*Cf each phase code moved |Q/I| by 0.035 to 0.053%.
@@ -13,92 +14,92 @@
 * Ladder from ip, code bit high steers into qsp
 * ------------------------------------------------------------------------------
 * series arms
-xras5 ip   a4   vss sky130_fd_pr__res_high_po_0p35 l=33.496
-xcas5 ip   a4   sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06 m=2 mult=2
-xras4 a4   a3   vss sky130_fd_pr__res_high_po_0p35 l=33.496
-xcas4 a4   a3   sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06 m=2 mult=2
-xras3 a3   a2   vss sky130_fd_pr__res_high_po_0p35 l=33.496
-xcas3 a3   a2   sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06 m=2 mult=2
-xras2 a2   a1   vss sky130_fd_pr__res_high_po_0p35 l=33.496
-xcas2 a2   a1   sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06 m=2 mult=2
-xras1 a1   a0   vss sky130_fd_pr__res_high_po_0p35 l=33.496
-xcas1 a1   a0   sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06 m=2 mult=2
+xras5 ip   a4   vss sky130_fd_pr__res_high_po_0p35 l=25.496
+xcas5 ip   a4   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90 m=2 mult=2
+xras4 a4   a3   vss sky130_fd_pr__res_high_po_0p35 l=25.496
+xcas4 a4   a3   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90 m=2 mult=2
+xras3 a3   a2   vss sky130_fd_pr__res_high_po_0p35 l=25.496
+xcas3 a3   a2   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90 m=2 mult=2
+xras2 a2   a1   vss sky130_fd_pr__res_high_po_0p35 l=25.496
+xcas2 a2   a1   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90 m=2 mult=2
+xras1 a1   a0   vss sky130_fd_pr__res_high_po_0p35 l=25.496
+xcas1 a1   a0   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90 m=2 mult=2
 
 * legs
-xral5 ip   al5  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcal5 ip   al5  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xral5 ip   al5  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcal5 ip   al5  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmah5 al5  ps5  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmal5 al5  pb5  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xral4 a4   al4  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcal4 a4   al4  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xral4 a4   al4  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcal4 a4   al4  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmah4 al4  ps4  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmal4 al4  pb4  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xral3 a3   al3  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcal3 a3   al3  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xral3 a3   al3  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcal3 a3   al3  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmah3 al3  ps3  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmal3 al3  pb3  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xral2 a2   al2  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcal2 a2   al2  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xral2 a2   al2  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcal2 a2   al2  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmah2 al2  ps2  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmal2 al2  pb2  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xral1 a1   al1  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcal1 a1   al1  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xral1 a1   al1  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcal1 a1   al1  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmah1 al1  ps1  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmal1 al1  pb1  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xral0 a0   al0  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcal0 a0   al0  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xral0 a0   al0  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcal0 a0   al0  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmah0 al0  ps0  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmal0 al0  pb0  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * termination, switch always on to match the legs
-xralt a0   alt  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcalt a0   alt  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xralt a0   alt  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcalt a0   alt  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmat  alt  vdd  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Ladder from in, code bit high steers into qsn
 * ------------------------------------------------------------------------------
 * series arms
-xrbs5 in   b4   vss sky130_fd_pr__res_high_po_0p35 l=33.496
-xcbs5 in   b4   sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06 m=2 mult=2
-xrbs4 b4   b3   vss sky130_fd_pr__res_high_po_0p35 l=33.496
-xcbs4 b4   b3   sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06 m=2 mult=2
-xrbs3 b3   b2   vss sky130_fd_pr__res_high_po_0p35 l=33.496
-xcbs3 b3   b2   sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06 m=2 mult=2
-xrbs2 b2   b1   vss sky130_fd_pr__res_high_po_0p35 l=33.496
-xcbs2 b2   b1   sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06 m=2 mult=2
-xrbs1 b1   b0   vss sky130_fd_pr__res_high_po_0p35 l=33.496
-xcbs1 b1   b0   sky130_fd_pr__cap_mim_m3_1 w=27.06 l=27.06 m=2 mult=2
+xrbs5 in   b4   vss sky130_fd_pr__res_high_po_0p35 l=25.496
+xcbs5 in   b4   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90 m=2 mult=2
+xrbs4 b4   b3   vss sky130_fd_pr__res_high_po_0p35 l=25.496
+xcbs4 b4   b3   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90 m=2 mult=2
+xrbs3 b3   b2   vss sky130_fd_pr__res_high_po_0p35 l=25.496
+xcbs3 b3   b2   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90 m=2 mult=2
+xrbs2 b2   b1   vss sky130_fd_pr__res_high_po_0p35 l=25.496
+xcbs2 b2   b1   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90 m=2 mult=2
+xrbs1 b1   b0   vss sky130_fd_pr__res_high_po_0p35 l=25.496
+xcbs1 b1   b0   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90 m=2 mult=2
 
 * legs
-xrbl5 in   bl5  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcbl5 in   bl5  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xrbl5 in   bl5  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcbl5 in   bl5  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmbh5 bl5  ps5  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbl5 bl5  pb5  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbl4 b4   bl4  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcbl4 b4   bl4  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xrbl4 b4   bl4  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcbl4 b4   bl4  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmbh4 bl4  ps4  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbl4 bl4  pb4  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbl3 b3   bl3  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcbl3 b3   bl3  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xrbl3 b3   bl3  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcbl3 b3   bl3  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmbh3 bl3  ps3  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbl3 bl3  pb3  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbl2 b2   bl2  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcbl2 b2   bl2  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xrbl2 b2   bl2  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcbl2 b2   bl2  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmbh2 bl2  ps2  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbl2 bl2  pb2  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbl1 b1   bl1  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcbl1 b1   bl1  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xrbl1 b1   bl1  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcbl1 b1   bl1  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmbh1 bl1  ps1  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbl1 bl1  pb1  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbl0 b0   bl0  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcbl0 b0   bl0  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xrbl0 b0   bl0  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcbl0 b0   bl0  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmbh0 bl0  ps0  qsn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbl0 bl0  pb0  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * termination, switch always on to match the legs
-xrblt b0   blt  vss sky130_fd_pr__res_high_po_0p35 l=67.61
-xcblt b0   blt  sky130_fd_pr__cap_mim_m3_1 w=27.12 l=27.12
+xrblt b0   blt  vss sky130_fd_pr__res_high_po_0p35 l=51.617
+xcblt b0   blt  sky130_fd_pr__cap_mim_m3_1 w=30.97 l=30.97
 xmbt  blt  vdd  qsp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------

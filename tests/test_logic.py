@@ -83,7 +83,7 @@ def test_stream_plants():
     decided = silent.decisions(32, 32, 0, 100)
     assert len(set(map(tuple, decided[50:]))) == 1
     assert len(set(map(tuple, decided[:50]))) > 1
-    drifting = logic.DriftingPlant(model.linear_ratio(), 0.18, drift_deg=0.0)
+    drifting = logic.DriftingPlant(model.linear_ratio(), 0.18, swing_deg=0.0, period_samples=3200)
     still = model.Plant(model.linear_ratio(), 0.18)
     assert np.array_equal(drifting.decisions(30, 40, 5, 64), still.decisions(30, 40, 5, 64))
     assert logic.ConstantPlant().decisions(0, 0, 0, 3).all()

@@ -154,14 +154,14 @@ def test_probe_beyond_an_end_fails_where_it_stands():
 # ------------------------------------------------------------------------------
 # Windows, freeze, time-out and no tone
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("setting, coarse, unit", [(1, 800, 1600), (2, 1600, 1600), (3, 2400, 2400)])
+@pytest.mark.parametrize("setting, coarse, unit", [(1, 800, 800), (2, 800, 1600), (3, 800, 2400)])
 def test_unit_window_once_both_codes_leave_coarse(setting, coarse, unit):
     steps = Stepper(setting)
     assert steps.window_samples() == coarse
-    steps.update(0, 2)
+    steps.update(0, 20)
     assert steps.gain.mode == UNIT and steps.phase.mode == COARSE
     assert steps.window_samples() == coarse
-    steps.update(0, -2)
+    steps.update(0, -20)
     assert steps.window_samples() == unit
 
 
@@ -172,18 +172,67 @@ def test_clock_accounting():
     assert steps.clock == 809 and steps.first_sample() == 818
 
 
-def test_both_found_freeze_with_done():
-    steps = Stepper(1)
+def test_both_found_freeze_after_a_window_at_the_found_pair():
+    # setting 2, both codes out of coarse: 1600-sample windows, band 4
+    steps = Stepper(2)
     steps.gain = search(-1, code=20, mode=UNIT, below=(19, 3), above=(24, 30))
     steps.phase = search(+1, code=40, mode=UNIT, below=(39, 5), above=(44, 30))
-    steps.update(4, 0)
+    steps.update(10, 0)
     assert not steps.done and steps.gain.mode == FOUND and steps.phase.mode == UNIT
     assert (steps.gcode, steps.pcode) == (19, 41)
-    steps.update(-2, -4)
+    steps.update(-2, -10)
+    assert not steps.done and steps.phase.mode == FOUND
+    assert (steps.gcode, steps.pcode) == (19, 40)
+    # the window at the found pair reads both nulls, so both freeze
+    steps.update(4, -6)
     assert steps.done and not steps.fail
     assert (steps.gcode, steps.pcode) == (19, 40)
     with pytest.raises(RuntimeError):
         steps.update(0, 0)
+
+
+def test_a_found_code_far_from_its_null_takes_coarse_steps_again():
+    steps = Stepper(1)
+    steps.gain = search(-1, code=19, mode=FOUND, below=(19, 3), above=(20, 4))
+    steps.phase = search(+1, code=40, mode=FOUND, below=(39, 2), above=(41, 2), zero=(40, 40))
+    steps.update(0, -20)
+    assert not steps.done and steps.phase.mode == COARSE and steps.pcode == 36
+    assert steps.phase.below is None and steps.phase.previous == (40, 20)
+    assert steps.gain.mode == FOUND and steps.gcode == 19
+
+
+def test_a_found_code_near_its_null_reopens_by_one_code():
+    steps = Stepper(1)
+    steps.gain = search(-1, code=19, mode=FOUND, below=(19, 3), above=(20, 4))
+    steps.phase = search(+1, code=40, mode=FOUND, below=(39, 2), above=(41, 2), zero=(40, 40))
+    steps.update(0, -6)
+    # 40 now wants down, so the null closes on 39 and 40 and moves to 39
+    assert not steps.done and steps.phase.mode == FOUND and steps.pcode == 39
+
+
+@pytest.mark.parametrize("count, direction", [(4, 0), (-4, 0), (5, 1), (-5, -1)])
+def test_counts_within_the_band_read_as_zero(count, direction):
+    # 1600-sample unit window: band 4
+    code_search = search(+1, code=30, mode=UNIT)
+    code_search.step(count, band=4)
+    assert code_search.zero == ((30, 30) if direction == 0 else None)
+    assert code_search.code == 30 + (direction if direction else -1)
+
+
+def test_a_push_clears_its_fail_once_the_count_turns_back():
+    code_search = search(+1, code=63, mode=UNIT, below=(62, 20))
+    code_search.step(+30)
+    assert (code_search.mode, code_search.code, code_search.fail) == (FOUND, 63, True)
+    code_search.step(-30)
+    assert (code_search.mode, code_search.code, code_search.fail) == (UNIT, 62, False)
+
+
+def test_fail_shows_with_done_only():
+    steps = Stepper(1)
+    steps.gain = search(-1, code=0, mode=FOUND, fail=True, found_by="end")
+    assert not steps.fail
+    steps.done = True
+    assert steps.fail
 
 
 def test_time_out_freezes_where_the_codes_are():
@@ -198,17 +247,17 @@ def test_time_out_freezes_where_the_codes_are():
 def test_four_full_scale_windows_mean_no_tone():
     steps = Stepper(3)
     for _ in range(3):
-        steps.update(-2400, 10)
+        steps.update(-800, 10)
     assert not steps.done
-    steps.update(20, 2400)
+    steps.update(20, 800)
     assert steps.done and steps.fail and steps.alarm == "no tone"
     assert steps.gcode == 44 and steps.windows == 4
 
 
 def test_no_tone_needs_windows_running():
     steps = Stepper(3)
-    for count in (2400, 2400, 2400, 30, 2400):
-        steps.update(count, 2)
+    for count in (800, 800, 800, 30, 800):
+        steps.update(count, 20)
     assert not steps.done and steps.quiet == 1
     assert (steps.gcode, steps.pcode) == (12, 52)
 
@@ -260,14 +309,30 @@ def test_probe_steps_one_code_without_a_known_stretch():
 
 
 def test_short_window_counts_weigh_double():
-    # gain coarse, phase in unit mode: the window is 800 samples of the
-    # 1600 unit window, so the phase count 4 weighs 8 against the 6 stored
-    steps = Stepper(1)
-    steps.phase = search(+1, code=40, mode=UNIT, above=(41, 6))
+    # setting 2 with the gain code coarse: the window is 800 samples of the
+    # 1600 unit window, so the phase count 4 weighs 8 against the 7 stored
+    steps = Stepper(2)
+    steps.phase = search(+1, code=40, mode=UNIT, above=(41, 7))
     steps.update(-100, 4)
     assert steps.phase.mode == FOUND and steps.phase.below == (40, 8)
     assert steps.pcode == 41
-    steps = Stepper(1)
-    steps.phase = search(+1, code=40, mode=UNIT, above=(41, 10))
+    steps = Stepper(2)
+    steps.phase = search(+1, code=40, mode=UNIT, above=(41, 8))
     steps.update(-100, 4)
     assert steps.pcode == 40
+
+
+def test_adjacent_pair_of_large_counts_stays_open():
+    # unit band 4 at setting 2, so a pair must sum to 16 or less
+    code_search = search(+1, code=40, mode=UNIT, above=(41, 12))
+    code_search.step(10, band=4, pair_limit=16)
+    assert code_search.mode == UNIT and code_search.code == 41
+    code_search = search(+1, code=40, mode=UNIT, above=(41, 6))
+    code_search.step(10, band=4, pair_limit=16)
+    assert code_search.mode == FOUND and code_search.code == 41
+
+
+def test_null_running_into_an_end_closes_on_its_centre():
+    code_search = search(+1, code=63, mode=UNIT, below=(57, 6), zero=(58, 62))
+    code_search.step(0)
+    assert (code_search.mode, code_search.code, code_search.fail) == (FOUND, 60, False)

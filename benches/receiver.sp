@@ -1,11 +1,12 @@
-gopiq image rejection on transistors at mid-scale codes
+gopiq image rejection on transistors at fixed codes
 * ==============================================================================
-* calibration.sp  Image rejection of the receiver at fixed codes
+* receiver.sp  Whole circuit at fixed codes, calibration tone on
 * ==============================================================================
-.include $ROOT/spice/gopiq_tia.spice
-.include $ROOT/spice/gopiq_signdet.spice
-.include $ROOT/spice/gopiq_rx.spice
-.include $ROOT/spice/gopiq.spice
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/gopiq_tia.spice
+.include @ROOT@/spice/gopiq_rx.spice
+.include @ROOT@/spice/gopiq.spice
 
 * ------------------------------------------------------------------------------
 * Timing
@@ -17,8 +18,8 @@ gopiq image rejection on transistors at mid-scale codes
 .param tclk   = 125n
 .param trst   = 100n
 .param tlo_on = 0
-.param thold  = 0.2u
-.param tstop  = 2.0u
+.param thold  = 0.1u
+.param tstop  = @STOP@
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -54,26 +55,39 @@ rcal  cals cal 50
 rant  ant  0   50
 
 * ------------------------------------------------------------------------------
-* Clock and control: calibration mode, codes at mid scale
+* Clock and control: calibration mode, codes from the model
 * ------------------------------------------------------------------------------
+* The comparators run, because they load the TIAs during calibration too.
 vclk  clks  0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 rclk  clks  clk 50
 vhold holds 0 pwl(0 {vdd} {thold} {vdd} {thold+1n} 0)
 rhold holds hold 1k
 vhigh high 0 {vdd}
 rcm   high calmode 1k
-rg5   high gcode5 1k
-rp5   high pcode5 1k
-rg4   0 gcode4 1k
-rg3   0 gcode3 1k
-rg2   0 gcode2 1k
-rg1   0 gcode1 1k
-rg0   0 gcode0 1k
-rp4   0 pcode4 1k
-rp3   0 pcode3 1k
-rp2   0 pcode2 1k
-rp1   0 pcode1 1k
-rp0   0 pcode0 1k
+vg5 gd5 0 {@G5@*vdd}
+vg4 gd4 0 {@G4@*vdd}
+vg3 gd3 0 {@G3@*vdd}
+vg2 gd2 0 {@G2@*vdd}
+vg1 gd1 0 {@G1@*vdd}
+vg0 gd0 0 {@G0@*vdd}
+vp5 pd5 0 {@P5@*vdd}
+vp4 pd4 0 {@P4@*vdd}
+vp3 pd3 0 {@P3@*vdd}
+vp2 pd2 0 {@P2@*vdd}
+vp1 pd1 0 {@P1@*vdd}
+vp0 pd0 0 {@P0@*vdd}
+rg5 gd5 gcode5 1k
+rg4 gd4 gcode4 1k
+rg3 gd3 gcode3 1k
+rg2 gd2 gcode2 1k
+rg1 gd1 gcode1 1k
+rg0 gd0 gcode0 1k
+rp5 pd5 pcode5 1k
+rp4 pd4 pcode4 1k
+rp3 pd3 pcode3 1k
+rp2 pd2 pcode2 1k
+rp1 pd1 pcode1 1k
+rp0 pd0 pcode0 1k
 
 * ------------------------------------------------------------------------------
 * Device under test, Q feedback resistors 5% low
@@ -87,13 +101,15 @@ csq    sq    0 5f
 cssum  ssum  0 5f
 csdiff sdiff 0 5f
 
+* A 20 ps step limit and ngspice's own tolerances, as in the model's mixer
+* run: looser settings moved Q/I by 1 to 2% between one-period windows.
 .save v(ip) v(in) v(qp) v(qn)
-.options interp xtrtol=7 bypass=1
-.tran 0.5n {tstop}
+.options interp
+.tran 0.5n {tstop} 0 20p
 
 .control
 set num_threads=1
 run
-wrdata calibration_waves.txt v(ip) v(in) v(qp) v(qn)
+wrdata receiver_waves.txt v(ip) v(in) v(qp) v(qn)
 .endc
 .end

@@ -1,0 +1,146 @@
+# ==============================================================================
+# blocks.py  Block runs that set the calibration model
+# ==============================================================================
+"""Block simulations of the model at the corner that signoff gives.
+
+Each deck under benches/model_*.sp is filled with signoff's header and cell
+netlist and run by ngspice in the run folder. A run that fails, or prints
+less than the parser expects, raises.
+"""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from gopiq.model import TONE_HZ
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CODES = 64
+
+
+# ------------------------------------------------------------------------------
+# Running a deck
+# ------------------------------------------------------------------------------
+def signoff_paths():
+    paths = {}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(key)
+        if not value:
+            raise RuntimeError(f"{key} is not set: run under signoff")
+        paths[key] = value
+    return paths
+
+
+def run_deck(name, folder, header, netlist, values=None):
+    """Fill benches/NAME.sp, run it in folder, return its log text.
+
+    Every @KEY@ of the deck is replaced by values[KEY], besides @HEADER@,
+    @NETLIST@ and @ROOT@.
+    """
+    with open(os.path.join(ROOT, "benches", name + ".sp")) as handle:
+        deck = handle.read()
+    fill = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+    fill.update(values or {})
+    for key, value in fill.items():
+        deck = deck.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z0-9_]+@", re.sub(r"(?m)^\*.*$", "", deck))
+    if left:
+        raise RuntimeError(f"{name}: placeholders left in the deck: {', '.join(sorted(set(left)))}")
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    # ngspice writes its notes to stderr, unbuffered, so they are kept apart
+    # from the printed lines that the readers parse
+    log_path = os.path.join(folder, name + ".log")
+    notes_path = os.path.join(folder, name + ".err")
+    with open(log_path, "w") as log, open(notes_path, "w") as notes:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=notes)
+    with open(log_path, errors="replace") as handle:
+        text = handle.read()
+    with open(notes_path, errors="replace") as handle:
+        notes_text = handle.read()
+    if result.returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    for words in (text, notes_text):
+        if re.search(r"^\s*Error", words, re.MULTILINE) or "doAnalyses: " in words:
+            raise RuntimeError(f"{name}: ngspice reported an error, see {log_path} and {notes_path}")
+    return text
+
+
+# ------------------------------------------------------------------------------
+# TIA pair over the codes
+# ------------------------------------------------------------------------------
+def parse_tia(text):
+    """Transfers of pairs a (Q resistors 5% low) and b (5% high).
+
+    Returns {pair: {'zq': zq[g], 'zi': zi[p], 'zx': zx[p]}}: zq is the Q
+    output for a Q drive over the gain codes at mid phase code, zi and zx the
+    I and Q outputs for an I drive over the phase codes at mid gain code.
+    """
+    rows = {}
+    for line in text.splitlines():
+        if not line.startswith("tia "):
+            continue
+        fields = line.split()
+        if len(fields) != 11:
+            raise ValueError(f"model_tia: garbled line {line!r}")
+        sweep, code = int(float(fields[1])), int(float(fields[2]))
+        values = np.array([float(field) for field in fields[3:]])
+        rows[(sweep, code)] = values[0::2] + 1j * values[1::2]
+    missing = [(sweep, code) for sweep in (0, 1) for code in range(CODES) if (sweep, code) not in rows]
+    if missing:
+        raise ValueError(f"model_tia: {len(missing)} codes missing, first {missing[0]}")
+    transfers = {}
+    for pair, base in (("a", 0), ("b", 2)):
+        transfers[pair] = {
+            "zq": np.array([rows[(0, code)][base + 1] for code in range(CODES)]),
+            "zi": np.array([rows[(1, code)][base + 0] for code in range(CODES)]),
+            "zx": np.array([rows[(1, code)][base + 1] for code in range(CODES)]),
+        }
+    return transfers
+
+
+# ------------------------------------------------------------------------------
+# Preamp noise
+# ------------------------------------------------------------------------------
+BOLTZMANN = 1.380649e-23
+SAMPLING_FARAD = 200e-15
+
+
+def parse_preamp(text, temp_c):
+    """Input-referred sigma of one decision, in volts.
+
+    The preamp's output noise is stored at the end of the store phase and
+    met again, uncorrelated, when the latch fires, so its power counts twice.
+    The sampling caps add kT/C on each plate of the pair.
+    """
+    gain = re.search(r"^preamp gain\s+(\S+)", text, re.MULTILINE)
+    noise = re.search(r"^preamp onoise_total\s+(\S+)", text, re.MULTILINE)
+    if not gain or not noise:
+        raise ValueError("model_preamp: gain or output noise missing")
+    gain, noise = float(gain.group(1)), float(noise.group(1))
+    if not gain > 1 or not noise > 0:
+        raise ValueError(f"model_preamp: gain {gain} or noise {noise} out of range")
+    sampled = 2 * BOLTZMANN * (temp_c + 273.15) / SAMPLING_FARAD
+    return float(np.sqrt(2 * (noise / gain) ** 2 + sampled))
+
+
+# ------------------------------------------------------------------------------
+# Mixer and TIA transient
+# ------------------------------------------------------------------------------
+MIXER_VECTORS = ("ipa", "ina", "qpa", "qna", "ipb", "inb", "qpb", "qnb")
+
+
+def phasor(time, values, start_s, frequency=TONE_HZ):
+    """Complex amplitude over one period from start_s, with offset and drift."""
+    stop_s = start_s + 1 / frequency
+    if time[0] > start_s or time[-1] < stop_s * (1 - 1e-9):
+        raise ValueError(f"the run covers {time[0]:.3g} to {time[-1]:.3g} s, not {start_s:.3g} to {stop_s:.3g} s")
+    window = (time >= start_s) & (time <= stop_s)
+    t = time[window]
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack([np.cos(omega * t), np.sin(omega * t), np.ones_like(t), t - t.mean()])
+    cosine, sine = np.linalg.lstsq(basis, values[window], rcond=None)[0][:2]
+    return complex(cosine, -sine)

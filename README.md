@@ -131,20 +131,26 @@ given in the following table.
 | period | Samples while either code is coarse | Samples once both are not |
 |---|---|---|
 | 0 | 32, counted once, codes never move | 32 |
-| 1 | 800 | 1600 |
-| 2 | 1600 | 1600 |
-| 3 | 2400 | 2400 |
+| 1 | 800 | 800 |
+| 2 | 800 | 1600 |
+| 3 | 800 | 2400 |
 
 Each code moves by 4 a window until its count reverses or reads zero, and
 then by single codes until both ends of its null are known, stepping over
-codes already read as zero. A count from a window shorter than the unit
-window is doubled before it is compared. The code settles on
-the centre of the codes that read exactly zero, or, where the count changes
-sign between adjacent codes without a zero, on the one with the smaller
-count. Both codes freeze together, done is asserted and calmode falls. A
-push against code 0 or 63, a time-out 40000 clocks (5 ms) after start, or a
-full-scale count in 4 windows running (no tone) also asserts fail. The
-time-out and the no-tone check freeze both codes where they are.
+codes already read as zero. A count within samples/400 of zero reads as
+zero, because decision noise flips a sample or two near each crossing, and
+a count from a window shorter than the unit window is doubled before it is
+compared. The code settles on the centre of the codes that read zero, or,
+where the count changes sign between adjacent codes without a zero, on the
+one with the smaller count. A settled code holds while its count stays
+within twice that band. Both codes freeze together after one more window
+read at the settled pair, done is asserted and calmode falls. A settled or
+searching code whose count exceeds four bands takes coarse steps again,
+because its null moves with the other code. A code pushed
+against 0 or 63 holds there until its count turns back, and fail is
+asserted with done if a frozen code sits against an end. A time-out 40000
+clocks (5 ms) after start, or a full-scale count in 4 windows running (no
+tone), freezes both codes where they are and asserts done and fail.
 
 ## 3. Ports
 
@@ -170,7 +176,7 @@ The logic `gopiq_cal` has the ports in the following table.
 |---|---|---|
 | clk, rst_n | input | 8 MHz clock, asynchronous active-low reset |
 | start | input | Starts calibration: calmode is asserted |
-| period[1:0] | input | 32 (test setting), 800, 1600 or 2400 samples |
+| period[1:0] | input | Unit window of 32 (test setting), 800, 1600 or 2400 samples |
 | si, sq, ssum, sdiff | input | Comparator decisions |
 | gcode[5:0], pcode[5:0] | output | Trim codes |
 | calmode, hold | output | Port select, and TIA hold during reset and 16 clocks after |
