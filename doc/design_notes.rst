@@ -544,3 +544,72 @@ gain_count as signed output ports, and OpenSTA's Verilog reader stopped at
 that declaration (STA-0171) when the flow loaded the netlist. The flow now
 reads the RTL with slang (SYNTH_HDL_FRONTEND = slang), which writes them as
 plain vectors. The RTL is unchanged.
+
+8. Calibration model
+====================
+
+8.1 One-period fits need a step limit
+-------------------------------------
+
+The receiver decks ran with ``xtrtol=7``, ``bypass=1`` and no step limit,
+which the whole-circuit bench needs for its run time. Fitted over one IF
+period, Q/I of the same receiver at mid-scale codes then moved by 1 to 2%
+and 0.5 degree from one window start to the next, and by as much again
+between tolerance settings, which is the whole error budget of a 45 dB
+calibration. The low-pass residual of the fit was 0.9 mV. With a 20 ps
+step limit and ngspice's own tolerances the residual fell to 0.05 mV, and
+windows from 0.45 us on agreed within 0.05% and 0.05 degree. Gear
+integration shifted the phase by 0.35 degree, and reltol of 1e-4 or 2e-4
+moved it by a further 0.1 degree at twice the run time. The model's mixer
+run and the receiver runs of the calibration and agreement benches use the
+step limit and the default tolerances. The function bench keeps its own
+settings, because it counts decisions and reads no ratio. The earlier
+transistor figure at mid-scale codes (30.2 dB at tt, run D) came from the
+loose settings, and its |Q/I| was 1.3% low.
+
+8.2 The mixer's phase depends on its load
+-----------------------------------------
+
+Loaded by resistor and capacitor stand-ins for the TIA inputs, the skewed
+mixer gave a Q/I phase of 0.7 to 3.3 degrees and a gain ratio of 0.98 to
+1.03, depending on the stand-in. The mixer run of the model is therefore
+the receive path at mid-scale codes with the real TIA pair and the sign
+detector's capacitance, and the mixer factor is Q/I of that run over Q/I of
+the AC model at mid-scale codes. The running sign detector is left out of
+it: at tt the whole circuit gave |Q/I| of 0.9733 and 3.143 degrees with the
+comparator clock running and 0.9729 and 3.138 degrees with it stopped. The
+agreement bench compares the model with the whole circuit, sign detector
+and clock included.
+
+8.3 Stepper rules from the model's sweep
+----------------------------------------
+
+The stepper as planned failed the model's sweep in three ways. With 0.3 mV
+of decision noise, counts near the null read 2 to 6 at random, so a found
+null reopened every few windows and 9% of the runs timed out at tt. Codes
+found while the other code was elsewhere froze at 41.8 dB, because a gain
+code turns Q by about 0.1 degree and moves the phase null with it. And the
+3200-sample setting could not finish its coarse and unit steps within
+5 ms. The rules added, in the model and the logic alike, are a null band
+of samples/400, a found code that holds while its count stays within two
+bands, a freeze only after one more window read at the found pair, coarse
+steps again when a count exceeds four bands, adjacent-sign pairs that must
+sum to four unit bands or less, and a null that runs into an end closed by
+that end. The windows are now 800 samples while either code is coarse and
+800, 1600 or 2400 samples after. Fail is asserted with done when a frozen
+code sits against an end, so a push during the coarse search no longer
+fails a run that ends inside the range.
+
+8.4 Trim ranges short of the sign pairs
+---------------------------------------
+
+With the model's sweep over all four sign pairs, the best codes of
+Q resistors 5% low with lo90 early reached gcode 63 and pcode 3 at tt, and
+at ff_n40C_1v98 the best image rejection within the range was 48.8 dB.
+Three effects add up there: the 5% resistor error, a mixer gain that falls
+by 1.6 to 2.2% with the early skew, and the phase that the gain trim adds
+as it moves the Q feedback pole (about 0.1 degree a code). The gain trim
+now spans Rt of 2600 to 3400 ohm and the phase trim 6.5 degrees each way,
+which puts every best code between 11 and 58 at every corner. The steps
+grew to 0.23 to 0.33% and 0.19 to 0.22 degree a code, and the phase trim's
+change of |Q/I| per code rose to 0.029% at worst.

@@ -45,6 +45,9 @@ KEEP_BANDS = 2
 # Q by about 0.1 degree) and leaves the bracket ends stale.
 FAR_BANDS = 4
 
+# Between two and four bands a unit-mode code steps by two codes
+STRIDE_BANDS = 2
+
 SETTLE_CLOCKS = 8
 STEP_CLOCKS = 1
 TIMEOUT_CLOCKS = 40000
@@ -77,9 +80,11 @@ class CodeSearch:
         self.above = None
         self.zero = None
         self.pair_limit = float("inf")
+        self.wide = False
 
     def step(self, count, scale=1, band=0, pair_limit=None):
         self.pair_limit = float("inf") if pair_limit is None else pair_limit
+        self.wide = band > 0 and abs(count) > STRIDE_BANDS * band
         direction = self.direction * sign(count) if abs(count) > band else 0
         size = abs(count) * scale
         if self.mode == FOUND and abs(count) <= KEEP_BANDS * band:
@@ -121,6 +126,19 @@ class CodeSearch:
             self.previous = (code, size)
             self.last_direction = direction
             self.code = min(max(code + COARSE_STEP * direction, 0), TOP_CODE)
+
+    def _stride(self, direction):
+        """Two codes for a count beyond two bands, unless a bracket end or an end is nearer."""
+        if not self.wide:
+            return 1
+        target = self.code + 2 * direction
+        if not 0 <= target <= TOP_CODE:
+            return 1
+        if direction > 0 and self.above is not None and self.above[0] <= target:
+            return 1
+        if direction < 0 and self.below is not None and self.below[0] >= target:
+            return 1
+        return 2
 
     def _far(self, direction, count, band):
         """A count far from zero, with room to move toward its null."""
@@ -188,7 +206,7 @@ class CodeSearch:
         elif direction < 0 and high == self.code - 1:
             probe = low - 1
         elif direction != 0:
-            probe = self.code + direction
+            probe = self.code + direction * self._stride(direction)
         elif self.below is None:
             probe = low - 1
         elif self.above is None or self.below[0] == low - 1:

@@ -245,6 +245,7 @@ module gopiq_cal #(
         logic [5:0]  target;
         logic [6:0]  zero_sum;
         logic signed [7:0] probe;
+        logic        wide, stride_up, stride_down;
 
         // Direction of this window
         assign count     = k == 0 ? gain_count : phase_count;
@@ -368,11 +369,22 @@ module gopiq_cal #(
             else
                 target = 6'(zero_sum >> 1);
 
-            // Next probe, across a stretch already read as zero
+            // Next probe, across a stretch already read as zero. Between two
+            // and four bands the probe moves two codes, unless a bracket end
+            // or an end of the range is nearer.
+            wide        = band != 12'd0 && magnitude > {band[10:0], 1'b0};
+            stride_up   = wide && code <= TOP_CODE - 6'd2
+                          && !(above_known_next && {1'b0, above_code_next} <= {1'b0, code} + 7'd2);
+            stride_down = wide && code >= 6'd2
+                          && !(below_known_next && {1'b0, below_code_next} + 7'd2 >= {1'b0, code});
             if (up && zero_known_next && {1'b0, zero_low_next} == {1'b0, code} + 7'd1)
                 probe = $signed({2'b00, zero_high_next}) + 8'sd1;
             else if (down && zero_known_next && {1'b0, zero_high_next} + 7'd1 == {1'b0, code})
                 probe = $signed({2'b00, zero_low_next}) - 8'sd1;
+            else if (up && stride_up)
+                probe = $signed({2'b00, code}) + 8'sd2;
+            else if (down && stride_down)
+                probe = $signed({2'b00, code}) - 8'sd2;
             else if (up)
                 probe = $signed({2'b00, code}) + 8'sd1;
             else if (down)

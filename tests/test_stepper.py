@@ -336,3 +336,10 @@ def test_null_running_into_an_end_closes_on_its_centre():
     code_search = search(+1, code=63, mode=UNIT, below=(57, 6), zero=(58, 62))
     code_search.step(0)
     assert (code_search.mode, code_search.code, code_search.fail) == (FOUND, 60, False)
+
+
+@pytest.mark.parametrize("count, above, probe", [(10, None, 22), (6, None, 21), (10, (22, 9), 21)])
+def test_unit_probe_strides_two_codes_beyond_two_bands(count, above, probe):
+    code_search = search(+1, code=20, mode=UNIT, above=above)
+    code_search.step(count, band=4, pair_limit=16)
+    assert (code_search.mode, code_search.code) == (UNIT, probe)

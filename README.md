@@ -105,9 +105,9 @@ Each analog block is one subcircuit under `spice/`, listed in the following tabl
 | gopiq_tswitch | Series-shunt-series NMOS T-switch, one for the antenna and one for the calibration port |
 | gopiq_mixer | C_ac of 47 pF, four NMOS switches with CMOS LO buffers on vddlo, 11 pF to ground at each output |
 | gopiq_ota | Folded-cascode two-stage Miller OTA: 640-finger PMOS input pair, 1 kOhm poly fold sinks, common mode on the cascode gates, CMFB on the output stage |
-| gopiq_gaintrim | T feedback network of 5.73 um poly pairs with a 6-bit binary conductance bank in its shunt leg, Rt 2700 to 3300 Ohm |
+| gopiq_gaintrim | T feedback network of 5.73 um poly pairs with a 6-bit binary conductance bank in its shunt leg, Rt 2600 to 3400 Ohm |
 | gopiq_tia | OTA, trimmed T network, Cf of 21.2 pF and input hold clamps |
-| gopiq_phasetrim | Two 6-bit R-2R ladders from the I outputs into the Q summing nodes, a MIM capacitor across every element with R C = 1.6 Rt Cf |
+| gopiq_phasetrim | Two 6-bit R-2R ladders from the I outputs into the Q summing nodes, 6.5 degrees each way, a MIM capacitor across every element with R C = 1.6 Rt Cf |
 | gopiq_bias | Mirrors from the 10 uA reference (40 uA to each TIA) and the ratiometric common-mode reference vcm |
 | gopiq_sampler | 14 kOhm anti-alias resistors, bottom-plate sampling capacitors with charge sharing, PMOS bottom-plate reset to about 0.2 V under vdd |
 | gopiq_comparator | Output-offset-storage preamp, StrongARM latch and SR latch |
