@@ -10,20 +10,25 @@ gopiq model block run: TIA pair transfers over every trim code
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-iref vdd iref dc 10u
+irefa vdd irefa dc 10u
+irefb vdd irefb dc 10u
 
 * ------------------------------------------------------------------------------
 * Two TIA pairs, Q feedback resistors 5% low (a) and 5% high (b)
 * ------------------------------------------------------------------------------
-* Both pairs share the codes, so one operating point serves both.
-xbias vdd vss iref vcm ibi ibq ibc gopiq_bias
-xmbc ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+* Both pairs share the codes, so one operating point serves both. Each pair
+* has its own bias block, because the TIA bias inputs are currents.
+xbiasa vdd vss irefa vcma ibia ibqa ibca gopiq_bias
+xmbca ibca ibca vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtiaia vdd vss bipa bina ipa ina vcm ibi hold vdd vss vss vss vss vss gopiq_tia rscale=1
-xtiaqa vdd vss bqpa bqna qpa qna vcm ibq hold g5 g4 g3 g2 g1 g0 gopiq_tia rscale=0.95
+xbiasb vdd vss irefb vcmb ibib ibqb ibcb gopiq_bias
+xmbcb ibcb ibcb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtiaia vdd vss bipa bina ipa ina vcma ibia hold vdd vss vss vss vss vss gopiq_tia rscale=1
+xtiaqa vdd vss bqpa bqna qpa qna vcma ibqa hold g5 g4 g3 g2 g1 g0 gopiq_tia rscale=0.95
 xptrima vdd vss ipa ina bqpa bqna p5 p4 p3 p2 p1 p0 gopiq_phasetrim
-xtiaib vdd vss bipb binb ipb inb vcm ibi hold vdd vss vss vss vss vss gopiq_tia rscale=1
-xtiaqb vdd vss bqpb bqnb qpb qnb vcm ibq hold g5 g4 g3 g2 g1 g0 gopiq_tia rscale=1.05
+xtiaib vdd vss bipb binb ipb inb vcmb ibib hold vdd vss vss vss vss vss gopiq_tia rscale=1
+xtiaqb vdd vss bqpb bqnb qpb qnb vcmb ibqb hold g5 g4 g3 g2 g1 g0 gopiq_tia rscale=1.05
 xptrimb vdd vss ipb inb bqpb bqnb p5 p4 p3 p2 p1 p0 gopiq_phasetrim
 
 * sign detector load, 4 x 200 fF per output

@@ -9,8 +9,7 @@ The plan was reviewed before design work by reading and hand calculation,
 with small models of the sign detector and stepper on the exact sample
 instants. The table below gives each finding with the fix taken and the
 run or test that covers it. Items R12 and R13 come from a second reading of
-the plan and were checked against the plan only, because the stepper they
-concern is not built yet. Item R14 comes from the review of the
+the plan, before the stepper was built. Item R14 comes from the review of the
 whole-circuit bring-up, with the rerun that located it.
 
 .. list-table::
@@ -29,8 +28,9 @@ whole-circuit bring-up, with the rerun that located it.
      - high
      - A MIM capacitor across every ladder element with R C = Rt Cf, so the
        injected current copies the I input current.
-     - ``trims`` bench (gain change per phase code, at every corner). The
-       model runs of all four sign pairs come with the model.
+     - ``trims`` bench (gain change per phase code, at every corner);
+       ``model`` bench, all four sign pairs at every corner, which reports
+       any run that ends against a code end.
    * - R2
      - Stepping gcode in the direction of the gain count drives it to 63.
      - high
@@ -38,7 +38,9 @@ whole-circuit bring-up, with the rerun that located it.
        direction follows the ladder polarity shown by the ``trims`` bench.
      - ``trims`` bench (sign of gain_step_pct and phase_step_deg);
        ``function`` bench log (gain count against the sign of
-       ``|Q| - |I|``). The model's first-step check comes with the model.
+       ``|Q| - |I|``); ``tests/test_model.py`` (count signs of known
+       errors) and the ``model`` bench, whose runs converge only with the
+       right table.
    * - R3
      - The TIA input common mode follows the output through Rf, a positive
        loop that can hold the outputs at the supply with the pair off.
@@ -51,24 +53,32 @@ whole-circuit bring-up, with the rerun that located it.
      - The code stepper wraps at 64, never finishes at a rail, and runs
        both codes to an end with no tone.
      - high
-     - Saturating codes, end pushes count as reversals and set fail, a
-       5 ms time-out and a no-tone detector.
-     - Not built yet. The logic bench streams are on the pending list.
+     - Saturating codes, end pushes hold the code with fail set, a 5 ms
+       time-out and a no-tone detector.
+     - ``logic`` bench streams ends_g+p+ and ends_g-p- (each code pushed to
+       0 and to 63), no_tone_s3, tone_stops_s1, reset_s1 and timeout_s1;
+       ``tests/test_stepper.py``.
    * - R5
      - The 800-phase sample grid gives a null a few codes wide, and a
        freeze at its edge lands below 45 dB.
      - high
-     - Periods that are multiples of 800 samples, unit steps at twice the
-       period, freeze at the centre of the null.
-     - Not built yet (model sweep and logic streams, pending).
+     - Windows that are multiples of 800 samples, freeze at the centre of
+       the null, a null band of samples/400 against decision noise, and a
+       freeze only after a window read at the found pair (design notes,
+       section 8.3).
+     - ``model`` bench, 32 start phases, four sign pairs, three period
+       settings and five offset cases at every corner, with decision noise
+       from the preamp run; logic streams null_s1_g+p+ and null_s2_g-p-.
    * - R6
      - A scalar model converges to codes that give 38 to 43 dB on
        transistors while agreeing at mid scale.
      - high
      - A complex, coupled model of Q/I from AC runs of the TIA pair and a
        mixer transient.
-     - Not built yet. The ``calibration`` bench measures the transistors at
-       mid-scale codes until the model exists.
+     - ``calibration`` bench: the whole circuit on transistors at the
+       model's converged codes at every corner, with the model's own
+       prediction beside it; ``agreement`` bench at tt. The model fault of
+       ``tests/faults/gaintrim_bit4.patch`` is caught by the settle row.
    * - R7
      - The conversion gain reference was undefined, a 6 dB choice.
      - medium
@@ -82,8 +92,9 @@ whole-circuit bring-up, with the rerun that located it.
      - medium
      - Every Q feedback resistor 5% low with Cf unchanged, and lo90 and
        lo270 delayed 19.25 ps, in every whole-circuit bench.
-     - ``function`` and ``calibration`` benches. The model's three other
-       sign pairs come with the model.
+     - ``function``, ``calibration`` and ``agreement`` benches; the
+       ``model`` bench runs all four sign pairs, with a mixer run of each
+       skew sign.
    * - R9
      - Capacitive divisions cut the preamp gain to about 15, which leaves
        the offset sigma near the 1.5 mV limit.
@@ -114,14 +125,19 @@ whole-circuit bring-up, with the rerun that located it.
      - For the stepper: opposite count signs at adjacent unit-step codes
        count as a found null, frozen at the smaller count. The model sweep
        varies comparator and TIA output offsets.
-     - Not built yet (stepper, model sweep), listed in ``signoff/pending``.
+     - ``model`` bench offset cases (comparators at 4.5 mV, TIA outputs at
+       three times their sigma, both signs); logic streams s1 to s3 with
+       offsets; ``tests/test_stepper.py``. Adjacent pairs must also be
+       small, because a stale end closed a pair at 41.8 dB.
    * - R13
      - The 3200-sample period spends 2.4 ms in coarse steps and cannot find
        both null ends before the 5 ms time-out.
      - high
-     - For the stepper: every period setting must converge within 5 ms in
-       the model sweep, or the 3200-sample setting is replaced.
-     - Not built yet (stepper, model sweep), listed in ``signoff/pending``.
+     - The 3200-sample setting is replaced: coarse windows are 800 samples
+       at every setting, and the unit windows 800, 1600 or 2400.
+     - ``model`` bench at every period setting. The 2400-sample setting
+       still times out in a few runs at ss_85C_1v62 (``signoff/pending``,
+       settle).
    * - R14
      - Found at the review of the whole-circuit bring-up. The bottom-plate
        reset, a transmission gate to about 0.94 V, has almost no gate
@@ -135,9 +151,8 @@ whole-circuit bring-up, with the rerun that located it.
        that read the held charge (design notes, sections 2.4 and 2.6).
      - ``function`` bench at every corner in CI. The ``signdet`` bench
        (3 mV after 100 mV of the other sign, through the TIA's output
-       impedance with its LO ripple) was run at every corner with
-       ``signoff sim``. It joins CI with the sign detector's own
-       configuration, which is not written yet.
+       impedance with its LO ripple) runs at every corner in CI as the
+       decisions row of ``gopiq_signdet.toml``.
 
 2. Review of the first landing and the changed plan
 ===================================================
@@ -220,6 +235,18 @@ the corners, described in the README.
      - Per-bench budgets; faults aimed at short benches (stability, LVS,
        the Icarus count check).
      - Run D: total time in the README's run notes.
+   * - G5
+     - The settle row could pass without convergence, because the time-out
+       asserts done by design and a run frozen below 45 dB could print
+       5.0 ms.
+     - high
+     - settle_ms is the time after which the model's image rejection stays
+       at 45 dB or more to the end of a run that goes on 1 ms past the
+       freeze; a run that ends below 45 dB or with fail set counts with its
+       whole length, and every such run is named in the log.
+     - ``model`` bench; ``tests/test_model.py`` (a stream that never
+       converges, one that converges and drifts out, fail set, garbled
+       traces).
 
 3. Findings while closing the corners
 =====================================
@@ -255,18 +282,18 @@ corners and mismatch were closed and the sign detector drawn.
        alone had 1.0% sigma.
      - high
      - Rt from 2700 to 3300 Ohm and 5.73 um poly pairs in the T network
-       (design notes, section 3.11).
-     - Run D: trim_cover_gain.
+       (design notes, section 3.11), then 2600 to 3400 Ohm for the model's
+       sign pairs (section 8.4).
+     - trim_cover_gain; ``model`` bench, best codes inside the range.
    * - R18
      - The TIA's DC noise gain is about 13, so OTA mismatch leaves 9 and
        11 mV sigma of offset at the I and Q outputs, about ten times the
        comparator offset target.
      - medium
-     - None in the circuit yet. The offsets are printed by the
-       ``tia_mismatch`` bench for the model's sweep, which varies TIA output
-       offsets (R12).
-     - Run D prints the offsets; the model sweep is not built
-       (``signoff/pending``).
+     - None in the circuit. The ``tia_mismatch`` bench prints the offsets,
+       and the model's sweep applies three times their sigma, both signs,
+       at the sampler inputs (R12).
+     - ``model`` bench offset cases at every corner.
    * - R19
      - The I and Q tails follow small bias diodes, 4% apart, which moved
        Q/I by 0.4 degrees through the loop gain at 1 MHz.
@@ -298,3 +325,49 @@ corners and mismatch were closed and the sign detector drawn.
      - None: the row is met. The margin is recorded (design notes,
        section 4.5).
      - Run D: iip3 at every corner.
+
+4. Findings while building the model
+====================================
+
+The items below were found with the model's sweep and the block runs named
+in the table. Each is described in the design notes, section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - One-period fits of Q/I in receiver runs without a step limit moved
+       by 1 to 2% and 0.5 degree between windows, the whole budget of a
+       45 dB calibration.
+     - high
+     - A 20 ps step limit and the default tolerances in every run that
+       reads Q/I (section 8.1).
+     - ``model``, ``calibration`` and ``agreement`` benches;
+       ``tests/test_model.py`` (phasor of a known tone with drift).
+   * - M2
+     - The skewed mixer's Q/I phase moved from 0.7 to 3.3 degrees with the
+       stand-in load at its outputs.
+     - high
+     - The model's mixer run is the receive path with the real TIA pair
+       (section 8.2).
+     - ``agreement`` bench at tt.
+   * - M3
+     - With decision noise, coupled codes and 3200-sample windows, 12% of
+       the planned stepper's runs timed out or froze below 45 dB at tt.
+     - high
+     - The stepper rules of section 8.3, in the model and the logic alike.
+     - ``model`` bench at every corner; ``logic`` bench; ``tests/test_stepper.py``.
+   * - M4
+     - Q resistors 5% low with lo90 early needed gcode 63 and more, and the
+       best image rejection within the range was 48.8 dB at ff_n40C_1v98.
+     - high
+     - Gain trim Rt 2600 to 3400 Ohm and phase trim 6.5 degrees each way
+       (section 8.4).
+     - ``model`` bench, all four sign pairs; ``trims`` bench.
+
