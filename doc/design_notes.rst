@@ -613,3 +613,16 @@ now spans Rt of 2600 to 3400 ohm and the phase trim 6.5 degrees each way,
 which puts every best code between 11 and 58 at every corner. The steps
 grew to 0.23 to 0.33% and 0.19 to 0.22 degree a code, and the phase trim's
 change of |Q/I| per code rose to 0.029% at worst.
+
+8.5 Two TIA pairs on one bias block
+-----------------------------------
+
+The model's AC deck first ran both TIA pairs (Q resistors 5% low and 5%
+high) from one gopiq_bias, whose TIA bias outputs are currents, so each
+OTA ran at half its bias. The model then put the gain code's step at 2.4%
+over 14 codes where the transistors moved by 4.2%, converged at tt to
+codes that it rated at 51.6 dB, and the whole circuit read 43.2 dB there.
+The mid-scale agreement was still 0.4 dB, which is the failure that review
+item R6 describes. Each pair now has its own bias block, and the model's
+AC runs reproduce the transistors' step from mid scale to those codes
+within 0.02% and 0.02 degree.
