@@ -596,9 +596,23 @@ bands, a freeze only after one more window read at the found pair, coarse
 steps again when a count exceeds four bands, adjacent-sign pairs that must
 sum to four unit bands or less, and a null that runs into an end closed by
 that end. The windows are now 800 samples while either code is coarse and
-800, 1600 or 2400 samples after. Fail is asserted with done when a frozen
-code sits against an end, so a push during the coarse search no longer
-fails a run that ends inside the range.
+800, 1600 or 2400 samples after, and between two and four bands a unit
+step moves two codes. Fail is asserted with done when a frozen code sits
+against an end, so a push during the coarse search no longer fails a run
+that ends inside the range. The attempts, each a sweep of 1920 runs a
+corner, were:
+
+1. As planned, with the review's adjacent-sign rule: 237 runs unsettled at
+   tt, 174 of them timed out.
+2. Null band, hold band, confirming window, fail with done, unit windows
+   1600, 1600 and 2400: 15, 2, 30 and 136 unsettled at tt, ss_n40C_1v62,
+   ss_85C_1v62 and ff_n40C_1v98 (with the trims of section 8.4).
+3. Coarse steps again beyond four bands, small adjacent pairs, nulls closed
+   by an end, 800-sample coarse windows: 0, 0, 5 and 0, all five at
+   ss_85C_1v62 with the 2400-sample setting or the 800-sample one.
+4. Two-code unit steps, and the model's AC deck repaired (section 8.5): no
+   run unsettled at any corner, settle 2.7 to 3.0 ms, the last freeze at
+   4.2 ms and the lowest image rejection at freeze 45.7 dB.
 
 8.4 Trim ranges short of the sign pairs
 ---------------------------------------
