@@ -624,7 +624,13 @@ Three effects add up there: the 5% resistor error, a mixer gain that falls
 by 1.6 to 2.2% with the early skew, and the phase that the gain trim adds
 as it moves the Q feedback pole (about 0.1 degree a code). The gain trim
 now spans Rt of 2600 to 3400 ohm and the phase trim 6.5 degrees each way,
-which puts every best code between 11 and 58 at every corner. The steps
+which puts every best code between 11 and 58 at every corner. The first
+widening lengthened the T network's input arm and fixed shunt, which
+weakened their load on the summing node and cut the worst differential
+phase margin from 47.5 to 42.9 degrees at ss_n40C_1v62. The range now comes
+from a bank of 1.34 times the conductance with the arm at 350 ohm, which
+loads the summing node as before at mid scale, and the margin is back at
+47.4 degrees. The steps
 grew to 0.23 to 0.33% and 0.19 to 0.22 degree a code, and the phase trim's
 change of |Q/I| per code rose to 0.029% at worst.
 

@@ -15,60 +15,62 @@
 * and the T network passes 0.9 of the output arm's error to Rt.
 
 * ------------------------------------------------------------------------------
-* Series arms, 468 ohm at the input, 1.5 kohm at the output
+* Series arms, 350 ohm at the input, 1.5 kohm at the output
 * ------------------------------------------------------------------------------
-xria1 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={15.240*rscale+1.285*(rscale-1)}
-xria2 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={15.240*rscale+1.285*(rscale-1)}
+xria1 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
+xria2 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
 xroa1 ma   outn vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
 xroa2 ma   outn vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
-xrib1 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={15.240*rscale+1.285*(rscale-1)}
-xrib2 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={15.240*rscale+1.285*(rscale-1)}
+xrib1 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
+xrib2 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
 xrob1 mb   outp vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
 xrob2 mb   outp vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
 
 * ------------------------------------------------------------------------------
-* Fixed shunt, 2220 ohm between the midpoints (Rt = 2600 ohm at code 0)
+* Fixed shunt, 1400 ohm between the midpoints (Rt = 2600 ohm at code 0)
 * ------------------------------------------------------------------------------
-xrfa1 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={37.902*rscale+1.285*(rscale-1)}
-xrfa2 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={37.902*rscale+1.285*(rscale-1)}
-xrfb1 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={37.902*rscale+1.285*(rscale-1)}
-xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={37.902*rscale+1.285*(rscale-1)}
+xrfa1 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={23.432*rscale+1.285*(rscale-1)}
+xrfa2 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={23.432*rscale+1.285*(rscale-1)}
+xrfb1 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={23.432*rscale+1.285*(rscale-1)}
+xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={23.432*rscale+1.285*(rscale-1)}
 
 * ------------------------------------------------------------------------------
-* Binary bank, 9.04 uS per LSB between the midpoints (12.7 ohm of Rt)
+* Binary bank, 12.09 uS per LSB between the midpoints (12.7 ohm of Rt)
 * ------------------------------------------------------------------------------
 * Each branch is split around its switch, so the switch sits at vcm. The
-* halves are 0.47% short to make room for the switch (16 ohm of 3.46 kohm
-* at the MSB, scaled with the branch).
-xr5a ma   n5a  vss sky130_fd_pr__res_high_po_1p41 l={6.251*rscale+1.205*(rscale-1)}
-xr5b n5b  mb   vss sky130_fd_pr__res_high_po_1p41 l={6.251*rscale+1.205*(rscale-1)}
-xs5  n5a  s5   n5b vss sky130_fd_pr__nfet_01v8 w=76 l=0.15
-+ ad=22.04 as=22.04 pd=152.58 ps=152.58
+* halves are 0.47% short to make room for the switch (12 ohm of 2.59 kohm
+* at the MSB, scaled with the branch). The range comes from the bank and not
+* from a longer input arm, because the arm and the fixed shunt also load the
+* summing node, and a weaker load there cost 5 degrees of loop phase margin.
+xr5a ma   n5a  vss sky130_fd_pr__res_high_po_1p41 l={4.371*rscale+1.205*(rscale-1)}
+xr5b n5b  mb   vss sky130_fd_pr__res_high_po_1p41 l={4.371*rscale+1.205*(rscale-1)}
+xs5  n5a  s5   n5b vss sky130_fd_pr__nfet_01v8 w=101.623 l=0.15
++ ad=29.4707 as=29.4707 pd=203.83 ps=203.83
 
-xr4a ma   n4a  vss sky130_fd_pr__res_high_po_1p41 l={13.707*rscale+1.205*(rscale-1)}
-xr4b n4b  mb   vss sky130_fd_pr__res_high_po_1p41 l={13.707*rscale+1.205*(rscale-1)}
-xs4  n4a  s4   n4b vss sky130_fd_pr__nfet_01v8 w=38 l=0.15
-+ ad=11.02 as=11.02 pd=76.58 ps=76.58
+xr4a ma   n4a  vss sky130_fd_pr__res_high_po_1p41 l={9.947*rscale+1.205*(rscale-1)}
+xr4b n4b  mb   vss sky130_fd_pr__res_high_po_1p41 l={9.947*rscale+1.205*(rscale-1)}
+xs4  n4a  s4   n4b vss sky130_fd_pr__nfet_01v8 w=50.811 l=0.15
++ ad=14.7352 as=14.7352 pd=102.2 ps=102.2
 
-xr3a ma   n3a  vss sky130_fd_pr__res_high_po_0p35 l={5.936*rscale+0.967*(rscale-1)}
-xr3b n3b  mb   vss sky130_fd_pr__res_high_po_0p35 l={5.936*rscale+0.967*(rscale-1)}
-xs3  n3a  s3   n3b vss sky130_fd_pr__nfet_01v8 w=19 l=0.15
-+ ad=5.51 as=5.51 pd=38.58 ps=38.58
+xr3a ma   n3a  vss sky130_fd_pr__res_high_po_0p35 l={4.195*rscale+0.967*(rscale-1)}
+xr3b n3b  mb   vss sky130_fd_pr__res_high_po_0p35 l={4.195*rscale+0.967*(rscale-1)}
+xs3  n3a  s3   n3b vss sky130_fd_pr__nfet_01v8 w=25.406 l=0.15
++ ad=7.3677 as=7.3677 pd=51.39 ps=51.39
 
-xr2a ma   n2a  vss sky130_fd_pr__res_high_po_0p35 l={12.84*rscale+0.967*(rscale-1)}
-xr2b n2b  mb   vss sky130_fd_pr__res_high_po_0p35 l={12.84*rscale+0.967*(rscale-1)}
-xs2  n2a  s2   n2b vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15
-+ ad=2.755 as=2.755 pd=19.58 ps=19.58
+xr2a ma   n2a  vss sky130_fd_pr__res_high_po_0p35 l={9.359*rscale+0.967*(rscale-1)}
+xr2b n2b  mb   vss sky130_fd_pr__res_high_po_0p35 l={9.359*rscale+0.967*(rscale-1)}
+xs2  n2a  s2   n2b vss sky130_fd_pr__nfet_01v8 w=12.703 l=0.15
++ ad=3.6839 as=3.6839 pd=25.99 ps=25.99
 
-xr1x ma   n1a  vss sky130_fd_pr__res_high_po_0p35 l={26.646*rscale+0.967*(rscale-1)}
-xr1y n1b  mb   vss sky130_fd_pr__res_high_po_0p35 l={26.646*rscale+0.967*(rscale-1)}
-xs1  n1a  s1   n1b vss sky130_fd_pr__nfet_01v8 w=4.75 l=0.15
-+ ad=1.3775 as=1.3775 pd=10.08 ps=10.08
+xr1x ma   n1a  vss sky130_fd_pr__res_high_po_0p35 l={19.684*rscale+0.967*(rscale-1)}
+xr1y n1b  mb   vss sky130_fd_pr__res_high_po_0p35 l={19.684*rscale+0.967*(rscale-1)}
+xs1  n1a  s1   n1b vss sky130_fd_pr__nfet_01v8 w=6.351 l=0.15
++ ad=1.8418 as=1.8418 pd=13.28 ps=13.28
 
-xr0a ma   n0a  vss sky130_fd_pr__res_high_po_0p35 l={54.26*rscale+0.967*(rscale-1)}
-xr0b n0b  mb   vss sky130_fd_pr__res_high_po_0p35 l={54.26*rscale+0.967*(rscale-1)}
-xs0  n0a  s0   n0b vss sky130_fd_pr__nfet_01v8 w=2.375 l=0.15
-+ ad=0.6887 as=0.6887 pd=5.33 ps=5.33
+xr0a ma   n0a  vss sky130_fd_pr__res_high_po_0p35 l={40.336*rscale+0.967*(rscale-1)}
+xr0b n0b  mb   vss sky130_fd_pr__res_high_po_0p35 l={40.336*rscale+0.967*(rscale-1)}
+xs0  n0a  s0   n0b vss sky130_fd_pr__nfet_01v8 w=3.176 l=0.15
++ ad=0.921 as=0.921 pd=6.93 ps=6.93
 
 * ------------------------------------------------------------------------------
 * Switch drivers
