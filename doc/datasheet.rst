@@ -121,8 +121,9 @@ find both ends of its null, stepping over codes already read as zero, and
 settles on the centre of the null. Where the count changes sign between
 adjacent codes without a zero (a comparator offset can make every count
 odd), it settles on the code with the smaller count, if the two counts
-are small. A count within samples/400 of zero reads as zero, because
-decision noise flips a sample or two near each crossing. A settled code
+are small and no stretch of zeros has been seen. A count within
+samples/400 of zero reads as zero, because decision noise flips a sample
+or two near each crossing. A settled code
 holds while its count stays within twice that band. A count beyond four
 bands sends the code back to coarse steps, because each gain code also
 turns Q by about 0.1 degree and moves the phase null with it.

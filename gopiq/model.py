@@ -131,6 +131,7 @@ class Receiver:
 # ------------------------------------------------------------------------------
 IRR_TARGET_DB = 45.0
 HOLD_AFTER_FREEZE_MS = 1.0
+TIMEOUT_MS = 5.0
 
 
 def settle_ms(trace, end_ms, fail, target_db=IRR_TARGET_DB):
@@ -160,8 +161,10 @@ class Run:
 
     def __init__(self, trace, freeze_ms, gcode, pcode, fail, alarm):
         self.trace = trace
+        # Every run lasts at least to 1 ms past the time-out, so a run that
+        # freezes early below the target still counts past the limit
         self.freeze_ms = freeze_ms
-        self.end_ms = freeze_ms + HOLD_AFTER_FREEZE_MS
+        self.end_ms = max(freeze_ms, TIMEOUT_MS) + HOLD_AFTER_FREEZE_MS
         self.gcode = gcode
         self.pcode = pcode
         self.fail = fail

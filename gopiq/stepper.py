@@ -182,8 +182,10 @@ class CodeSearch:
             # Opposite signs at adjacent codes close the null even when no
             # zero is ever seen, because an offset can make every count odd.
             # Two large counts mean an end read while the other code was
-            # elsewhere, so the pair must be small to close.
-            if below_size + above_size > self.pair_limit:
+            # elsewhere, so the pair must be small to close. A stretch of
+            # zeros already seen is the better null, so it must be closed
+            # on its own.
+            if below_size + above_size > self.pair_limit or self.zero is not None:
                 return None
             return below if below_size <= above_size else above
         if self.zero == (below + 1, above - 1):

@@ -356,9 +356,10 @@ module gopiq_cal #(
 
             // Closed bracket
             // Two large counts at adjacent codes mean an end read while the
-            // other code was elsewhere, so the pair must be small to close.
+            // other code was elsewhere, so the pair must be small to close,
+            // and a stretch of zeros already seen must close on its own.
             small_pair = {2'b00, below_size_next} + {2'b00, above_size_next} <= {unit_band, 2'b00};
-            adjacent = below_known_next && above_known_next && small_pair
+            adjacent = below_known_next && above_known_next && small_pair && !zero_known_next
                        && {1'b0, above_code_next} == {1'b0, below_code_next} + 7'd1;
             null_fit = below_known_next && above_known_next && zero_known_next
                        && {1'b0, zero_low_next} == {1'b0, below_code_next} + 7'd1

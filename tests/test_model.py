@@ -91,7 +91,31 @@ def test_model_calibrates_a_receiver_with_the_bench_errors():
     assert not run.fail and run.irr_db > 45
     assert run.gcode > MID_CODE and run.pcode > MID_CODE
     assert run.settle_ms < run.freeze_ms <= 5.0
-    assert run.end_ms == pytest.approx(run.freeze_ms + 1.0)
+    assert run.end_ms == pytest.approx(6.0)
+
+
+def test_a_run_that_freezes_early_below_the_target_fails_the_limit():
+    zq, zi, zx = transfers()
+    receiver = Receiver(zq, zi, zx, 0.95 * np.exp(1j * np.radians(3)))
+
+    class Frozen:
+        # freezes at mid scale after one window
+        def __init__(self, setting):
+            self.gcode = self.pcode = MID_CODE
+            self.running, self.clock, self.fail, self.alarm = True, 0, False, None
+
+        def first_sample(self):
+            return 9
+
+        def window_samples(self):
+            return 800
+
+        def update(self, gain_count, phase_count):
+            self.running, self.clock = False, 809
+
+    run = calibrate(receiver, {"amplitude_v": 0.16}, 1, Frozen)
+    assert run.irr_db < 45 and run.freeze_ms == pytest.approx(0.101125)
+    assert run.settle_ms == pytest.approx(6.0) and run.settle_ms > 5
 
 
 # ------------------------------------------------------------------------------

@@ -343,3 +343,10 @@ def test_unit_probe_strides_two_codes_beyond_two_bands(count, above, probe):
     code_search = search(+1, code=20, mode=UNIT, above=above)
     code_search.step(count, band=4, pair_limit=16)
     assert (code_search.mode, code_search.code) == (UNIT, probe)
+
+
+def test_adjacent_pair_waits_for_a_known_stretch_of_zeros():
+    # gain search: a negative count wants a higher code
+    code_search = search(-1, code=20, mode=UNIT, above=(21, 6), zero=(22, 24))
+    code_search.step(-6, band=4, pair_limit=16)
+    assert code_search.mode == UNIT and code_search.code == 21

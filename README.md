@@ -142,7 +142,8 @@ zero, because decision noise flips a sample or two near each crossing, and
 a count from a window shorter than the unit window is doubled before it is
 compared. The code settles on the centre of the codes that read zero, or,
 where the count changes sign between adjacent codes without a zero, on the
-one with the smaller count. A settled code holds while its count stays
+one with the smaller count, if the two counts are small and no stretch of
+zeros has been seen. A settled code holds while its count stays
 within twice that band. Both codes freeze together after one more window
 read at the settled pair, done is asserted and calmode falls. A settled or
 searching code whose count exceeds four bands takes coarse steps again,
@@ -174,13 +175,13 @@ The logic `gopiq_cal` has the ports in the following table.
 
 | Port | Direction | Function |
 |---|---|---|
-| clk, rst_n | input | 8 MHz clock, asynchronous active-low reset |
+| clk, rst_n | input | 8 MHz clock; active-low reset, asserted asynchronously and released synchronously to clk by the SoC |
 | start | input | Starts calibration: calmode is asserted |
 | period[1:0] | input | Unit window of 32 (test setting), 800, 1600 or 2400 samples |
 | si, sq, ssum, sdiff | input | Comparator decisions |
 | gcode[5:0], pcode[5:0] | output | Trim codes |
 | calmode, hold | output | Port select, and TIA hold during reset and 16 clocks after |
-| done, fail | output | Both codes frozen, and its failure (a push against an end, a time-out or no tone) |
+| done, fail | output | Both codes frozen, and with done its failure (a time-out, no tone, or a code frozen against an end) |
 | phase_count, gain_count | output | 14-bit signed accumulators of the current window, cleared while it settles |
 
 A set phase XOR (sign(I) XOR sign(Q)) counts up, and so does a set gain XOR
@@ -200,11 +201,14 @@ Two commands do all the set-up on a fresh machine:
 | `make function` | Installs the Python packages, builds the logic for d_cosim and runs the whole circuit at tt_27C_1v80 |
 | `make test` | Installs the Python packages, builds the logic and passes the tests of the measurement code |
 | `make logic` | Runs the logic bench and the reset test in Icarus |
+| `make flow` | Takes gopiq_cal through the stock sky130hd OpenROAD flow and times it at the slow and fast corners |
 
 `make layout` must run before any bench that contains the sign detector,
 because the benches simulate its extracted netlist. `.ci/run` installs make,
 Python, ngspice, Icarus Verilog and Magic from Debian's packages where the
-machine lacks them, checks that `PDK_ROOT` holds sky130A, runs `make cosim`,
+machine lacks them, checks that `PDK_ROOT` holds sky130A, that `FLOW_HOME`
+holds OpenROAD-flow-scripts and that openroad and yosys are on the path,
+runs `make cosim`,
 `make layout` and `make test`, then `signoff run` whole on each
 configuration in `signoff/`, and prints `signoff/pending`. The crossed
 corners of `signoff/crossed/gopiq_crossed.toml` are run by hand with
