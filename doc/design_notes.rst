@@ -610,9 +610,19 @@ corner, were:
 3. Coarse steps again beyond four bands, small adjacent pairs, nulls closed
    by an end, 800-sample coarse windows: 0, 0, 5 and 0, all five at
    ss_85C_1v62 with the 2400-sample setting or the 800-sample one.
-4. Two-code unit steps, and the model's AC deck repaired (section 8.5): no
-   run unsettled at any corner, settle 2.7 to 3.0 ms, the last freeze at
-   4.2 ms and the lowest image rejection at freeze 45.7 dB.
+4. Two-code unit steps, the model's AC deck repaired (section 8.5), and
+   no adjacent-sign closure while a stretch of zeros is known, after one
+   run at ss_85C_1v62 froze at 44.8 dB on a noisy pair beside a null of
+   three zeros: no run unsettled at any corner in the sweep of the final
+   trims, settle 2.8 to 3.1 ms, the last freeze at 4.4 ms and the lowest
+   image rejection at freeze 46.5 dB (rerun from the block runs of that
+   model bench with ``gopiq.startup.sweep``; the CI figures are in the
+   README).
+
+That last run also showed a hole in the settle figure: it froze at 2.4 ms
+below 45 dB, and its length of freeze plus 1 ms was under the 5 ms limit.
+Every model run now lasts to 1 ms past the 5 ms time-out, so a run that
+ends below 45 dB or with fail set counts 6 ms.
 
 8.4 Trim ranges short of the sign pairs
 ---------------------------------------
