@@ -95,6 +95,7 @@ def results_rows(specs, values):
     rows = []
     for spec in specs:
         measured = values.get(spec["name"])
+        spec["_values"] = measured or {}
         if not measured:
             rows.append((spec, None, None, None, "not measured"))
             continue
@@ -199,10 +200,24 @@ def plot_offsets(folder, out_dir, run):
     plt.close(figure)
 
 
+def markdown_table(tables):
+    """The README's table, with each corner apart."""
+    lines = ["| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | View |", "|---|---|---|---|---|---|---|"]
+    for _, rows in tables:
+        for spec, low, typical, high, view in rows:
+            name = spec.get("about", spec["name"])
+            unit = spec.get("unit", "")
+            limit = limit_text(spec) + (" (stretch)" if spec.get("stretch") else "")
+            cells = [figure_text(spec["_values"].get(corner)) if spec.get("_values") else "--" for corner in CORNERS]
+            lines.append(f"| {name} ({unit}) | {limit} | " + " | ".join(cells) + f" | {view} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="the run that made the figures")
     parser.add_argument("--signoff", default=os.path.join(ROOT, "build", "signoff"))
+    parser.add_argument("--markdown", action="store_true", help="also print the README's table")
     arguments = parser.parse_args(argv)
 
     out_dir = os.path.join(ROOT, "doc")
@@ -215,6 +230,8 @@ def main(argv=None):
                                                     read_values(os.path.join(core, "values.csv")))),
     ]
     write_results(os.path.join(out_dir, "datasheet_results.rst"), arguments.run, tables)
+    if arguments.markdown:
+        print(markdown_table(tables))
     plot_calibration(whole, out_dir, arguments.run)
     plot_offsets(whole, out_dir, arguments.run)
     return 0
