@@ -103,6 +103,26 @@ Bench errors of the calibration figures     every Q feedback resistor 5% low, lo
 
 .. include:: datasheet_results.rst
 
+The image rejection of the calibration model against time from start, for
+the bench errors at period setting 1 and each corner, is shown below. The
+whole circuit on transistors at the final codes of these runs gave 69.8,
+52.0, 65.3 and 49.9 dB at tt_27C_1v80, ss_n40C_1v62, ss_85C_1v62 and
+ff_n40C_1v98 in run F.
+
+.. image:: calibration_irr.png
+   :width: 80%
+
+The codes of the same runs are shown below.
+
+.. image:: calibration_codes.png
+   :width: 80%
+
+The residual offsets of the four comparators of the extracted sign
+detector, 30 fixed-seed mismatch samples at tt_27C_1v80, are shown below.
+
+.. image:: offset_distribution.png
+   :width: 80%
+
 5. Calibration sequence
 =======================
 
@@ -175,7 +195,10 @@ The sign detector is the drawn core, built by ``layout/gopiq_signdet.tcl``
 in Magic. Its four slices are mirror images about the centre line of each
 sampler array, with common-centroid input quads and dummy rings around the
 capacitor arrays. The clock phases run in an H-tree. The rest of the
-circuit is simulated from its schematic with estimated wire loads.
+circuit is simulated from its schematic with estimated wire loads. In run F
+the block passed DRC (the kit's KLayout deck and Magic, no violation) and
+LVS (297 devices and 12 ports match). Its area is 96,027 um^2, and its
+extracted wiring adds 3,407 fF.
 
 .. image:: layout_signdet.png
    :width: 100%

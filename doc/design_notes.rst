@@ -39,7 +39,7 @@ before the count was cut from 1.5 us to 1.0 us (SETTLE_CLOCKS = 8).
 -------------------------------------------
 
 reltol of 2e-3 or trtol of 15 cut the run time by two to five, but moved
-|Q/I| at the tone from 0.958 to anywhere between 0.87 and 1.09 in a 1.2 us
+\|Q/I\| at the tone from 0.958 to anywhere between 0.87 and 1.09 in a 1.2 us
 comparison, which would reverse the sign of the gain count. The default
 tolerances are kept.
 
@@ -134,9 +134,9 @@ version.
 2.5 Gain count too short to resolve the gain error
 --------------------------------------------------
 
-With |Q/I| = 0.966 and 2.9 degrees of phase error, 32 samples of the tone
+With \|Q/I\| = 0.966 and 2.9 degrees of phase error, 32 samples of the tone
 give a gain count of zero for about two start phases in three, so the check
-of the gain count against the sign of |Q| - |I| read as unresolved at every
+of the gain count against the sign of \|Q\| - \|I\| read as unresolved at every
 corner. The tone phase of the function bench is now 72.5 degrees, where the
 ideal counts of the bench errors read -4 (gain) and +4 (phase), and 65 to
 80 degrees give the same counts.
@@ -291,11 +291,11 @@ the fallback off so that a failed operating point stops the run.
 
 The first TIA-pair mismatch run (30 samples at tt, tia_mismatch bench) gave
 a Q/I gain sigma of 1.0%, while the gain trim reached only -6.4% to +5.9% of
-|Q/I| at 1 MHz and the bench error already took 4.3% of the upper side.
+\|Q/I\| at 1 MHz and the bench error already took 4.3% of the upper side.
 The 1.41 um output arms of the T network were the largest term: their heads
 and bodies each mismatch by about 0.7%, and the T network passes 0.9 of it
 to Rt. The arms and the fixed shunt are now pairs of 5.73 um resistors, and
-Rt spans 2700 to 3300 Ohm over the codes (-8% to +8% of |Q/I| at 1 MHz,
+Rt spans 2700 to 3300 Ohm over the codes (-8% to +8% of \|Q/I\| at 1 MHz,
 0.17 to 0.27% per code).
 
 3.12 Mismatch of m-copied devices
@@ -325,7 +325,7 @@ sigma is 0.43 degrees and the gain sigma 0.39%.
 3.14 Phase trim also moves the gain
 -----------------------------------
 
-Three attempts were made on the trim_rotation row (at most 0.01% of |Q/I|
+Three attempts were made on the trim_rotation row (at most 0.01% of \|Q/I\|
 per phase code). The I TIA's output lags its ideal by its loop gain at
 1 MHz, which the ladder's R*C = Rt*Cf does not copy.
 
@@ -565,7 +565,7 @@ run and the receiver runs of the calibration and agreement benches use the
 step limit and the default tolerances. The function bench keeps its own
 settings, because it counts decisions and reads no ratio. The earlier
 transistor figure at mid-scale codes (30.2 dB at tt, run D) came from the
-loose settings, and its |Q/I| was 1.3% low.
+loose settings, and its \|Q/I\| was 1.3% low.
 
 8.2 The mixer's phase depends on its load
 -----------------------------------------
@@ -576,7 +576,7 @@ mixer gave a Q/I phase of 0.7 to 3.3 degrees and a gain ratio of 0.98 to
 the receive path at mid-scale codes with the real TIA pair and the sign
 detector's capacitance, and the mixer factor is Q/I of that run over Q/I of
 the AC model at mid-scale codes. The running sign detector is left out of
-it: at tt the whole circuit gave |Q/I| of 0.9733 and 3.143 degrees with the
+it: at tt the whole circuit gave \|Q/I\| of 0.9733 and 3.143 degrees with the
 comparator clock running and 0.9729 and 3.138 degrees with it stopped. The
 agreement bench compares the model with the whole circuit, sign detector
 and clock included.
@@ -642,7 +642,7 @@ from a bank of 1.34 times the conductance with the arm at 350 ohm, which
 loads the summing node as before at mid scale, and the margin is back at
 47.4 degrees. The steps
 grew to 0.23 to 0.33% and 0.19 to 0.22 degree a code, and the phase trim's
-change of |Q/I| per code rose to 0.029% at worst.
+change of \|Q/I\| per code rose to 0.029% at worst.
 
 8.5 Two TIA pairs on one bias block
 -----------------------------------

@@ -38,7 +38,7 @@ whole-circuit bring-up, with the rerun that located it.
        direction follows the ladder polarity shown by the ``trims`` bench.
      - ``trims`` bench (sign of gain_step_pct and phase_step_deg);
        ``function`` bench log (gain count against the sign of
-       ``|Q| - |I|``); ``tests/test_model.py`` (count signs of known
+       ``\|Q\| - \|I\|``); ``tests/test_model.py`` (count signs of known
        errors) and the ``model`` bench, whose runs converge only with the
        right table.
    * - R3
@@ -303,7 +303,7 @@ corners and mismatch were closed and the sign detector drawn.
      - Run D: trim_cover_phase, still pending.
    * - R20
      - The ladder's R*C = Rt*Cf leaves the I TIA's loop lag, so each phase
-       code moved |Q/I| by up to 0.053% with the reworked OTA.
+       code moved \|Q/I\| by up to 0.053% with the reworked OTA.
      - medium
      - R*C = 1.6 Rt*Cf, 0.021% at worst; the row stays pending after three
        attempts (design notes, section 3.14).

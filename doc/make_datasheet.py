@@ -55,9 +55,7 @@ def read_values(path):
     values = {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
-            value = float(row["value"])
-            corner = next((name for name in CORNERS if row["where"].startswith(name)), row["where"])
-            values.setdefault(row["row"], {})[corner] = value
+            values.setdefault(row["row"], []).append((row["where"], float(row["value"])))
     return values
 
 
@@ -95,12 +93,13 @@ def results_rows(specs, values):
     rows = []
     for spec in specs:
         measured = values.get(spec["name"])
-        spec["_values"] = measured or {}
+        spec["_values"] = {where: value for where, value in measured or [] if where in CORNERS}
         if not measured:
             rows.append((spec, None, None, None, "not measured"))
             continue
-        numbers = list(measured.values())
-        typical = measured.get("tt_27C_1v80", numbers[0])
+        # a mismatch row gives its statistic at tt, both bounds for 3sigma
+        numbers = [value for _, value in measured]
+        typical = spec["_values"].get("tt_27C_1v80")
         rows.append((spec, min(numbers), typical, max(numbers), VIEWS.get(spec["figure"].split(".")[0], "")))
     return rows
 
@@ -119,7 +118,7 @@ def write_results(path, run, tables):
         lines += [title, "", ".. list-table::", "   :header-rows: 1", "   :widths: 30 10 10 10 10 10 30", ""]
         lines += ["   * - Row", "     - Unit", "     - Limit", "     - Min", "     - Typ", "     - Max", "     - View"]
         for spec, low, typical, high, view in rows:
-            name = spec.get("about", spec["name"])
+            name = spec.get("about", spec["name"]).replace("|", "\\|")
             if spec.get("stretch"):
                 name += " (stretch)"
             lines += [f"   * - {name}", f"     - {spec.get('unit', '')}", f"     - {limit_text(spec)}",
@@ -142,35 +141,33 @@ def read_trace(path):
     return data
 
 
+def save(figure, axis, path, run, title, ylabel):
+    axis.set_xlabel("time from start (ms)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, run, fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def plot_calibration(folder, out_dir, run):
     traces = {corner: read_trace(os.path.join(folder, "model", corner, "model_trace.txt")) for corner in CORNERS}
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner, data in traces.items():
         axis.step(data[:, 0], data[:, 3], where="post", label=corner)
     axis.axhline(45, color="k", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("time from start (ms)")
-    axis.set_ylabel("image rejection (dB)")
-    axis.set_title("Start-up calibration, model, bench errors, period 1", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.text(0.01, 0.01, run, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out_dir, "calibration_irr.png"), dpi=90)
-    plt.close(figure)
+    save(figure, axis, os.path.join(out_dir, "calibration_irr.png"), run,
+         "Start-up calibration, model, bench errors, period 1", "image rejection (dB)")
 
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner, data in traces.items():
         line = axis.step(data[:, 0], data[:, 1], where="post", label=f"gcode {corner}")
         axis.step(data[:, 0], data[:, 2], where="post", linestyle="--", color=line[0].get_color())
-    axis.set_xlabel("time from start (ms)")
-    axis.set_ylabel("code (solid gcode, dashed pcode)")
-    axis.set_title("Code trajectories, model", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.text(0.01, 0.01, run, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out_dir, "calibration_codes.png"), dpi=90)
-    plt.close(figure)
+    save(figure, axis, os.path.join(out_dir, "calibration_codes.png"), run,
+         "Code trajectories, model", "code (solid gcode, dashed pcode)")
 
 
 def plot_offsets(folder, out_dir, run):
@@ -200,16 +197,33 @@ def plot_offsets(folder, out_dir, run):
     plt.close(figure)
 
 
+def status(spec, low, high):
+    if low is None:
+        return "not measured"
+    if spec.get("stretch"):
+        return "printed"
+    if spec.get("statistic") == "3sigma":
+        low = high = low if "min" in spec else high
+    if ("min" in spec and low < spec["min"]) or ("max" in spec and high > spec["max"]):
+        return "open"
+    return "met"
+
+
 def markdown_table(tables):
     """The README's table, with each corner apart."""
-    lines = ["| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | View |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | View | Status |", "|---|---|---|---|---|---|---|---|"]
     for _, rows in tables:
         for spec, low, typical, high, view in rows:
-            name = spec.get("about", spec["name"])
+            name = spec.get("about", spec["name"]).replace("|", "\\|")
             unit = spec.get("unit", "")
             limit = limit_text(spec) + (" (stretch)" if spec.get("stretch") else "")
-            cells = [figure_text(spec["_values"].get(corner)) if spec.get("_values") else "--" for corner in CORNERS]
-            lines.append(f"| {name} ({unit}) | {limit} | " + " | ".join(cells) + f" | {view} |")
+            if spec["_values"]:
+                cells = [figure_text(spec["_values"].get(corner)) for corner in CORNERS]
+            else:
+                # a mismatch row: its statistic at tt, both bounds for 3sigma
+                cells = [" to ".join(figure_text(value) for value in sorted({low, high}))
+                         if low is not None else "--", "", "", ""]
+            lines.append(f"| {name} ({unit}) | {limit} | " + " | ".join(cells) + f" | {view} | {status(spec, low, high)} |")
     return "\n".join(lines)
 
 

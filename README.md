@@ -29,72 +29,80 @@ measurement code that reads their waveforms is the Python package `gopiq/`.
 
 ## 1. Results
 
-All figures below come from one run, run D: `.ci/run` on a clean clone of
-commit c34a846 with an empty HOME, on 8 cores. The sign detector is
-simulated from its extracted layout in every bench that contains it
-(function, calibration, conversion and offset), and the other blocks from
-their schematics with estimated wire loads. None comes from the model,
-which is not built yet. Run D ended with `signoff run
-signoff/gopiq_signdet.toml` at SIGNOFF PASS and `signoff run
-signoff/gopiq.toml` at SIGNOFF FAIL, because the patch of the planted
-`miller_cap` fault no longer applied to the OTA file; every spec item that
-failed was on `signoff/pending`. The patch was repaired (it still drops
-pm_dm to 18 to 23 degrees), and nothing that a bench simulates changed
-after c34a846. Run E, `.ci/run` on a clean clone of 9dd475c, passed in
-49 minutes with both faults caught, `signoff/gopiq.toml` at SIGNOFF OPEN
-and `signoff/gopiq_signdet.toml` at SIGNOFF PASS, and printed the same
-figures as run D. The commit that lands differs from 9dd475c in this
-paragraph only. The rows are summarised in the following table, with tt,
-ss_n40, ss_85 and ff_n40 standing for the four locked corners.
+All figures below come from one run, run F: `.ci/run` on a clean clone of
+commit 04fe664 with an empty HOME, beside a copy of the shared folder, on
+8 cores. It passed (exit 0) in 62 minutes. `signoff run
+signoff/gopiq.toml` ended SIGNOFF OPEN, with 28 of 29 spec items passed,
+the one failing item (trim_rotation) on `signoff/pending`, and all three
+planted faults caught. `signoff run signoff/gopiq_signdet.toml` ended
+SIGNOFF PASS. The commit that lands differs from 04fe664 in documents
+only: this README, the datasheet with its generated results and plots,
+the datasheet generator, and the datasheet row of the pending list.
 
-| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | Status |
-|---|---|---|---|---|---|---|
-| Image rejection at mid-scale codes (dB) | 45 min | 30.2 | 29.9 | 30.4 | 30.2 | open, the model and stepper are not built |
-| Conversion gain (dB) | 26 min | 29.1 | 28.8 | 26.5 | 31.1 | met |
-| Out-of-band IIP3 (dBm) | -5 min | -1.1 | -3.1 | -1.2 | -0.9 | met |
-| DSB noise figure, .noise estimate (dB) | 10 max | 8.2 | 7.5 | 9.5 | 7.2 | met |
-| Offset sigma I, Q, I+Q, I-Q (mV, 30 samples at tt, extracted) | 1.5 max | 0.28, 0.32, 0.32, 0.31 | | | | met |
-| Decision errors (count, extracted sign detector) | 0 max | 0 | 0 | 0 | 0 | met |
-| Tally errors (count) | 0 max | 0 | 0 | 0 | 0 | met |
-| Decisions checked above 2 mV (count) | 100 min | 125 | 125 | 121 | 128 | met |
-| Supply power, LO drive excluded (mW) | 10 max | 9.14 | | | | met |
-| LO drive power (mW) | reported | 1.14 | 0.87 | 0.90 | 1.43 | reported |
-| DM loop phase margin, worst case (deg) | 45 min | 55.3 | 47.5 | 61.9 | 50.7 | met |
-| CM loop phase margin, worst case (deg) | 45 min | 87.6 | 74.8 | 87.2 | 88.4 | met |
-| Start-up settling, worst case (us) | 20 max | 2.14 | 2.23 | 2.16 | 1.03 | met |
-| Gain trim step at mid scale (%/code) | 0.1 to 0.4 | +0.224 | +0.167 | +0.196 | +0.243 | met |
-| Phase trim step (deg/code) | -0.3 to -0.05 | -0.159 | -0.167 | -0.150 | -0.166 | met |
-| Gain change per phase code (%/code) | 0.01 max | 0.001 | 0.001 | 0.021 | 0.019 | open after three attempts |
-| Gain trim left, mean less 3 sigma of TIA mismatch (%) | 1 min | 1.13 | | | | met |
-| Phase trim left, mean less 3 sigma of TIA mismatch (%) | 1 min | -1.08 | | | | open after three attempts |
-| Settling of calibration, model agreement, logic bench, reset, flow | | | | | | not built |
+The view column says what each figure comes from. The sign detector is
+simulated from its extracted layout in every bench that contains it, and
+the other blocks from their schematics with estimated wire loads. The
+settle row comes from the calibration model, the image rejection row from
+the whole circuit on transistors at the codes that the model reaches at
+that corner, and the agreement row compares the two at mid-scale codes.
+The table is printed by `doc/make_datasheet.py --markdown` from run F;
+tt, ss_n40, ss_85 and ff_n40 stand for the four locked corners, a row at
+tt alone shows -- elsewhere, and a mismatch row gives its statistic over
+30 samples at tt (both bounds for 3 sigma).
 
-The drawn sign detector's own configuration gives the figures in the
-following table, all from its extracted layout in run D.
+| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | View | Status |
+|---|---|---|---|---|---|---|---|
+| Image rejection at the model's converged codes, transistors (dB) | 45 min | 69.8 | 52 | 65.3 | 49.9 | transistors at the model's codes, extracted sign detector | met |
+| Image rejection, stretch goal (dB) | 55 min (stretch) | 69.8 | 52 | 65.3 | 49.9 | transistors at the model's codes, extracted sign detector | printed |
+| Conversion gain, 50 ohm port to differential TIA output (dB) | 26 min | 29.1 | 28.8 | 26.5 | 31 | schematic, extracted sign detector | met |
+| Out-of-band IIP3, tones at +10 and +19 MHz (dBm) | -5 min | -1.28 | -3.38 | -1.38 | -1.15 | schematic | met |
+| DSB noise figure, .noise estimate (dB) | 10 max | 8.2 | 7.47 | 9.55 | 7.25 | schematic, .noise estimate | met |
+| Residual offset sigma, sign(I) comparator (mV) | 1.5 max | 0.281 |  |  |  | extracted sign detector, 30 samples | met |
+| Residual offset sigma, sign(Q) comparator (mV) | 1.5 max | 0.323 |  |  |  | extracted sign detector, 30 samples | met |
+| Residual offset sigma, sign(I+Q) comparator (mV) | 1.5 max | 0.318 |  |  |  | extracted sign detector, 30 samples | met |
+| Residual offset sigma, sign(I-Q) comparator (mV) | 1.5 max | 0.31 |  |  |  | extracted sign detector, 30 samples | met |
+| Comparator decisions against the sampled sign, typical (count) | 0 max | 0 | -- | -- | -- | transistors, extracted sign detector | met |
+| Counter contents against the tallied decisions, typical (count) | 0 max | 0 | -- | -- | -- | transistors, extracted sign detector | met |
+| Comparator decisions against the sampled sign (count) | 0 max | 0 | 0 | 0 | 0 | transistors, extracted sign detector | met |
+| Counter contents against the tallied decisions (count) | 0 max | 0 | 0 | 0 | 0 | transistors, extracted sign detector | met |
+| Decisions whose sampled input exceeds 2 mV (count) | 100 min | 125 | 124 | 121 | 128 | transistors, extracted sign detector | met |
+| Supply power, LO drive excluded (mW) | 10 max | 9.14 | -- | -- | -- | transistors, extracted sign detector | met |
+| LO drive power, reported separately (mW) | reported (stretch) | 1.14 | 0.87 | 0.899 | 1.43 | transistors, extracted sign detector | printed |
+| TIA differential loop phase margin, worst path and code (deg) | 45 min | 54.7 | 47.4 | 60.4 | 50 | schematic | met |
+| TIA common-mode loop phase margin, worst path and code (deg) | 45 min | 88 | 75.3 | 87.8 | 88.8 | schematic | met |
+| Operating point reached after the supply ramp (us) | 20 max | 2.14 | 2.23 | 2.16 | 1.01 | schematic | met |
+| Start-up calibration reaches and holds 45 dB, model (ms) | 5 max | 2.82 | 3.02 | 3.12 | 3.12 | model | met |
+| Model against transistors, image rejection at mid-scale codes (dB) | 1 max | 0.399 | -- | -- | -- | model against transistors | met |
+| Self-checking logic bench around the model (count) | 0 max | 0 | -- | -- | -- | RTL in Icarus | met |
+| Unknown outputs after reset, Icarus (count) | 0 max | 0 | -- | -- | -- | RTL in Icarus | met |
+| Routed logic, DRC and antenna violations (count) | 0 max | 0 | -- | -- | -- | routed logic | met |
+| Worst setup slack, slow and fast corners, 5% derate (ns) | 0 min | 56.4 | -- | -- | -- | routed logic | met |
+| Worst hold slack, slow and fast corners, 5% derate (ns) | 0 min | 0.104 | -- | -- | -- | routed logic | met |
+| Change of \|Q/I\| per gain code at mid scale, positive: a higher gcode raises Q (%) | 0.1 to 0.4 | 0.298 | 0.221 | 0.262 | 0.321 | schematic | met |
+| Change of the phase of Q/I per phase code with the tone above the LO (deg) | -0.3 to -0.05 | -0.207 | -0.215 | -0.192 | -0.217 | schematic | met |
+| Change of \|Q/I\| per phase code, the pure-rotation budget of the ladder (%) | 0.01 max | 0.00869 | 0.0113 | 0.0341 | 0.0182 | schematic | open |
+| Gain trim left beyond the bench errors, mean less 3 sigma of TIA-pair mismatch (%) | 1 min | 3.06 to 6.02 |  |  |  | schematic, 30 samples | met |
+| Phase trim left beyond the bench errors, in % of a radian, mean less 3 sigma of TIA-pair mismatch (%) | 1 min | 1.48 to 6.15 |  |  |  | schematic, 30 samples | met |
+| Decisions against the held sampled input, 2 mV after 100 mV of the other sign (count) | 0 max | 0 | 0 | 0 | 0 | extracted sign detector | met |
 
-| Item | Limit | Figure | Status |
-|---|---|---|---|
-| DRC, KLayout deck and Magic | 0 errors | 0 | pass |
-| LVS, netgen | match | 297 devices and 12 ports match | pass |
-| Decision errors, 3 mV after 100 mV of the other sign (count) | 0 max | 0 at every corner, 96 of 96 checked | met |
-| Area (um^2) | | 96,027 | |
-| Wiring capacitance (fF) | | 3,407 | |
-| Planted fault, a dropped via1 on the evalb trunk | caught | caught by LVS | pass |
+The drawn sign detector passed DRC (KLayout deck and Magic, no
+violation) and LVS (297 devices and 12 ports match) in run F, with an area
+of 96,027 um^2 and 3,407 fF of extracted wiring. The planted faults were
+all caught: the gain trim's bit 4 drawn with the resistors of bit 3 by the
+settle row (the model bench), the OTA's Miller capacitors cut to one unit
+by pm_dm, the gain XOR written as XNOR by the Icarus count check, and a
+dropped via1 on the sign detector's evalb trunk by LVS.
 
-The trim rows from the gain step on are the project's own. The first two
-show the polarity of the sign table: a higher gcode raises |Q|, and a
-higher pcode lowers the phase of Q/I for the calibration tone. The last
-two judge 30 mismatch samples of the TIA pair at tt with the bench errors
-in the deck; the phase row takes the whole 3 degrees of LO skew as error
-(design notes, section 3.15). The same run prints TIA output offsets of
-11.0 and 9.3 mV sigma (I and Q), which the model's sweep will use. The
-power row is judged at tt alone.
-
-The function bench's log checks the sign of the 32-sample gain count
-against |Q| - |I| (review item R2). In run D the counts are -2, -2 and -4
-at tt, ss_n40 and ss_85 with |Q| below |I|, the right sign. At ff_n40 the
-count reads zero, so the log reports the sign as unresolved there. The
-trims bench shows the same polarity at every corner.
+In run F the calibration bench's model converged, from mid-scale codes
+with the bench errors, to gcode 42 and pcode 41 at tt, 44 and 42 at
+ss_n40, 44 and 41 at ss_85 and 37 and 43 at ff_n40, and the model rated
+those codes at 60.2, 53.0, 64.6 and 51.2 dB against 69.8, 52.0, 65.3 and
+49.9 dB on transistors. The model's sweep of 1920 runs a corner (32 start
+phases, four sign pairs, three period settings, five offset cases) left
+no run below 45 dB or with fail set; the last freeze came at 4.4 ms and
+the lowest image rejection at freeze was 46.5 dB. The trim_rotation row
+stays open after three attempts (design notes, sections 3.14 and 8.4),
+and the whole circuit still reaches at least 49.9 dB with it.
 
 ## 2. Blocks
 
@@ -153,6 +161,25 @@ asserted with done if a frozen code sits against an end. A time-out 40000
 clocks (5 ms) after start, or a full-scale count in 4 windows running (no
 tone), freezes both codes where they are and asserts done and fail.
 
+The calibration model `gopiq/model.py` takes Q/I at the tone as the
+complex, coupled ratio j m H_Q(g) / H_I(p) + k(p) H_Q(g), where
+H_Q(g), H_I(p) and the ladder share k(p) come from AC runs of the TIA pair
+over every code (`benches/model_tia.sp`) and m, the mixer's share with the
+skewed LO, from a transient of the receive path at mid-scale codes
+(`benches/model_mixer.sp`). The comparator noise comes from a .noise run
+of the preamp with the sampling kT/C (`benches/model_preamp.sp`).
+`gopiq/blocks.py` runs these decks through signoff's header and netlist at
+the corner that it gives. The model draws the four decisions on the exact
+8 MHz sample instants with that noise and with comparator and TIA offsets,
+and runs the stepper of `gopiq/stepper.py` window by window. The command
+benches of `gopiq/startup.py` use it three ways: `model` sweeps 32 start
+phases, the four sign pairs of the bench errors, the three period settings
+and five offset cases at every corner and prints settle_ms, the worst time
+after which the image rejection stays at 45 dB to the end of a run that
+lasts 1 ms past the 5 ms time-out; `calibration` runs the bench's own case
+to its codes and simulates the whole circuit there; `agreement` compares
+the model with the whole circuit at mid-scale codes.
+
 ## 3. Ports
 
 The analog top `gopiq` has the ports in the following table.
@@ -193,7 +220,7 @@ The project needs the sign-off command `signoff`, which is installed on this
 machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off;
 SIGNOFF OPEN means that every failing item is on `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine:
+The commands are given in the following table.
 
 | Command | What it does |
 |---|---|
@@ -202,6 +229,7 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | Installs the Python packages, builds the logic and passes the tests of the measurement code |
 | `make logic` | Runs the logic bench and the reset test in Icarus |
 | `make flow` | Takes gopiq_cal through the stock sky130hd OpenROAD flow and times it at the slow and fast corners |
+| `python3 doc/make_datasheet.py --run NAME` | Writes the datasheet's results table and plots from the `build/signoff` of one whole CI run |
 
 `make layout` must run before any bench that contains the sign detector,
 because the benches simulate its extracted netlist. `.ci/run` installs make,
@@ -217,33 +245,43 @@ corners of `signoff/crossed/gopiq_crossed.toml` are run by hand with
 ## 5. Run notes
 
 The time of each bench at one corner is given in the following table, from
-run D on 8 cores with the other benches beside it. Each ngspice run is
-single-threaded, so its wall time, taken from its files, stands for its CPU
-time. The budget is the plan's for each run.
+run F on 8 cores with the other benches beside it. Each figure is the wall
+time of a run, taken from the times of its files; every ngspice run is
+single-threaded, so it stands for the CPU time, inflated where more runs
+than cores were beside it. The budget is the plan's for each run.
 
-| Bench | Runs in CI | CPU minutes each | Budget | Note |
+| Bench | Runs in CI | Minutes each | Budget | Note |
 |---|---|---|---|---|
-| function | 4 | 25.4 to 29.6 | 25 | 7.27 us of the whole circuit with the logic under d_cosim and the extracted sign detector; 22.9 at tt with fewer runs beside it |
-| conversion | 4 | 11.9 to 15.4 | 6 | 2.8 us, both ports in one run, extracted sign detector |
-| calibration | 4 | 8.3 to 12.2 | 12 | 2.0 us of the whole circuit at mid-scale codes |
-| linearity | 4 | 7.9 to 8.6 | 8 | four 1.5 us records of one receiver on a fixed grid |
-| powerup | 4 | 2.7 to 3.6 | 2 | four cases, one with the LO running |
-| offset | 30 | 0.5 to 0.8 | 1.2 | mismatch samples at tt, extracted sign detector |
+| function | 4 | 40.7 to 46.5 | 25 | 7.27 us of the whole circuit with the logic under d_cosim and the extracted sign detector |
+| calibration | 4 | 15.0 to 16.1 | 12 | block runs, the model, and 1.5 us of the whole circuit at the model's codes with a 20 ps step limit |
+| agreement | 1 | 14.8 | 11 | at tt alone: mixer and AC block runs, and the whole circuit at mid-scale codes |
+| conversion | 4 | 10.4 to 13.0 | 6 | 2.8 us, both ports in one run, extracted sign detector |
+| model | 4 | 7.5 to 8.2 | 5 | AC runs over 128 codes, two mixer transients and the sweep of 1920 runs, whose Python part takes 6 s |
+| linearity | 4 | 6.8 to 8.0 | 8 | four 1.5 us records of one receiver on a fixed grid |
+| flow | 1 | 15.9 | 10 | OpenROAD on 2 cores, about 28 CPU minutes; detailed routing takes most of it |
+| powerup | 4 | 2.4 to 3.1 | 2 | four cases, one with the LO running |
+| offset | 30 | 0.5 to 0.9 | 1.2 | mismatch samples at tt, extracted sign detector |
+| logic | 1 | 0.8 | 10 | 40 closed-loop streams of 489,438 clocks and the reset test, Icarus |
 | tia_mismatch | 30 | under 0.1 | 0.3 | AC runs of the TIA pair at tt |
-| signdet | 4 | 1.7 to 1.9 | 2 | in `gopiq_signdet.toml`, extracted |
-| stability, trims, noise | 12 | under 0.6 | 2 | |
-| faults | 3 | under 2 in all | | Icarus count check, stability at 4 corners, LVS |
+| stability, trims, noise | 12 | under 0.5 | 2 | |
+| signdet | 4 | under 1.7 | 2 | in `gopiq_signdet.toml`, extracted |
+| faults | 4 | 13 in all | | the model bench at four corners under the gain-trim fault, stability at four corners, the Icarus count check, LVS |
 
-The whole `.ci/run` took 50 minutes (272 CPU minutes), against 75. Four
-benches run over their budgets: function by up to 4.6 minutes, conversion
-by up to 9.4, linearity by up to 0.6 and powerup by up to 1.6. The function
-and conversion benches grew when the extracted sign detector replaced the
-schematic; neither was shortened in this change.
+The whole `.ci/run` took 62 minutes (367 CPU minutes), against 110. The
+spec checks of `gopiq.toml` took 46 minutes of it. Six benches run over
+their budgets. The function bench took 41 to 47 minutes against 25 to 30
+in run D: the logic under d_cosim now holds the stepper, and the calibration
+and agreement runs shared the cores with it. The calibration and agreement
+benches carry the 20 ps step limit that their one-period fits need (design
+notes, section 8.1), and the model bench two mixer transients with the
+same limit. None was shortened in this change.
 
 The logic fault (gain XOR written as XNOR) is caught by the Icarus count
-check rather than by tally_tt, because a rerun of the whole circuit would
-add 25 to 30 minutes to CI. The unit test of the tally check shows that the
-same slip gives 32 tally errors in 32 samples.
+check in about a second. The logic bench takes about 45 seconds and was not
+run under that fault in run F, so the count check stays its catch. The
+circuit fault aimed at the model is caught by the settle row: in run F it
+left 432 of 1920 runs unsettled at tt_27C_1v80 and 700 at ff_n40C_1v98,
+and none at the two ss corners.
 
 Every item still open, with its figure or reason, is listed in
 `signoff/pending`. The design review is kept in `doc/design_review.rst` and
