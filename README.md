@@ -155,7 +155,8 @@ zeros has been seen. A settled code holds while its count stays
 within twice that band. Both codes freeze together after one more window
 read at the settled pair, done is asserted and calmode falls. A settled or
 searching code whose count exceeds four bands takes coarse steps again,
-because its null moves with the other code. A code pushed
+because its null moves with the other code, and between two and four bands
+a single step moves two codes. A code pushed
 against 0 or 63 holds there until its count turns back, and fail is
 asserted with done if a frozen code sits against an end. A time-out 40000
 clocks (5 ms) after start, or a full-scale count in 4 windows running (no
