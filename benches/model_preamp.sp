@@ -41,6 +41,8 @@ op
 ac lin 1 1meg 1meg
 let gain = mag(v(xcmp.a2) - v(xcmp.b2))
 echo "preamp gain $&gain"
+* From 1 kHz, so the flicker noise that offset storage removes is counted
+* too; from 1 MHz the output noise is about 11% lower at tt.
 noise v(xcmp.a2,xcmp.b2) vin dec 20 1k 20g
 setplot noise2
 echo "preamp onoise_total $&onoise_total"

@@ -43,7 +43,8 @@ START_PHASES = 32
 # figure is three times the 1.5 mV limit of the offset rows, so that any
 # comparator that passes them is covered. The TIA figures are three times the
 # output-offset sigma that the tia_mismatch bench printed in CI run D
-# (11.0 and 9.3 mV at tt).
+# (11.0 and 9.3 mV at tt). With the widened trims, run F printed 11.0 and
+# 8.8 mV, so the figures stand.
 COMPARATOR_OFFSET_V = 4.5e-3
 TIA_OFFSET_V = (3 * 11.0e-3, 3 * 9.3e-3)
 OFFSET_CASES = {

@@ -4,9 +4,9 @@
 .subckt gopiq_phasetrim vdd vss ip in qsp qsn p5 p4 p3 p2 p1 p0
 
 * R = 26.33 kohm sets Rt/R = tan(6.5 deg), wide enough for the phase that
-* the gain trim adds as it moves the Q feedback pole. Every element carries a MIM
-* capacitor with R*C = 1.6 Rt*Cf, which at 1 MHz leads by about 10 degrees
-* and so offsets the lag that the I TIA's finite loop gain adds to its
+* the gain trim adds as it moves the Q feedback pole. Every element carries
+* a MIM capacitor with R*C = 1.6 Rt*Cf, which at 1 MHz leads by about 10
+* degrees and so offsets the lag that the I TIA's finite loop gain adds to its
 * output; with R*C = Rt*Cf each phase code moved |Q/I| by 0.035 to 0.053%.
 * Leg resistors are 340 ohm short for the switch in series.
 

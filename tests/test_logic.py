@@ -132,16 +132,49 @@ def test_read_output_unknowns():
         logic.read_output_unknowns("")
 
 
-def test_vcd_unknowns():
-    # the case came from an RTL without the reset of below_size
-    names = logic.vcd_unknowns(CASES / "logic_reset_unreset.vcd")
+# A snapshot in the shape Icarus writes, typed in for the test: one register
+# of each code search left without reset, a wide bus with one unknown bit,
+# and signals that reset cleanly.
+SNAPSHOT = """$timescale 1ps $end
+$scope module gopiq_cal_reset_tb $end
+$scope module dut $end
+$var wire 1 ! clk $end
+$var wire 6 " gcode [5:0] $end
+$scope begin trim[0] $end
+$var reg 12 # below_size [11:0] $end
+$var reg 6 $ below_code [5:0] $end
+$upscope $end
+$scope begin trim[1] $end
+$var reg 12 % below_size [11:0] $end
+$var reg 6 & below_code [5:0] $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+b100000 "
+bx #
+b0 $
+b10x1 %
+b0 &
+$end
+#100
+bx $
+"""
+
+
+def test_vcd_unknowns(tmp_path):
+    snapshot = tmp_path / "reset.vcd"
+    snapshot.write_text(SNAPSHOT)
+    names = logic.vcd_unknowns(snapshot)
     assert names == ["gopiq_cal_reset_tb.dut.trim[0].below_size", "gopiq_cal_reset_tb.dut.trim[1].below_size"]
 
 
 def test_vcd_without_values_raises(tmp_path):
-    text = (CASES / "logic_reset_unreset.vcd").read_text()
     damaged = tmp_path / "damaged.vcd"
-    damaged.write_text(text.split("$dumpvars")[0])
+    damaged.write_text(SNAPSHOT.split("$dumpvars")[0])
     with pytest.raises(ValueError):
         logic.vcd_unknowns(damaged)
 

@@ -35,9 +35,11 @@ commit 04fe664 with an empty HOME, beside a copy of the shared folder, on
 signoff/gopiq.toml` ended SIGNOFF OPEN, with 28 of 29 spec items passed,
 the one failing item (trim_rotation) on `signoff/pending`, and all three
 planted faults caught. `signoff run signoff/gopiq_signdet.toml` ended
-SIGNOFF PASS. The commit that lands differs from 04fe664 in documents
-only: this README, the datasheet with its generated results and plots,
-the datasheet generator, and the datasheet row of the pending list.
+SIGNOFF PASS. The commit that lands differs from 04fe664 in documents,
+comments, and one test input: the reset-test snapshot that the VCD reader's
+test used is now written by the test instead of committed as a waveform.
+Run G, `.ci/run` of 5e182d7 (documents only after 04fe664), passed with the
+same verdicts and a values table identical to run F's.
 
 The view column says what each figure comes from. The sign detector is
 simulated from its extracted layout in every bench that contains it, and

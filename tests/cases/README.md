@@ -14,4 +14,3 @@ the bench that its module reads, as listed in the following table.
 | flow_route.log, flow_derated_slow.rpt, flow_derated_fast.rpt | tests/test_flow.py | detailed-routing log and derated timing reports of the flow script |
 | flow_drc.rpt, flow_derated_garbled.rpt | tests/test_flow.py | a DRC report with three entries, and the slow report cut inside its last path |
 | logic_bench_output.txt | tests/test_logic.py | stream bench output of an RTL whose null search probed upward first |
-| logic_reset_unreset.vcd | tests/test_logic.py | reset test snapshot of an RTL without the reset of below_size |
