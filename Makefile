@@ -33,14 +33,15 @@ logic-check:
 logic:
 	$(PYTHON) -m gopiq.logic
 
-# Sign detector layout
+# Drawn blocks, one Magic script each
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/gopiq_*.tcl))
 
-layout: build/layout/gopiq_signdet.gds
+layout: $(LAYOUTS)
 
-build/layout/gopiq_signdet.gds: layout/gopiq_signdet.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gopiq_signdet.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 
 # Calibration logic through the OpenROAD flow, routed and timed
 flow:
@@ -51,11 +52,11 @@ test: deps cosim logic-check
 	$(PYTHON) -m pytest -q tests
 
 # Whole circuit at one corner
-function: deps cosim
+function: deps cosim layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # Every configuration, whole
-signoff: cosim
+signoff: cosim layout
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml|*/dev_*) continue ;; esac; \
 	    signoff run $$config || exit 1; \

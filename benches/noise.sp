@@ -106,7 +106,7 @@ xcbnr  rinn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 vprp rinp oinp dc 0 ac 0
 vprn rinn oinn dc 0 ac 0
 xref  vdd 0 oinp oinn routp routn vcm_tia ibq gopiq_ota
-xfbr  vdd 0 rinp rinn routp routn vdd 0 0 0 0 0 gopiq_gaintrim rscale=1
+xfbr  vdd 0 rinp rinn routp routn vdd 0 0 0 0 0 gopiq_gaintrim
 xcfpr rinp routn sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
 xcfnr rinn routp sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
 xhnbr holdbr 0      0   0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -14,6 +14,13 @@ gopiq stability: TIA differential and common-mode loop gain by Tian injection
 * Every loop gain goes to stability_loops.txt (frequency, real, imaginary)
 * under a line naming its case and mode; gopiq.stability takes the margins.
 
+* Blocks that a configuration does not list are read from their schematics
+.include $ROOT/spice/gopiq_bias.spice
+.include $ROOT/spice/gopiq_mixer.spice
+.include $ROOT/spice/gopiq_ota.spice
+.include $ROOT/spice/gopiq_gaintrim.spice
+.include $ROOT/spice/gopiq_phasetrim.spice
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref dc 10u
@@ -24,7 +31,7 @@ xbias vdd vss iref vcm ibi ibq ibc gopiq_bias
 * TIA I, code tied to mid scale
 * ------------------------------------------------------------------------------
 xotai vdd vss bip bin opi oni vcm ibi gopiq_ota
-xfbi  vdd vss bip bin fpi fni vdd vss vss vss vss vss gopiq_gaintrim rscale=1
+xfbi  vdd vss bip bin fpi fni vdd vss vss vss vss vss gopiq_gaintrim
 xcfpi bip fni sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
 xcfni bin fpi sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
 xhnbi holdbi hold   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -46,10 +53,12 @@ itpi 0 opi dc 0 ac 0
 itni 0 oni dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* TIA Q, resistors 5% low
+* TIA Q, resistors 5% low as in gopiq_tia
 * ------------------------------------------------------------------------------
 xotaq vdd vss bqp bqn opq onq vcm ibq gopiq_ota
-xfbq  vdd vss bqp bqn fpq fnq g5 g4 g3 g2 g1 g0 gopiq_gaintrim rscale=0.95
+xfbq  vdd vss bqp bqn fpq fnq g5 g4 g3 g2 g1 g0 gopiq_gaintrim
+xelpq bqp fnq vss sky130_fd_pr__res_high_po_0p35 l=50.81
+xelnq bqn fpq vss sky130_fd_pr__res_high_po_0p35 l=50.81
 xcfpq bqp fnq sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
 xcfnq bqn fpq sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
 xhnbq holdbq hold   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -2,10 +2,7 @@
 * gopiq_gaintrim.spice  T feedback network with 6-bit shunt conductance bank
 * ==============================================================================
 .subckt gopiq_gaintrim vdd vss inp inn outp outn g5 g4 g3 g2 g1 g0
-+ params: rscale=1
 
-* Every resistor length is scaled so that the whole resistance, end
-* resistance included, follows rscale; the second term puts back the ends.
 * Rt runs from 2600 to 3400 ohm over the codes (-13% to +13% about 3000).
 * The calibration model needs that much: with the mixer's skew-dependent
 * gain, the rotation that the moving feedback pole adds, and the ff corner,
@@ -17,22 +14,22 @@
 * ------------------------------------------------------------------------------
 * Series arms, 350 ohm at the input, 1.5 kohm at the output
 * ------------------------------------------------------------------------------
-xria1 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
-xria2 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
-xroa1 ma   outn vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
-xroa2 ma   outn vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
-xrib1 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
-xrib2 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l={11.075*rscale+1.285*(rscale-1)}
-xrob1 mb   outp vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
-xrob2 mb   outp vss sky130_fd_pr__res_high_po_5p73 l={51.668*rscale+1.285*(rscale-1)}
+xria1 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l=11.075
+xria2 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l=11.075
+xroa1 ma   outn vss sky130_fd_pr__res_high_po_5p73 l=51.668
+xroa2 ma   outn vss sky130_fd_pr__res_high_po_5p73 l=51.668
+xrib1 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l=11.075
+xrib2 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l=11.075
+xrob1 mb   outp vss sky130_fd_pr__res_high_po_5p73 l=51.668
+xrob2 mb   outp vss sky130_fd_pr__res_high_po_5p73 l=51.668
 
 * ------------------------------------------------------------------------------
 * Fixed shunt, 1400 ohm between the midpoints (Rt = 2600 ohm at code 0)
 * ------------------------------------------------------------------------------
-xrfa1 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={23.432*rscale+1.285*(rscale-1)}
-xrfa2 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l={23.432*rscale+1.285*(rscale-1)}
-xrfb1 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={23.432*rscale+1.285*(rscale-1)}
-xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={23.432*rscale+1.285*(rscale-1)}
+xrfa1 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l=23.432
+xrfa2 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l=23.432
+xrfb1 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l=23.432
+xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l=23.432
 
 * ------------------------------------------------------------------------------
 * Binary bank, 12.09 uS per LSB between the midpoints (12.7 ohm of Rt)
@@ -42,33 +39,33 @@ xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l={23.432*rscale+1.285*(rscal
 * at the MSB, scaled with the branch). The range comes from the bank and not
 * from a longer input arm, because the arm and the fixed shunt also load the
 * summing node, and a weaker load there cost 5 degrees of loop phase margin.
-xr5a ma   n5a  vss sky130_fd_pr__res_high_po_1p41 l={4.371*rscale+1.205*(rscale-1)}
-xr5b n5b  mb   vss sky130_fd_pr__res_high_po_1p41 l={4.371*rscale+1.205*(rscale-1)}
+xr5a ma   n5a  vss sky130_fd_pr__res_high_po_1p41 l=4.371
+xr5b n5b  mb   vss sky130_fd_pr__res_high_po_1p41 l=4.371
 xs5  n5a  s5   n5b vss sky130_fd_pr__nfet_01v8 w=101.623 l=0.15
 + ad=29.4707 as=29.4707 pd=203.83 ps=203.83
 
-xr4a ma   n4a  vss sky130_fd_pr__res_high_po_1p41 l={9.947*rscale+1.205*(rscale-1)}
-xr4b n4b  mb   vss sky130_fd_pr__res_high_po_1p41 l={9.947*rscale+1.205*(rscale-1)}
+xr4a ma   n4a  vss sky130_fd_pr__res_high_po_1p41 l=9.947
+xr4b n4b  mb   vss sky130_fd_pr__res_high_po_1p41 l=9.947
 xs4  n4a  s4   n4b vss sky130_fd_pr__nfet_01v8 w=50.811 l=0.15
 + ad=14.7352 as=14.7352 pd=102.2 ps=102.2
 
-xr3a ma   n3a  vss sky130_fd_pr__res_high_po_0p35 l={4.195*rscale+0.967*(rscale-1)}
-xr3b n3b  mb   vss sky130_fd_pr__res_high_po_0p35 l={4.195*rscale+0.967*(rscale-1)}
+xr3a ma   n3a  vss sky130_fd_pr__res_high_po_0p35 l=4.195
+xr3b n3b  mb   vss sky130_fd_pr__res_high_po_0p35 l=4.195
 xs3  n3a  s3   n3b vss sky130_fd_pr__nfet_01v8 w=25.406 l=0.15
 + ad=7.3677 as=7.3677 pd=51.39 ps=51.39
 
-xr2a ma   n2a  vss sky130_fd_pr__res_high_po_0p35 l={9.359*rscale+0.967*(rscale-1)}
-xr2b n2b  mb   vss sky130_fd_pr__res_high_po_0p35 l={9.359*rscale+0.967*(rscale-1)}
+xr2a ma   n2a  vss sky130_fd_pr__res_high_po_0p35 l=9.359
+xr2b n2b  mb   vss sky130_fd_pr__res_high_po_0p35 l=9.359
 xs2  n2a  s2   n2b vss sky130_fd_pr__nfet_01v8 w=12.703 l=0.15
 + ad=3.6839 as=3.6839 pd=25.99 ps=25.99
 
-xr1x ma   n1a  vss sky130_fd_pr__res_high_po_0p35 l={19.684*rscale+0.967*(rscale-1)}
-xr1y n1b  mb   vss sky130_fd_pr__res_high_po_0p35 l={19.684*rscale+0.967*(rscale-1)}
+xr1x ma   n1a  vss sky130_fd_pr__res_high_po_0p35 l=19.684
+xr1y n1b  mb   vss sky130_fd_pr__res_high_po_0p35 l=19.684
 xs1  n1a  s1   n1b vss sky130_fd_pr__nfet_01v8 w=6.351 l=0.15
 + ad=1.8418 as=1.8418 pd=13.28 ps=13.28
 
-xr0a ma   n0a  vss sky130_fd_pr__res_high_po_0p35 l={40.336*rscale+0.967*(rscale-1)}
-xr0b n0b  mb   vss sky130_fd_pr__res_high_po_0p35 l={40.336*rscale+0.967*(rscale-1)}
+xr0a ma   n0a  vss sky130_fd_pr__res_high_po_0p35 l=40.336
+xr0b n0b  mb   vss sky130_fd_pr__res_high_po_0p35 l=40.336
 xs0  n0a  s0   n0b vss sky130_fd_pr__nfet_01v8 w=3.176 l=0.15
 + ad=0.921 as=0.921 pd=6.93 ps=6.93
 
