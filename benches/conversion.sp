@@ -60,7 +60,7 @@ rcal cal_s cal 50
 * ------------------------------------------------------------------------------
 xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref mode hold
 + vdd 0 0 0 0 0 vdd 0 0 0 0 0
-+ ip in qp qn si sq ssum sdiff gopiq rscale_q=1
++ ip in qp qn si sq ssum sdiff gopiq
 
 .options bypass=1
 .include $ROOT/spice/gopiq_tia.spice

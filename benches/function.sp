@@ -117,7 +117,10 @@ aobs [dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 * ------------------------------------------------------------------------------
 xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref calmode hold
 + gcode5 gcode4 gcode3 gcode2 gcode1 gcode0 pcode5 pcode4 pcode3 pcode2 pcode1 pcode0
-+ ip in qp qn si sq ssum sdiff gopiq rscale_q=0.95
++ ip in qp qn si sq ssum sdiff gopiq
+* bench error: Q feedback resistance 5% low, 19 Rt across each Q path
+xelp xdut.xrx.bqp qn 0 sky130_fd_pr__res_high_po_0p35 l=56.44
+xeln xdut.xrx.bqn qp 0 sky130_fd_pr__res_high_po_0p35 l=56.44
 
 * ------------------------------------------------------------------------------
 * Sampled-value probe: an ideal track and hold on each channel's plates

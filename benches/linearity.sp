@@ -89,7 +89,7 @@ iiref  vdd     iref  10u
 xbias vdd 0 iref vcm ibi ibq ibc gopiq_bias
 xrx vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 mode hold
 + vdd 0 0 0 0 0 vdd 0 0 0 0 0
-+ ip in qp qn vcm ibi ibq gopiq_rx rscale_q=1
++ ip in qp qn vcm ibi ibq gopiq_rx
 
 * sign detector stand-in: its bias diode and 0.8 pF per output
 xmbc ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1

@@ -11,7 +11,6 @@ gopiq model block run: mixer with the skewed LO into the TIA pair
 .param tskew     = 19.25p
 .param fcal      = {flo + 1.01e6}
 .param skew_sign = @SKEW@
-.param rscale_q  = @RSCALE@
 
 vvdd   vdd   0 {vdd}
 vvddlo vddlo 0 {vdd}
@@ -49,8 +48,9 @@ vhigh high 0 {vdd}
 
 xsw   vdd 0 cal rfin high gopiq_tswitch
 xmix  vdd 0 vddlo rfin lo0 lo90 lo180 lo270 bip bin bqp bqn gopiq_mixer
-xtiai vdd 0 bip bin ip in vcm ibi hold high 0 0 0 0 0 gopiq_tia rscale=1
-xtiaq vdd 0 bqp bqn qp qn vcm ibq hold high 0 0 0 0 0 gopiq_tia rscale={rscale_q}
+xtiai vdd 0 bip bin ip in vcm ibi hold high 0 0 0 0 0 gopiq_tia
+xtiaq vdd 0 bqp bqn qp qn vcm ibq hold high 0 0 0 0 0 gopiq_tia
+@ERROR@
 xptrim vdd 0 ip in bqp bqn high 0 0 0 0 0 gopiq_phasetrim
 
 * wire loads of gopiq_rx, and the sign detector's 4 x 200 fF per output

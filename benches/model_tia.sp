@@ -14,7 +14,7 @@ irefa vdd irefa dc 10u
 irefb vdd irefb dc 10u
 
 * ------------------------------------------------------------------------------
-* Two TIA pairs, Q feedback resistors 5% low (a) and 5% high (b)
+* Two TIA pairs, Q/I feedback resistance 5% low (a) and 5% high (b)
 * ------------------------------------------------------------------------------
 * Both pairs share the codes, so one operating point serves both. Each pair
 * has its own bias block, because the TIA bias inputs are currents.
@@ -24,11 +24,17 @@ xmbca ibca ibca vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 xbiasb vdd vss irefb vcmb ibib ibqb ibcb gopiq_bias
 xmbcb ibcb ibcb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtiaia vdd vss bipa bina ipa ina vcma ibia hold vdd vss vss vss vss vss gopiq_tia rscale=1
-xtiaqa vdd vss bqpa bqna qpa qna vcma ibqa hold g5 g4 g3 g2 g1 g0 gopiq_tia rscale=0.95
+xtiaia vdd vss bipa bina ipa ina vcma ibia hold vdd vss vss vss vss vss gopiq_tia
+xtiaqa vdd vss bqpa bqna qpa qna vcma ibqa hold g5 g4 g3 g2 g1 g0 gopiq_tia
+* bench error: Q feedback resistance 5% low, 19 Rt across each Q path
+xelap bqpa qna vss sky130_fd_pr__res_high_po_0p35 l=56.44
+xelan bqna qpa vss sky130_fd_pr__res_high_po_0p35 l=56.44
 xptrima vdd vss ipa ina bqpa bqna p5 p4 p3 p2 p1 p0 gopiq_phasetrim
-xtiaib vdd vss bipb binb ipb inb vcmb ibib hold vdd vss vss vss vss vss gopiq_tia rscale=1
-xtiaqb vdd vss bqpb bqnb qpb qnb vcmb ibqb hold g5 g4 g3 g2 g1 g0 gopiq_tia rscale=1.05
+xtiaib vdd vss bipb binb ipb inb vcmb ibib hold vdd vss vss vss vss vss gopiq_tia
+* bench error: Q/I feedback resistance 5% high, 20 Rt across each I path
+xelbp bipb inb vss sky130_fd_pr__res_high_po_0p35 l=59.46
+xelbn binb ipb vss sky130_fd_pr__res_high_po_0p35 l=59.46
+xtiaqb vdd vss bqpb bqnb qpb qnb vcmb ibqb hold g5 g4 g3 g2 g1 g0 gopiq_tia
 xptrimb vdd vss ipb inb bqpb bqnb p5 p4 p3 p2 p1 p0 gopiq_phasetrim
 
 * sign detector load, 4 x 200 fF per output

@@ -81,7 +81,7 @@ xcbn inn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 * ------------------------------------------------------------------------------
 iiref vdd iref 10u
 xbias vdd 0 iref vcm_tia ibi ibq ibc gopiq_bias
-xtia vdd 0 inp inn outp outn vcm_tia ibi 0 vdd 0 0 0 0 0 gopiq_tia rscale=1
+xtia vdd 0 inp inn outp outn vcm_tia ibi 0 vdd 0 0 0 0 0 gopiq_tia
 * stand-in for the comparator bias consumer
 xmbc ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

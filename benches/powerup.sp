@@ -18,8 +18,11 @@ xbias  vdd vss iref vcm ibi ibq ibc gopiq_bias
 xscal  vdd vss port rfin vdd gopiq_tswitch
 rport  port 0 50
 xmix   vdd vss vdd rfin lo0 lo90 lo180 lo270 bip bin bqp bqn gopiq_mixer
-xtiai  vdd vss bip bin ip in vcm ibi hold vdd vss vss vss vss vss gopiq_tia rscale=1
-xtiaq  vdd vss bqp bqn qp qn vcm ibq hold vdd vss vss vss vss vss gopiq_tia rscale=0.95
+xtiai  vdd vss bip bin ip in vcm ibi hold vdd vss vss vss vss vss gopiq_tia
+xtiaq  vdd vss bqp bqn qp qn vcm ibq hold vdd vss vss vss vss vss gopiq_tia
+* bench error: Q feedback resistance 5% low, 19 Rt across each Q path
+xelp bqp qn vss sky130_fd_pr__res_high_po_0p35 l=56.44
+xeln bqn qp vss sky130_fd_pr__res_high_po_0p35 l=56.44
 xptrim vdd vss ip in bqp bqn vdd vss vss vss vss vss gopiq_phasetrim
 
 * sign detector load, 4 x 200 fF per output

@@ -94,7 +94,10 @@ rp0 pd0 pcode0 1k
 * ------------------------------------------------------------------------------
 xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref calmode hold
 + gcode5 gcode4 gcode3 gcode2 gcode1 gcode0 pcode5 pcode4 pcode3 pcode2 pcode1 pcode0
-+ ip in qp qn si sq ssum sdiff gopiq rscale_q=0.95
++ ip in qp qn si sq ssum sdiff gopiq
+* bench error: Q feedback resistance 5% low, 19 Rt across each Q path
+xelp xdut.xrx.bqp qn 0 sky130_fd_pr__res_high_po_0p35 l=56.44
+xeln xdut.xrx.bqn qp 0 sky130_fd_pr__res_high_po_0p35 l=56.44
 
 csi    si    0 5f
 csq    sq    0 5f

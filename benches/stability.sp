@@ -57,8 +57,8 @@ itni 0 oni dc 0 ac 0
 * ------------------------------------------------------------------------------
 xotaq vdd vss bqp bqn opq onq vcm ibq gopiq_ota
 xfbq  vdd vss bqp bqn fpq fnq g5 g4 g3 g2 g1 g0 gopiq_gaintrim
-xelpq bqp fnq vss sky130_fd_pr__res_high_po_0p35 l=50.81
-xelnq bqn fpq vss sky130_fd_pr__res_high_po_0p35 l=50.81
+xelpq bqp fnq vss sky130_fd_pr__res_high_po_0p35 l=56.44
+xelnq bqn fpq vss sky130_fd_pr__res_high_po_0p35 l=56.44
 xcfpq bqp fnq sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
 xcfnq bqn fpq sky130_fd_pr__cap_mim_m3_1 w=30 l=29.15 m=12
 xhnbq holdbq hold   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -2,8 +2,8 @@ gopiq TIA mismatch: Q/I at 1.01 MHz and trim headroom at mid-scale codes
 * ==============================================================================
 * tia_mismatch.sp  Q/I error of the TIA pair and the trims left to correct it
 * ==============================================================================
-* One mismatch sample a run. The bench errors are in the deck: every Q
-* feedback resistor 5% low (rscale = 0.95), and the Q input current leads
+* One mismatch sample a run. The bench errors are in the deck: the Q
+* feedback resistance 5% low, and the Q input current leads
 * by 3 degrees, which is what lo90 and lo270 delayed by 19.25 ps give a tone
 * above the LO. Each input sees the mixer's baseband capacitors and its
 * averaged source, 4 (Rs + Ron,t + Ron,m), with the switch figures of tt.
@@ -22,8 +22,11 @@ iref vdd iref dc 10u
 * TIA pair with the phase ladder
 * ------------------------------------------------------------------------------
 xbias vdd vss iref vcm ibi ibq ibc gopiq_bias
-xtiai vdd vss bip bin ip in vcm ibi hold vdd vss vss vss vss vss gopiq_tia rscale=1
-xtiaq vdd vss bqp bqn qp qn vcm ibq hold g5 g4 g3 g2 g1 g0 gopiq_tia rscale=0.95
+xtiai vdd vss bip bin ip in vcm ibi hold vdd vss vss vss vss vss gopiq_tia
+xtiaq vdd vss bqp bqn qp qn vcm ibq hold g5 g4 g3 g2 g1 g0 gopiq_tia
+* bench error: Q feedback resistance 5% low, 19 Rt across each Q path
+xelp bqp qn vss sky130_fd_pr__res_high_po_0p35 l=56.44
+xeln bqn qp vss sky130_fd_pr__res_high_po_0p35 l=56.44
 xptrim vdd vss ip in bqp bqn p5 p4 p3 p2 p1 p0 gopiq_phasetrim
 xmbc ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -12,8 +12,11 @@ iref vdd iref dc 10u
 * Device under test
 * ------------------------------------------------------------------------------
 xbias vdd vss iref vcm ibi ibq ibc gopiq_bias
-xtiai vdd vss bip bin ip in vcm ibi hold vdd vss vss vss vss vss gopiq_tia rscale=1
-xtiaq vdd vss bqp bqn qp qn vcm ibq hold g5 g4 g3 g2 g1 g0 gopiq_tia rscale=0.95
+xtiai vdd vss bip bin ip in vcm ibi hold vdd vss vss vss vss vss gopiq_tia
+xtiaq vdd vss bqp bqn qp qn vcm ibq hold g5 g4 g3 g2 g1 g0 gopiq_tia
+* bench error: Q feedback resistance 5% low, 19 Rt across each Q path
+xelp bqp qn vss sky130_fd_pr__res_high_po_0p35 l=56.44
+xeln bqn qp vss sky130_fd_pr__res_high_po_0p35 l=56.44
 xptrim vdd vss ip in bqp bqn p5 p4 p3 p2 p1 p0 gopiq_phasetrim
 
 * sign detector load, 4 x 200 fF per output

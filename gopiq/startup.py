@@ -25,7 +25,10 @@ from gopiq.wrdata import read_vectors
 # ------------------------------------------------------------------------------
 # Bench errors and the sweep
 # ------------------------------------------------------------------------------
-# Pair a has every Q feedback resistor 5% low, pair b 5% high. Skew +1 delays
+# Pair a has the Q feedback resistance 5% low, pair b the Q/I ratio of the
+# feedback resistances 5% high. The drawn feedback network has no scale, so
+# the deck puts a poly resistor of 19 Rt across each Q path for a, and one
+# of 20 Rt across each I path for b. Skew +1 delays
 # lo90 and lo270 by 3 degrees, -1 advances them. The first entry is the
 # bench's own case.
 SIGN_PAIRS = {
@@ -34,7 +37,13 @@ SIGN_PAIRS = {
     "r_low_early":  ("a", -1),
     "r_high_early": ("b", -1),
 }
-MIXER_RUNS = {+1: ("a", 0.95), -1: ("b", 1.05)}
+MIXER_RUNS = {+1: "a", -1: "b"}
+FEEDBACK_ERRORS = {
+    "a": ("xelp bqp qn 0 sky130_fd_pr__res_high_po_0p35 l=56.44\n"
+          "xeln bqn qp 0 sky130_fd_pr__res_high_po_0p35 l=56.44"),
+    "b": ("xelp bip in 0 sky130_fd_pr__res_high_po_0p35 l=59.46\n"
+          "xeln bin ip 0 sky130_fd_pr__res_high_po_0p35 l=59.46"),
+}
 
 SETTINGS = (1, 2, 3)
 START_PHASES = 32
@@ -97,11 +106,11 @@ def block_runs(folder, header, netlist, temp, skews=(+1, -1)):
     results["noise_v"] = blocks.parse_preamp(text, temp)
 
     for skew in skews:
-        pair, rscale = MIXER_RUNS[skew]
+        pair = MIXER_RUNS[skew]
         run_folder = os.path.join(folder, f"mixer_{'late' if skew > 0 else 'early'}")
         os.makedirs(run_folder, exist_ok=True)
         blocks.run_deck("model_mixer", run_folder, header, netlist,
-                        {"SKEW": skew, "RSCALE": rscale, "STOP": f"{MIXER_STOP_S:.6g}"})
+                        {"SKEW": skew, "ERROR": FEEDBACK_ERRORS[pair], "STOP": f"{MIXER_STOP_S:.6g}"})
         ratio, amplitude = one_period_ratio(os.path.join(run_folder, "model_mixer.txt"), MIXER_START_S)
         transfers = results["tia"][pair]
         results["mixer"][skew] = Receiver.mixer_from(

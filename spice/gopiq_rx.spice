@@ -3,7 +3,6 @@
 * ==============================================================================
 .subckt gopiq_rx vdd vss vddlo ant cal lo0 lo90 lo180 lo270 calmode hold
 + g5 g4 g3 g2 g1 g0 p5 p4 p3 p2 p1 p0 ip in qp qn vcm ibi ibq
-+ params: rscale_q=1
 
 * port select
 xsant vdd vss ant rfin calmode_b gopiq_tswitch
@@ -19,8 +18,8 @@ xmix vdd vss vddlo rfin lo0 lo90 lo180 lo270 bip bin bqp bqn gopiq_mixer
 
 * TIAs
 * I path carries the same feedback network with its code tied to mid scale
-xtiai vdd vss bip bin ip in vcm ibi hold vdd vss vss vss vss vss gopiq_tia rscale=1
-xtiaq vdd vss bqp bqn qp qn vcm ibq hold g5 g4 g3 g2 g1 g0 gopiq_tia rscale={rscale_q}
+xtiai vdd vss bip bin ip in vcm ibi hold vdd vss vss vss vss vss gopiq_tia
+xtiaq vdd vss bqp bqn qp qn vcm ibq hold g5 g4 g3 g2 g1 g0 gopiq_tia
 
 * phase trim, I outputs into the Q summing nodes
 xptrim vdd vss ip in bqp bqn p5 p4 p3 p2 p1 p0 gopiq_phasetrim
