@@ -279,3 +279,29 @@ proc mim_array {x y0 size cols rows units ring draw} {
     return [list width $width height $height up $up down $down]
 }
 
+
+# ------------------------------------------------------------------------------
+# Poly resistor of any kit width
+# ------------------------------------------------------------------------------
+# res_high_po of width w standing upright, drawn as `resistor` draws the
+# 0.35 um one, with its heads contacted across the whole width
+proc poly_resistor {x y0 w l top bottom draw} {
+    set body [expr {$l - 0.16}]
+    set head 2.16
+    set xc [expr {$x + $w / 2.0}]
+    set y1 [expr {$y0 + $head}]
+    set y2 [expr {$y1 + $body}]
+    set y3 [expr {$y2 + $head}]
+    if {$draw} {
+        rect xpc $x $y0 [expr {$x + $w}] $y1
+        rect xhrpoly $x $y1 [expr {$x + $w}] $y2
+        rect xpc $x $y2 [expr {$x + $w}] $y3
+        foreach {ya yb} [list $y0 $y1 $y2 $y3] {
+            rect viali [expr {$x + 0.08}] [expr {$ya + 0.085}] [expr {$x + $w - 0.08}] [expr {$yb - 0.085}]
+            rect m1 [expr {$x + 0.045}] [expr {$ya + 0.025}] [expr {$x + $w - 0.045}] [expr {$yb - 0.025}]
+        }
+    }
+    return [list width $w height [expr {$y3 - $y0}] \
+                up [list [list $top $xc [expr {$y3 - 0.025}]]] \
+                down [list [list $bottom $xc [expr {$y0 + 0.025}]]]]
+}

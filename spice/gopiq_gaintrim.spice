@@ -10,26 +10,36 @@
 * The arms and the fixed shunt are 5.73 um poly in parallel pairs, because
 * the heads and bodies of 1.41 um output arms each mismatched by about 0.7%,
 * and the T network passes 0.9 of the output arm's error to Rt.
+* The output arm is drawn as two stages of two 25 um units, so that it
+* shares one row with the shunt and the input arm; its resistance stays
+* within 0.1% of the pair it replaces (rcon + rsheet l for each unit, tt,
+* 27 C). The bank halves stay whole, because every extra head adds about
+* 440 ohm to a 0.35 um half in the simulation models and would move the
+* binary steps. Lengths are on the 5 nm drawing grid.
 
 * ------------------------------------------------------------------------------
 * Series arms, 350 ohm at the input, 1.5 kohm at the output
 * ------------------------------------------------------------------------------
 xria1 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l=11.075
 xria2 inp  ma   vss sky130_fd_pr__res_high_po_5p73 l=11.075
-xroa1 ma   outn vss sky130_fd_pr__res_high_po_5p73 l=51.668
-xroa2 ma   outn vss sky130_fd_pr__res_high_po_5p73 l=51.668
+xroa1 ma   moa  vss sky130_fd_pr__res_high_po_5p73 l=25.23
+xroa2 ma   moa  vss sky130_fd_pr__res_high_po_5p73 l=25.23
+xroa3 moa  outn vss sky130_fd_pr__res_high_po_5p73 l=25.23
+xroa4 moa  outn vss sky130_fd_pr__res_high_po_5p73 l=25.23
 xrib1 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l=11.075
 xrib2 inn  mb   vss sky130_fd_pr__res_high_po_5p73 l=11.075
-xrob1 mb   outp vss sky130_fd_pr__res_high_po_5p73 l=51.668
-xrob2 mb   outp vss sky130_fd_pr__res_high_po_5p73 l=51.668
+xrob1 mb   mob  vss sky130_fd_pr__res_high_po_5p73 l=25.23
+xrob2 mb   mob  vss sky130_fd_pr__res_high_po_5p73 l=25.23
+xrob3 mob  outp vss sky130_fd_pr__res_high_po_5p73 l=25.23
+xrob4 mob  outp vss sky130_fd_pr__res_high_po_5p73 l=25.23
 
 * ------------------------------------------------------------------------------
 * Fixed shunt, 1400 ohm between the midpoints (Rt = 2600 ohm at code 0)
 * ------------------------------------------------------------------------------
-xrfa1 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l=23.432
-xrfa2 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l=23.432
-xrfb1 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l=23.432
-xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l=23.432
+xrfa1 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l=23.43
+xrfa2 ma   mfix vss sky130_fd_pr__res_high_po_5p73 l=23.43
+xrfb1 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l=23.43
+xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l=23.43
 
 * ------------------------------------------------------------------------------
 * Binary bank, 12.09 uS per LSB between the midpoints (12.7 ohm of Rt)
@@ -39,13 +49,13 @@ xrfb2 mfix mb   vss sky130_fd_pr__res_high_po_5p73 l=23.432
 * at the MSB, scaled with the branch). The range comes from the bank and not
 * from a longer input arm, because the arm and the fixed shunt also load the
 * summing node, and a weaker load there cost 5 degrees of loop phase margin.
-xr5a ma   n5a  vss sky130_fd_pr__res_high_po_1p41 l=4.371
-xr5b n5b  mb   vss sky130_fd_pr__res_high_po_1p41 l=4.371
+xr5a ma   n5a  vss sky130_fd_pr__res_high_po_1p41 l=4.37
+xr5b n5b  mb   vss sky130_fd_pr__res_high_po_1p41 l=4.37
 xs5  n5a  s5   n5b vss sky130_fd_pr__nfet_01v8 w=101.623 l=0.15
 + ad=29.4707 as=29.4707 pd=203.83 ps=203.83
 
-xr4a ma   n4a  vss sky130_fd_pr__res_high_po_1p41 l=9.947
-xr4b n4b  mb   vss sky130_fd_pr__res_high_po_1p41 l=9.947
+xr4a ma   n4a  vss sky130_fd_pr__res_high_po_1p41 l=9.945
+xr4b n4b  mb   vss sky130_fd_pr__res_high_po_1p41 l=9.945
 xs4  n4a  s4   n4b vss sky130_fd_pr__nfet_01v8 w=50.811 l=0.15
 + ad=14.7352 as=14.7352 pd=102.2 ps=102.2
 
@@ -54,18 +64,18 @@ xr3b n3b  mb   vss sky130_fd_pr__res_high_po_0p35 l=4.195
 xs3  n3a  s3   n3b vss sky130_fd_pr__nfet_01v8 w=25.406 l=0.15
 + ad=7.3677 as=7.3677 pd=51.39 ps=51.39
 
-xr2a ma   n2a  vss sky130_fd_pr__res_high_po_0p35 l=9.359
-xr2b n2b  mb   vss sky130_fd_pr__res_high_po_0p35 l=9.359
+xr2a ma   n2a  vss sky130_fd_pr__res_high_po_0p35 l=9.36
+xr2b n2b  mb   vss sky130_fd_pr__res_high_po_0p35 l=9.36
 xs2  n2a  s2   n2b vss sky130_fd_pr__nfet_01v8 w=12.703 l=0.15
 + ad=3.6839 as=3.6839 pd=25.99 ps=25.99
 
-xr1x ma   n1a  vss sky130_fd_pr__res_high_po_0p35 l=19.684
-xr1y n1b  mb   vss sky130_fd_pr__res_high_po_0p35 l=19.684
+xr1x ma   n1a  vss sky130_fd_pr__res_high_po_0p35 l=19.685
+xr1y n1b  mb   vss sky130_fd_pr__res_high_po_0p35 l=19.685
 xs1  n1a  s1   n1b vss sky130_fd_pr__nfet_01v8 w=6.351 l=0.15
 + ad=1.8418 as=1.8418 pd=13.28 ps=13.28
 
-xr0a ma   n0a  vss sky130_fd_pr__res_high_po_0p35 l=40.336
-xr0b n0b  mb   vss sky130_fd_pr__res_high_po_0p35 l=40.336
+xr0a ma   n0a  vss sky130_fd_pr__res_high_po_0p35 l=40.335
+xr0b n0b  mb   vss sky130_fd_pr__res_high_po_0p35 l=40.335
 xs0  n0a  s0   n0b vss sky130_fd_pr__nfet_01v8 w=3.176 l=0.15
 + ad=0.921 as=0.921 pd=6.93 ps=6.93
 
@@ -98,15 +108,4 @@ xp0a b0  g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xn0b s0  b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp0b s0  b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cw_ma ma vss 15f
-cw_mb mb vss 15f
-cw_s5 s5 vss 5f
-cw_s4 s4 vss 5f
-cw_s3 s3 vss 5f
-cw_s2 s2 vss 5f
-cw_s1 s1 vss 5f
-cw_s0 s0 vss 5f
 .ends gopiq_gaintrim
