@@ -6,10 +6,11 @@
 #       layout/gopiq_gaintrim.tcl
 # The cell is a mirror image about one vertical centre line: the ma side of
 # every arm, shunt and bank branch to the left, the mb side to the right. The
-# arm row runs along the top edge, where inp, inn, outp and outn leave; the
-# bank row sits below it, and the bank switches are stacked on the centre
-# line below the bank, each centred on it. The switch drivers sit to the left
-# of the switches, and the codes and supplies leave at the bottom edge.
+# two arm rows run along the top edge, where inp, inn, outp and outn leave;
+# the bank row sits below them, and the bank switches are stacked on the
+# centre line below the bank, each centred on it. The switch drivers sit to
+# the left of the switches, and the codes and supplies leave at the bottom
+# edge.
 # Horizontal wires run on metal2 and vertical ones on metal3, so that no two
 # nets meet on one layer.
 
@@ -139,7 +140,7 @@ proc heads {list net} {
 # ------------------------------------------------------------------------------
 # Floorplan (um)
 # ------------------------------------------------------------------------------
-set xc       73.0
+set xc       37.0
 set res_gap  0.85
 set ab {ma mb inp inn outn outp moa mob n5a n5b n4a n4b n3a n3b n2a n2b n1a n1b n0a n0b}
 set names {}
@@ -334,30 +335,48 @@ foreach side {a b} {
 foreach head [heads $bank_tops vss] { stub vss {*}$head $y_bank_vss }
 
 # ------------------------------------------------------------------------------
-# Arm row
+# Arm rows
 # ------------------------------------------------------------------------------
-# From the centre line outward: the fixed shunt pair, whose far heads form
-# mfix across the centre, the input arm pair, the two stages of the output
-# arm, and a dummy. Every unit starts on ma at its lower head, so that ma is
-# one metal1 bar along the row's lower edge. The input arm keeps its short
-# pair, so that the summing node carries the least poly; its heads reach the
-# edge on one narrow metal1 wire.
-set arm {
+# Two rows face each other across a narrow gap. The upper row holds, from
+# the centre line outward, the fixed shunt pair, whose far heads form mfix
+# across the centre, and the input arm pair; the lower row holds the two
+# stages of the output arm, with moa along its lower edge. The heads facing
+# the gap are ma in both rows at the shunt, and are joined across it, so ma
+# stays one short metal1 plate. The input arm keeps its short pair, so that
+# the summing node carries the least poly, and its heads reach the edge on
+# one narrow metal1 wire. The output arm's end leaves in the gap and rises
+# over the upper row's dummy.
+set arm_upper {
     {5.73 23.43  mfix ma}
     {5.73 23.43  mfix ma}
     {5.73 11.075 inp  ma}
     {5.73 11.075 inp  ma}
-    {5.73 25.23  moa  ma}
-    {5.73 25.23  moa  ma}
-    {5.73 25.23  moa  outn}
-    {5.73 25.23  moa  outn}
-    {5.73 25.23  vss  vss}
+    {5.73 11.075 vss  vss}
 }
-set y_arm_vss [expr {$y_bank_vss + 0.7}]
-set y_arm     [expr {$y_arm_vss + 0.7}]
-lassign [resistor_row [mirrored $arm [expr {$res_gap / 2.0}] $res_gap $names] bottom $y_arm] arm_tops arm_bottoms
-set y_edge [expr {$y_arm + 25.23 + 4.16 + 0.6}]
-set x_edge [expr {2 * $xc}]
+set arm_lower {
+    {5.73 25.23 ma   moa}
+    {5.73 25.23 ma   moa}
+    {5.73 25.23 outn moa}
+    {5.73 25.23 outn moa}
+    {5.73 25.23 vss  vss}
+}
+set arm_gap    1.0
+set y_arm_vss  [expr {$y_bank_vss + 0.7}]
+set y_lower    [expr {$y_arm_vss + 0.7 + 25.23 + 4.16}]
+set y_upper    [expr {$y_lower + $arm_gap}]
+set upper_slots [mirrored $arm_upper [expr {$res_gap / 2.0}] $res_gap $names]
+set lower_slots [mirrored $arm_lower [expr {$res_gap / 2.0}] $res_gap $names]
+lassign [resistor_row $upper_slots bottom $y_upper] upper_tops upper_bottoms
+lassign [resistor_row $lower_slots top $y_lower] lower_tops lower_bottoms
+set y_edge [expr {$y_upper + 23.43 + 4.16 + 0.6}]
+
+# heads that share a net across the gap
+foreach upper $upper_slots lower $lower_slots {
+    lassign $upper x w l top bottom
+    if {$bottom eq [lindex $lower 3]} {
+        rect m1 [expr {$x + 0.045}] [expr {$y_lower - 0.5}] [expr {$x + $w - 0.045}] [expr {$y_upper + 0.5}]
+    }
+}
 
 foreach side {a b} {
     set sign [expr {$side eq "a" ? -1 : 1}]
@@ -366,28 +385,32 @@ foreach side {a b} {
     set out [expr {$side eq "a" ? "outn" : "outp"}]
 
     # summing node straight up to the edge
-    set xs [lmap head [heads $arm_tops $in] {lindex $head 0}]
+    set xs [lmap head [heads $upper_tops $in] {lindex $head 0}]
     set xi [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    set yi [lindex [lindex [heads $arm_tops $in] 0] 1]
+    set yi [lindex [lindex [heads $upper_tops $in] 0] 1]
     wire m1 $xi [expr {$yi - 0.5}] $xi $y_edge 0.5
     label_at $in m1 $xi [expr {$y_edge - 0.3}]
 
-    # output arm end up to the edge on metal2 over the output units
-    set xo [lindex [lindex [heads $arm_bottoms $out] 0] 0]
-    for {set k 0} {$k < 3} {incr k} {
-        square via1 [expr {$xo - 1.0 + $k}] [expr {$y_arm + 1.08}] 0.26
+    # output arm end along the gap, then up over the dummy on metal3
+    set yo [expr {$y_lower - 1.08}]
+    set xs [lmap head [heads $lower_tops $out] {lindex $head 0}]
+    foreach xh $xs {
+        for {set k -1} {$k <= 1} {incr k} { square via1 [expr {$xh + $k}] $yo 0.26 }
     }
-    rect m2 [expr {$xo - 1.3}] [expr {$y_arm + 0.8}] [expr {$xo + 1.3}] [expr {$y_arm + 1.36}]
-    wire m2 $xo [expr {$y_arm + 0.8}] $xo $y_edge 1.0
-    label_at $out m2 $xo [expr {$y_edge - 0.3}]
+    set xd [lindex [lsort -real [lmap head [heads $lower_tops vss] {lindex $head 0}]] [expr {$sign < 0 ? "0" : "end"}]]
+    set xnear [expr {$sign < 0 ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
+    wire m2 [expr {$xnear - $sign * 1.3}] $yo [expr {$xd + $sign * 0.3}] $yo 0.56
+    square via2 $xd $yo 0.28
+    wire m3 $xd [expr {$yo - 0.3}] $xd $y_edge 1.0
+    label_at $out m3 $xd [expr {$y_edge - 0.3}]
 
     # midpoint down to the bank on metal3
     set xm [expr {$xc + $sign * 10.0}]
-    stack $xm [expr {$y_arm + 1.08}] 1 3
-    riser $m $xm $y_bank_ma [expr {$y_arm + 1.08}] [list $y_bank_ma]
+    stack $xm [expr {$y_lower + $arm_gap / 2.0}] 1 3
+    riser $m $xm $y_bank_ma [expr {$y_lower + $arm_gap / 2.0}] [list $y_bank_ma]
 
-    # dummy to vss
-    foreach head [heads $arm_bottoms vss] { stub vss {*}$head $y_arm_vss }
+    # dummies to vss
+    foreach head [heads $lower_bottoms vss] { stub vss {*}$head $y_arm_vss }
 }
 
 # vss from the bottom edge up the centre line
