@@ -6,11 +6,11 @@
 #       layout/gopiq_gaintrim.tcl
 # The cell is a mirror image about one vertical centre line: the ma side of
 # every arm, shunt and bank branch to the left, the mb side to the right. The
-# two arm rows run along the top edge, where inp, inn, outp and outn leave;
-# the bank row sits below them, and the bank switches are stacked on the
-# centre line below the bank, each centred on it. The switch drivers sit to
-# the left of the switches, and the codes and supplies leave at the bottom
-# edge.
+# bank row runs along the top edge on the centre line, its switches are
+# stacked on the centre line below it, each centred on it, and the switch
+# drivers sit at the bottom edge, where the codes and supplies leave. The arm
+# rows of each half stand beside this column, and inp, inn, outp and outn
+# leave them at the top edge.
 # Horizontal wires run on metal2 and vertical ones on metal3, so that no two
 # nets meet on one layer.
 
@@ -74,7 +74,7 @@ proc draw_tracks {} {
 # ------------------------------------------------------------------------------
 # A slot is {x w l top bottom}; a row is aligned at its bottom (align bottom,
 # y = lower edge) or at its top (align top, y = upper edge). Neighbours whose
-# heads share a net are joined by metal1 across the gap. Dummies carry vss on
+# heads share a net are joined by metal1 across the gap between them. Dummies carry vss on
 # both heads, joined by a metal1 strap over the body. Returns the heads as
 # {net x y} lists, top heads then bottom heads.
 proc resistor_row {slots align y} {
@@ -101,6 +101,7 @@ proc resistor_row {slots align y} {
         lassign [lindex $placed [expr {$i + 1}]] xb wb yb0 yb1 tb bb
         set x1 [expr {$xa + $wa - 0.045}]
         set x2 [expr {$xb + 0.045}]
+        if {$x2 - $x1 > 1.0} { continue }
         if {$ta eq $tb && $ta ne "vss"} {
             rect m1 $x1 [expr {max($ya1, $yb1) - 2.135}] $x2 [expr {min($ya1, $yb1) - 0.025}]
         }
@@ -140,14 +141,12 @@ proc heads {list net} {
 # ------------------------------------------------------------------------------
 # Floorplan (um)
 # ------------------------------------------------------------------------------
-set xc       37.0
+set xc       48.0
 set res_gap  0.85
+set arm_start 15.0
 set ab {ma mb inp inn outn outp moa mob n5a n5b n4a n4b n3a n3b n2a n2b n1a n1b n0a n0b}
 set names {}
 foreach {a b} $ab { lappend names $a $b }
-foreach bit {1 0} {
-    for {set k 1} {$k <= 4} {incr k} { lappend names n${bit}a$k n${bit}b$k }
-}
 
 # switches bottom-up: bit, fingers, finger width; the two upper bits reach
 # their resistors on metal3 risers at these offsets from the centre line
@@ -161,9 +160,16 @@ set switches {
 }
 set riser_n {4 7.0 5 6.2}
 
-# drivers: row heights and channel tracks
-set driver_x0   [expr {$xc - 34.0}]
-set driver_bit  3.2
+# drivers: each bit's offset from the centre line, the offset of its gate
+# riser in the switch column, and its fan track
+set drivers {
+    5 -11.6 -0.8 8.5
+    4  -8.4 -1.6 8.95
+    3  -5.2 -2.4 9.4
+    2   3.3  2.4 9.85
+    1   6.5  1.6 10.3
+    0   9.7  0.8 10.75
+}
 set y_gate_n    1.0
 set y_gate_b    1.42
 set y_nrow      2.4
@@ -172,7 +178,7 @@ set y_mid       {s 3.8 b 4.3 g 4.8}
 set y_prow      5.8
 set y_vdd       7.1
 set y_top       {b 7.52 s 7.94}
-set y_switch0   9.0
+set y_switch0   12.0
 
 # ------------------------------------------------------------------------------
 # Switch drivers
@@ -180,15 +186,19 @@ set y_switch0   9.0
 # Two inverters a bit, each device in its own strip: a row of n strips, a row
 # of p strips in one nwell, gates and contacts on metal2 tracks between them,
 # and three metal3 risers a bit (g down to the edge, b across the rows, s up
-# to its switch).
+# to its fan track). The bits leave a gap on the centre line, where the fan
+# tracks hand each s over to its riser in the switch column.
 set riser_s {}
-tap n [expr {$driver_x0 - 0.86}] $y_nrow vss 1
-stub vss [expr {$driver_x0 - 0.655}] [expr {$y_nrow + 0.06}] $y_vss
-tap p [expr {$driver_x0 - 0.86}] $y_prow vdd 1
-stub vdd [expr {$driver_x0 - 0.655}] [expr {$y_prow + 0.06}] $y_vdd
-set bit_index 0
-foreach bit {5 4 3 2 1 0} {
-    set x [expr {$driver_x0 + $bit_index * $driver_bit}]
+set x_left  [expr {$xc - 11.6 - 0.86}]
+set x_right [expr {$xc + 9.7 + 1.91 + 0.45}]
+foreach tx [list $x_left $x_right] {
+    tap n $tx $y_nrow vss 1
+    stub vss [expr {$tx + 0.205}] [expr {$y_nrow + 0.06}] $y_vss
+    tap p $tx $y_prow vdd 1
+    stub vdd [expr {$tx + 0.205}] [expr {$y_prow + 0.06}] $y_vdd
+}
+foreach {bit offset column fan} $drivers {
+    set x [expr {$xc + $offset}]
     set xb [expr {$x + 1.18}]
     set gx [expr {$x + 0.3}]
     set bx [expr {$x + 1.1}]
@@ -218,21 +228,16 @@ foreach bit {5 4 3 2 1 0} {
 
     riser g$bit $gx 0 [dict get $y_mid g] [list $y_gate_n [dict get $y_mid g]]
     riser b$bit $bx $y_gate_b [dict get $y_top b] [list $y_gate_b [dict get $y_mid b] [dict get $y_top b]]
-    drop s$bit $sx [dict get $y_mid s]
-    drop s$bit $sx [dict get $y_top s]
-    dict set riser_s $bit $sx
+    riser s$bit $sx [dict get $y_mid s] $fan [list [dict get $y_mid s] [dict get $y_top s] $fan]
+    set rx [expr {$xc + $column}]
+    drop s$bit $rx $fan
+    dict set riser_s $bit [list $rx $fan]
     label_at g$bit m3 $gx 0.2
-    incr bit_index
 }
-set driver_x1 [expr {$driver_x0 + 6 * $driver_bit - 1.29}]
-tap n [expr {$driver_x1 + 0.45}] $y_nrow vss 1
-stub vss [expr {$driver_x1 + 0.655}] [expr {$y_nrow + 0.06}] $y_vss
-tap p [expr {$driver_x1 + 0.45}] $y_prow vdd 1
-stub vdd [expr {$driver_x1 + 0.655}] [expr {$y_prow + 0.06}] $y_vdd
-rect nwell [expr {$driver_x0 - 1.36}] [expr {$y_prow - 0.35}] [expr {$driver_x1 + 1.36}] [expr {$y_prow + 0.84 + 0.35}]
+rect nwell [expr {$x_left - 0.5}] [expr {$y_prow - 0.35}] [expr {$x_right + 0.91}] [expr {$y_prow + 0.84 + 0.35}]
 
-# supplies to the bottom edge
-set vdd_x [expr {$driver_x0 - 2.0}]
+# vdd to the bottom edge beside the drivers
+set vdd_x [expr {$x_right + 1.2}]
 riser vdd $vdd_x 0 $y_vdd [list $y_vdd]
 label_at vdd m3 $vdd_x 0.2
 
@@ -241,9 +246,9 @@ label_at vdd m3 $vdd_x 0.2
 # ------------------------------------------------------------------------------
 # Each switch is one strip with an odd number of fingers centred on the centre
 # line, so that its a and b contacts are mirror images. The a contacts take
-# the lower track above the strip, the b contacts the upper one; each track
-# runs out to its own riser on its own side. Body taps at both ends join vss
-# on the centre riser.
+# the lower track above the strip, the b contacts the upper one, and each
+# track runs out to its own side. Body taps at both ends join vss on the
+# centre riser; the gate risers run beside it.
 set y $y_switch0
 set switch_tracks {}
 foreach {bit fingers w} $switches {
@@ -261,14 +266,14 @@ foreach {bit fingers w} $switches {
     }
     dict set switch_tracks $bit [list $ya $yb]
 
-    # gate on metal2 to its driver's riser
+    # gate on metal2 to its riser beside the centre line
     set yg [expr {$y - 0.435}]
     wire m1 $xc [expr {$yg - 0.22}] $xc [expr {$yg + 0.22}] 0.26
     square via1 $xc $yg 0.26
     attach s$bit $yg $xc
-    set sx [dict get $riser_s $bit]
-    drop s$bit $sx $yg
-    riser s$bit $sx [dict get $y_mid s] $yg
+    lassign [dict get $riser_s $bit] rx fan
+    drop s$bit $rx $yg
+    riser s$bit $rx $fan $yg
 
     # body taps
     set yt [expr {$y + 0.205}]
@@ -311,6 +316,8 @@ set bank_slots [concat [mirrored $bank_wide [expr {$res_gap / 2.0}] $res_gap $na
 set y_bank_top [expr {$y_switch_top + 1.5 + 9.945 + 4.16}]
 set y_bank_ma  [expr {$y_bank_top + 0.5}]
 set y_bank_vss [expr {$y_bank_top + 0.92}]
+set y_mfix     [expr {$y_bank_top + 1.34}]
+set y_edge     [expr {$y_mfix + 0.5}]
 lassign [resistor_row $bank_slots top $y_bank_top] bank_tops bank_bottoms
 
 foreach side {a b} {
@@ -337,15 +344,15 @@ foreach head [heads $bank_tops vss] { stub vss {*}$head $y_bank_vss }
 # ------------------------------------------------------------------------------
 # Arm rows
 # ------------------------------------------------------------------------------
-# Two rows face each other across a narrow gap. The upper row holds, from
-# the centre line outward, the fixed shunt pair, whose far heads form mfix
-# across the centre, and the input arm pair; the lower row holds the two
-# stages of the output arm, with moa along its lower edge. The heads facing
-# the gap are ma in both rows at the shunt, and are joined across it, so ma
-# stays one short metal1 plate. The input arm keeps its short pair, so that
-# the summing node carries the least poly, and its heads reach the edge on
-# one narrow metal1 wire. The output arm's end leaves in the gap and rises
-# over the upper row's dummy.
+# Each half has two rows facing each other across a narrow gap, beside the
+# centre column. The upper row holds, from the centre outward, the fixed
+# shunt pair and the input arm pair; the lower row holds the two stages of
+# the output arm, with moa along its lower edge. The heads facing the gap are
+# ma in both rows at the shunt, and are joined across it, so that ma stays
+# one short metal1 plate. The input arm keeps its short pair, so that the
+# summing node carries the least poly, and its heads reach the edge on one
+# narrow metal1 wire. The output arm's end leaves in the gap and rises over
+# the upper row's dummy; the shunt's far heads meet on metal2 above the bank.
 set arm_upper {
     {5.73 23.43  mfix ma}
     {5.73 23.43  mfix ma}
@@ -361,14 +368,12 @@ set arm_lower {
     {5.73 25.23 vss  vss}
 }
 set arm_gap    1.0
-set y_arm_vss  [expr {$y_bank_vss + 0.7}]
-set y_lower    [expr {$y_arm_vss + 0.7 + 25.23 + 4.16}]
-set y_upper    [expr {$y_lower + $arm_gap}]
-set upper_slots [mirrored $arm_upper [expr {$res_gap / 2.0}] $res_gap $names]
-set lower_slots [mirrored $arm_lower [expr {$res_gap / 2.0}] $res_gap $names]
+set y_upper    [expr {$y_edge - 0.6 - 23.43 - 4.16}]
+set y_lower    [expr {$y_upper - $arm_gap}]
+set upper_slots [mirrored $arm_upper $arm_start $res_gap $names]
+set lower_slots [mirrored $arm_lower $arm_start $res_gap $names]
 lassign [resistor_row $upper_slots bottom $y_upper] upper_tops upper_bottoms
 lassign [resistor_row $lower_slots top $y_lower] lower_tops lower_bottoms
-set y_edge [expr {$y_upper + 23.43 + 4.16 + 0.6}]
 
 # heads that share a net across the gap
 foreach upper $upper_slots lower $lower_slots {
@@ -376,6 +381,14 @@ foreach upper $upper_slots lower $lower_slots {
     if {$bottom eq [lindex $lower 3]} {
         rect m1 [expr {$x + 0.045}] [expr {$y_lower - 0.5}] [expr {$x + $w - 0.045}] [expr {$y_upper + 0.5}]
     }
+}
+foreach head [heads $upper_tops mfix] { stub mfix {*}$head $y_mfix }
+
+# inner nodes of the arms keep their schematic names in the extracted netlist
+label_at mfix m2 $xc $y_mfix
+foreach net {moa mob} {
+    lassign [lindex [heads $lower_bottoms $net] 0] hx hy
+    label_at $net m1 $hx [expr {$hy + 1.0}]
 }
 
 foreach side {a b} {
@@ -404,17 +417,18 @@ foreach side {a b} {
     wire m3 $xd [expr {$yo - 0.3}] $xd $y_edge 1.0
     label_at $out m3 $xd [expr {$y_edge - 0.3}]
 
-    # midpoint down to the bank on metal3
-    set xm [expr {$xc + $sign * 10.0}]
+    # midpoint up to the bank on metal3 from the shunt's ma plate
+    set xm [expr {$xc + $sign * ($arm_start + 2.865)}]
     stack $xm [expr {$y_lower + $arm_gap / 2.0}] 1 3
-    riser $m $xm $y_bank_ma [expr {$y_lower + $arm_gap / 2.0}] [list $y_bank_ma]
+    riser $m $xm [expr {$y_lower + $arm_gap / 2.0}] $y_bank_ma [list $y_bank_ma]
 
-    # dummies to vss
-    foreach head [heads $lower_bottoms vss] { stub vss {*}$head $y_arm_vss }
+    # dummies to vss, beside the output riser
+    lassign [lindex [heads $upper_tops vss] [expr {$side eq "a" ? 0 : 1}]] hx hy
+    stub vss [expr {$hx + $sign * 1.5}] $hy $y_bank_vss
 }
 
 # vss from the bottom edge up the centre line
-riser vss $xc 0 $y_arm_vss [list $y_vss $y_bank_vss $y_arm_vss]
+riser vss $xc 0 $y_bank_vss [list $y_vss $y_bank_vss]
 label_at vss m3 $xc 0.2
 
 draw_tracks
