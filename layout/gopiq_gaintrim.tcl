@@ -11,8 +11,8 @@
 # drivers sit at the bottom edge, where the codes and supplies leave. The arm
 # rows of each half stand beside this column, and inp, inn, outp and outn
 # leave them at the top edge.
-# Horizontal wires run on metal2 and vertical ones on metal3, so that no two
-# nets meet on one layer.
+# Horizontal tracks run on metal2 and vertical risers on metal3, so that
+# they cross without meeting.
 
 source [file join [file dirname [info script]] primitives.tcl]
 
@@ -74,9 +74,9 @@ proc draw_tracks {} {
 # ------------------------------------------------------------------------------
 # A slot is {x w l top bottom}; a row is aligned at its bottom (align bottom,
 # y = lower edge) or at its top (align top, y = upper edge). Neighbours whose
-# heads share a net are joined by metal1 across the gap between them. Dummies carry vss on
-# both heads, joined by a metal1 strap over the body. Returns the heads as
-# {net x y} lists, top heads then bottom heads.
+# heads share a net are joined by metal1 across the gap between them.
+# Dummies carry vss on both heads, joined by a metal1 strap over the body.
+# Returns the heads as {net x y} lists, top heads then bottom heads.
 proc resistor_row {slots align y} {
     set tops {}
     set bottoms {}
@@ -141,12 +141,13 @@ proc heads {list net} {
 # ------------------------------------------------------------------------------
 # Floorplan (um)
 # ------------------------------------------------------------------------------
-set xc       48.0
-set res_gap  0.85
+set xc        48.0
+set res_gap   0.85
 set arm_start 15.0
-set ab {ma mb inp inn outn outp moa mob n5a n5b n4a n4b n3a n3b n2a n2b n1a n1b n0a n0b}
-set names {}
-foreach {a b} $ab { lappend names $a $b }
+set arm_width 5.73
+
+# a-side nets and their b-side images
+set names {ma mb inp inn outn outp moa mob n5a n5b n4a n4b n3a n3b n2a n2b n1a n1b n0a n0b}
 
 # switches bottom-up: bit, fingers, finger width; the two upper bits reach
 # their resistors on metal3 risers at these offsets from the centre line
@@ -189,8 +190,9 @@ set y_switch0   12.0
 # to its fan track). The bits leave a gap on the centre line, where the fan
 # tracks hand each s over to its riser in the switch column.
 set riser_s {}
-set x_left  [expr {$xc - 11.6 - 0.86}]
-set x_right [expr {$xc + 9.7 + 1.91 + 0.45}]
+set offsets [lmap {bit offset column fan} $drivers {set offset}]
+set x_left  [expr {$xc + [tcl::mathfunc::min {*}$offsets] - 0.86}]
+set x_right [expr {$xc + [tcl::mathfunc::max {*}$offsets] + 1.91 + 0.45}]
 foreach tx [list $x_left $x_right] {
     tap n $tx $y_nrow vss 1
     stub vss [expr {$tx + 0.205}] [expr {$y_nrow + 0.06}] $y_vss
@@ -313,6 +315,7 @@ set bank_narrow {
 set narrow_start [expr {$res_gap / 2.0 + 3 * 1.41 + 3 * $res_gap}]
 set bank_slots [concat [mirrored $bank_wide [expr {$res_gap / 2.0}] $res_gap $names] \
                        [mirrored $bank_narrow $narrow_start $res_gap $names]]
+# the tallest 1p41 half clears the top switch's tracks by 1.5 um
 set y_bank_top [expr {$y_switch_top + 1.5 + 9.945 + 4.16}]
 set y_bank_ma  [expr {$y_bank_top + 0.5}]
 set y_bank_vss [expr {$y_bank_top + 0.92}]
@@ -353,23 +356,23 @@ foreach head [heads $bank_tops vss] { stub vss {*}$head $y_bank_vss }
 # summing node carries the least poly, and its heads reach the edge on one
 # narrow metal1 wire. The output arm's end leaves in the gap and rises over
 # the upper row's dummy; the shunt's far heads meet on metal2 above the bank.
-set arm_upper {
-    {5.73 23.43  mfix ma}
-    {5.73 23.43  mfix ma}
-    {5.73 11.075 inp  ma}
-    {5.73 11.075 inp  ma}
-    {5.73 11.075 vss  vss}
-}
-set arm_lower {
-    {5.73 25.23 ma   moa}
-    {5.73 25.23 ma   moa}
-    {5.73 25.23 outn moa}
-    {5.73 25.23 outn moa}
-    {5.73 25.23 vss  vss}
-}
-set arm_gap    1.0
-set y_upper    [expr {$y_edge - 0.6 - 23.43 - 4.16}]
-set y_lower    [expr {$y_upper - $arm_gap}]
+set arm_upper [lmap {l top bottom} {
+    23.43  mfix ma
+    23.43  mfix ma
+    11.075 inp  ma
+    11.075 inp  ma
+    11.075 vss  vss
+} {list $arm_width $l $top $bottom}]
+set arm_lower [lmap {l top bottom} {
+    25.23 ma   moa
+    25.23 ma   moa
+    25.23 outn moa
+    25.23 outn moa
+    25.23 vss  vss
+} {list $arm_width $l $top $bottom}]
+set arm_gap 1.0
+set y_upper [expr {$y_edge - 0.6 - 23.43 - 4.16}]
+set y_lower [expr {$y_upper - $arm_gap}]
 set upper_slots [mirrored $arm_upper $arm_start $res_gap $names]
 set lower_slots [mirrored $arm_lower $arm_start $res_gap $names]
 lassign [resistor_row $upper_slots bottom $y_upper] upper_tops upper_bottoms
@@ -410,7 +413,8 @@ foreach side {a b} {
     foreach xh $xs {
         for {set k -1} {$k <= 1} {incr k} { square via1 [expr {$xh + $k}] $yo 0.26 }
     }
-    set xd [lindex [lsort -real [lmap head [heads $lower_tops vss] {lindex $head 0}]] [expr {$sign < 0 ? "0" : "end"}]]
+    set dummies [lsort -real [lmap head [heads $lower_tops vss] {lindex $head 0}]]
+    set xd [lindex $dummies [expr {$sign < 0 ? "0" : "end"}]]
     set xnear [expr {$sign < 0 ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
     wire m2 [expr {$xnear - $sign * 1.3}] $yo [expr {$xd + $sign * 0.3}] $yo 0.56
     square via2 $xd $yo 0.28
@@ -418,7 +422,7 @@ foreach side {a b} {
     label_at $out m3 $xd [expr {$y_edge - 0.3}]
 
     # midpoint up to the bank on metal3 from the shunt's ma plate
-    set xm [expr {$xc + $sign * ($arm_start + 2.865)}]
+    set xm [expr {$xc + $sign * ($arm_start + $arm_width / 2.0)}]
     stack $xm [expr {$y_lower + $arm_gap / 2.0}] 1 3
     riser $m $xm [expr {$y_lower + $arm_gap / 2.0}] $y_bank_ma [list $y_bank_ma]
 
