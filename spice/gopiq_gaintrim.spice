@@ -10,12 +10,13 @@
 * The arms and the fixed shunt are 5.73 um poly in parallel pairs, because
 * the heads and bodies of 1.41 um output arms each mismatched by about 0.7%,
 * and the T network passes 0.9 of the output arm's error to Rt.
-* The output arm is drawn as two stages of two 25 um units, so that it
-* shares one row with the shunt and the input arm; its resistance stays
-* within 0.1% of the pair it replaces (rcon + rsheet l for each unit, tt,
-* 27 C). The bank halves stay whole, because every extra head adds about
-* 440 ohm to a 0.35 um half in the simulation models and would move the
-* binary steps. Lengths are on the 5 nm drawing grid.
+* The output arm is drawn as two stages of two 25 um units, so that its row
+* is no taller than the shunt's. Its resistance stays within 0.1% of the
+* pair it replaces (rcon + rsheet l for each unit, tt, 27 C); in the
+* simulation models its extra heads add 0.14%. The bank halves stay whole,
+* because every extra head adds about 440 ohm to a 0.35 um half in the
+* simulation models and would move the binary steps. Lengths are on the
+* 5 nm drawing grid.
 
 * ------------------------------------------------------------------------------
 * Series arms, 350 ohm at the input, 1.5 kohm at the output
