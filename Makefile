@@ -37,11 +37,17 @@ logic:
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/gopiq_*.tcl))
 
-layout: $(LAYOUTS)
+# The OTA's fingers are merged back into one device each for simulation
+MERGED = $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/gopiq_ota.tcl))
+
+layout: $(LAYOUTS) $(MERGED)
 
 build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+
+build/pex/%.spice: build/layout/%.gds spice/%.spice layout/extract.py
+	$(PYTHON) layout/extract.py $*
 
 # Calibration logic through the OpenROAD flow, routed and timed
 flow:
