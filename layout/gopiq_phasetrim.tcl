@@ -71,11 +71,13 @@ proc stub {ys net x yterm} {
     reach $net $y $x 0.26
 }
 
-# MIM plate wire on metal4 onto its track. Two wires of one net that come up
-# side by side between array columns get their via pads joined.
+# MIM plate wire on metal4 onto its track, with a metal2 pad for the via.
+# Two wires of one net that come up side by side between array columns get
+# their via pads joined.
 proc plate {ys net x yterm} {
     set y [dict get $ys $net]
     wire m4 $x $yterm $x $y 0.5
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
     vias $x $y 2 4
     if {[info exists ::span([list $net $y])]} {
         lassign $::span([list $net $y]) x1 x2
@@ -86,7 +88,7 @@ proc plate {ys net x yterm} {
             }
         }
     }
-    reach $net $y $x 0.5
+    reach $net $y $x 0.26
 }
 
 # metal3 riser at x joining the net's tracks at the heights in ys
@@ -115,14 +117,15 @@ proc draw_tracks {} {
 # ------------------------------------------------------------------------------
 # Floorplan (um)
 # ------------------------------------------------------------------------------
-set arm_size   30.90
-set leg_size   30.97
-set unit_l     12.495
-set arm_cols   12
-set leg_cols   9
-set arm_x      2.0
-set switch_y   5.15
-set bits       {5 4 3 2 1 0}
+set arm_size      30.90
+set leg_size      30.97
+set unit_l        12.495
+set arm_cols      12
+set leg_cols      9
+set arm_x         2.0
+set switch_y      5.15
+set driver_pitch  1.3
+set bits          {5 4 3 2 1 0}
 
 proc array_width  {cols size} { expr {($cols - 1) * ($size + 3.0) + $size + 3.72} }
 proc array_height {size} { expr {3 * ($size + 1.7) + $size + 3.72} }
@@ -130,11 +133,11 @@ proc array_height {size} { expr {3 * ($size + 1.7) + $size + 3.72} }
 set leg_x          [expr {$arm_x + [array_width $arm_cols $arm_size] + 4.0}]
 set driver_risers  [expr {$leg_x + [array_width $leg_cols $leg_size] + 4.5}]
 set driver_x       [expr {$driver_risers + 20 * 0.7 + 2.0}]
-set ladder_x       [expr {$driver_x + 12 * 1.3 + 4.0}]
+set ladder_x       [expr {$driver_x + 12 * $driver_pitch + 4.0}]
 set ladder_risers  [expr {$ladder_x + 22.0}]
 set switch_x       [expr {$ladder_risers + 8 * 0.7}]
 set qsp_x          [expr {$ladder_x + 49.0}]
-set qsn_x          [expr {$qsp_x + 0.8}]
+set qsn_x          [expr {$qsp_x + 2.0}]
 
 # gate tracks centred on the centre line, shared by both switch rows
 set gate_nets {vss p5 p4 p3 p2 p1 p0 pb5 pb4 pb3 pb2 pb1 pb0 ps5 ps4 ps3 ps2 ps1 ps0 vdd}
@@ -186,22 +189,23 @@ proc ladder {names plates} {
     global array_top unit_l ladder_x ladder_risers switch_x switch_y bits qsn_x
     set n $names
 
-    # array channel
+    # Array channel. Its tracks are thin and put a leg node between every two
+    # arm nodes, so that the arms, whose two units already couple across the
+    # column gap between them, pick up no more coupling along the block.
     set order {}
-    foreach net {vss ip 4 3 2 1 0 l5 l4 l3 l2 l1 l0 lt} { lappend order [dict get $n $net] }
+    foreach net {vss ip l5 4 l4 3 l3 2 l2 1 l1 0 l0 lt} { lappend order [dict get $n $net] }
     set ca [tracks $order [expr {$array_top + 0.05}] $::cap_pitch]
     foreach wire $plates {
         lassign $wire net x y
         plate $ca $net $x $y
     }
-    reach [dict get $n ip] [dict get $ca [dict get $n ip]] 0.2 0.5
+    reach [dict get $n ip] [dict get $ca [dict get $n ip]] 0.2 0.26
 
-    # dummy rings tied at their upper left corners
+    # dummy rings tied to vss from the strip of their upper left unit
     foreach {x0 size} [list $::arm_x $::arm_size $::leg_x $::leg_size] {
-        set height [array_height $size]
-        set corner [expr {$height / 2.0 - 1.86 - 0.14}]
-        wire m4 [expr {$x0 + 0.46}] [expr {$corner - 0.1}] [expr {$x0 + 0.46}] [expr {$height / 2.0}] 0.48
-        plate $ca vss [expr {$x0 + 0.46}] [expr {$height / 2.0}]
+        set edge [expr {[array_height $size] / 2.0}]
+        wire m4 [expr {$x0 + 0.46}] [expr {$edge - 2.1}] [expr {$x0 + 0.46}] $edge 0.48
+        plate $ca vss [expr {$x0 + 0.46}] $edge
     }
 
     # resistor row under the channel, node heads up: legs of four units and
@@ -234,10 +238,17 @@ proc ladder {names plates} {
         }
     }
 
-    # switches, one strip each, gates down to the centre line
+    # switches, one strip each, gates down to the centre line; the pairs turn
+    # about so that hi only meets hi and lo only meets lo
     set items {tap}
-    foreach j $bits { lappend items [list ps$j hi l$j] [list pb$j l$j lo] }
-    lappend items {vdd lt lo} tap
+    foreach j $bits {
+        if {$j % 2} {
+            lappend items [list pb$j lo l$j] [list ps$j l$j hi]
+        } else {
+            lappend items [list ps$j hi l$j] [list pb$j l$j lo]
+        }
+    }
+    lappend items {vdd lo lt} tap
     set x $switch_x
     set up {}
     set ::switch_gates {}
@@ -254,8 +265,9 @@ proc ladder {names plates} {
         lappend up {*}[dict get $d up]
         set x [expr {$x + [dict get $d width] + $::device_gap}]
     }
+    # switch channel, with vss between the summing nodes to keep them apart
     set order {}
-    foreach net {vss l5 l4 l3 l2 l1 l0 lt lo hi} { lappend order [dict get $n $net] }
+    foreach net {l5 l4 l3 l2 l1 l0 lt lo vss hi} { lappend order [dict get $n $net] }
     set cs [tracks $order [expr {$switch_y + 4.3}] $::track_pitch]
     foreach s $up { stub $cs {*}$s }
     foreach net {hi lo} {
@@ -324,7 +336,6 @@ set bottom [expr {-$top}]
 # between the p contact stubs. Every net rises on its own metal3 riser at the
 # left.
 set p_y [expr {-$switch_y - 0.49}]
-set pitch 1.3
 set n_items {}
 set p_items {}
 foreach j $bits {
@@ -340,18 +351,20 @@ foreach {kind items x0 y0 w} [list n $n_items $driver_x $switch_y 0.42 p $p_item
         set d [mos $kind $x $y0 $w 0.15 [list $gate] [list $c1 $c2] 1]
         lappend up_$kind {*}[dict get $d up]
         lappend down_$kind {*}[dict get $d down]
-        set x [expr {$x + $pitch}]
+        set x [expr {$x + $driver_pitch}]
     }
 }
+
 # taps at both ends of each row
+set row_end [expr {$driver_x + 12 * $driver_pitch}]
 foreach {kind tx ty net dir} [list n [expr {$driver_x - 2.2}] $switch_y vss down \
-                                   n [expr {$driver_x + 12 * $pitch + 0.3}] $switch_y vss down \
+                                   n [expr {$row_end + 0.3}] $switch_y vss down \
                                    p [expr {$driver_x - 1.51}] $p_y vdd up \
-                                   p [expr {$driver_x - 0.65 + 12 * $pitch}] $p_y vdd up] {
+                                   p [expr {$row_end - 0.65}] $p_y vdd up] {
     set d [tap $kind $tx $ty $net 1 $dir]
     lappend ${dir}_$kind {*}[dict get $d $dir]
 }
-rect nwell [expr {$driver_x - 1.75}] [expr {$p_y - 0.35}] [expr {$driver_x - 0.65 + 12 * $pitch + 0.65}] [expr {$p_y + 0.84 + 0.35}]
+rect nwell [expr {$driver_x - 1.75}] [expr {$p_y - 0.35}] $row_end [expr {$p_y + 0.84 + 0.35}]
 
 set dn_nets {vss pb5 pb4 pb3 pb2 pb1 pb0 ps5 ps4 ps3 ps2 ps1 ps0}
 set dn_y [tracks $dn_nets [expr {$switch_y + 0.42 + 0.3}] $track_pitch]
