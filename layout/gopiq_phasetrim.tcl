@@ -119,7 +119,7 @@ proc draw_tracks {} {
 # ------------------------------------------------------------------------------
 set arm_size      30.90
 set leg_size      30.97
-set unit_l        12.495
+set unit_l        12.265
 set arm_cols      12
 set leg_cols      9
 set arm_x         2.0
