@@ -279,3 +279,26 @@ proc mim_array {x y0 size cols rows units ring draw} {
     return [list width $width height $height up $up down $down]
 }
 
+
+# res_high_po of any kit width standing upright, heads as in `resistor`
+proc poly_resistor {x y0 w l top bottom draw} {
+    set body [expr {$l - 0.16}]
+    set head 2.16
+    set xc [expr {$x + $w / 2.0}]
+    set y1 [expr {$y0 + $head}]
+    set y2 [expr {$y1 + $body}]
+    set y3 [expr {$y2 + $head}]
+    if {$draw} {
+        set x2 [expr {$x + $w}]
+        rect xpc $x $y0 $x2 $y1
+        rect xhrpoly $x $y1 $x2 $y2
+        rect xpc $x $y2 $x2 $y3
+        foreach {ya yb} [list $y0 $y1 $y2 $y3] {
+            rect viali [expr {$x + 0.08}] [expr {$ya + 0.085}] [expr {$x2 - 0.08}] [expr {$yb - 0.085}]
+            rect m1 [expr {$x + 0.045}] [expr {$ya + 0.025}] [expr {$x2 - 0.045}] [expr {$yb - 0.025}]
+        }
+    }
+    return [list width $w height [expr {$y3 - $y0}] \
+                up [list [list $top $xc [expr {$y3 - 0.025}]]] \
+                down [list [list $bottom $xc [expr {$y0 + 0.025}]]]]
+}

@@ -27,7 +27,11 @@ xmbn2  nref  nref  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 
 * PMOS cascode gate: replica of the cascode under 0.5 V of drop, so the top
 * resistors see about 0.4 V and the cascodes at least 0.29 V (ss_85C_1v62)
-xrbp   vdd   prep  vss  sky130_fd_pr__res_high_po_0p35 l=99.4
+* 99.4 um as 4 segments of 24.45, the row height of the resistor array
+xrbp1  vdd    rbp_1  vss  sky130_fd_pr__res_high_po_0p35 l=24.45
+xrbp2  rbp_1  rbp_2  vss  sky130_fd_pr__res_high_po_0p35 l=24.45
+xrbp3  rbp_2  rbp_3  vss  sky130_fd_pr__res_high_po_0p35 l=24.45
+xrbp4  rbp_3  prep   vss  sky130_fd_pr__res_high_po_0p35 l=24.45
 xmbp1  vbp   vbp   prep vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbp2  vbp   nref  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
@@ -80,8 +84,20 @@ xmcp2  o1n   vbp   un   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24 mult=24
 * current, which absorbs the tail loss at ss_n40C_1v62 and the resistor
 * spread. The drivers therefore keep their design current, and the noise of
 * this loop is common mode.
-xrs1p  o1p   g1cm  vss  sky130_fd_pr__res_high_po_0p35 l=149.8
-xrs1n  o1n   g1cm  vss  sky130_fd_pr__res_high_po_0p35 l=149.8
+* 149.8 um as 6 segments of 24.525, to fit the resistor array; each
+* segment adds one contact resistance, which the shorter body makes up
+xrs1p1 o1p    rs1p_1 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1p2 rs1p_1 rs1p_2 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1p3 rs1p_2 rs1p_3 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1p4 rs1p_3 rs1p_4 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1p5 rs1p_4 rs1p_5 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1p6 rs1p_5 g1cm   vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1n1 o1n    rs1n_1 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1n2 rs1n_1 rs1n_2 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1n3 rs1n_2 rs1n_3 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1n4 rs1n_3 rs1n_4 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1n5 rs1n_4 rs1n_5 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+xrs1n6 rs1n_5 g1cm   vss  sky130_fd_pr__res_high_po_0p35 l=24.525
 
 * driver finger at 25 uA
 xmrid  vr1   ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 mult=5
@@ -143,8 +159,11 @@ xco1   o1p   o1n   sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 * Outputs above vcm steer the tail into the sink diode, so the sinks pull both
 * outputs down even with the input pair cut off. The sense device is four
 * times the reference device, which keeps the sinks at a fifth of full steer.
-xrcp   outp  cms   vss  sky130_fd_pr__res_high_po_0p35 l=39.2
-xrcn   outn  cms   vss  sky130_fd_pr__res_high_po_0p35 l=39.2
+* 39.2 um as 2 segments of 19.335, to fit the resistor array
+xrcp1  outp   rcp_1  vss  sky130_fd_pr__res_high_po_0p35 l=19.335
+xrcp2  rcp_1  cms    vss  sky130_fd_pr__res_high_po_0p35 l=19.335
+xrcn1  outn   rcn_1  vss  sky130_fd_pr__res_high_po_0p35 l=19.335
+xrcn2  rcn_1  cms    vss  sky130_fd_pr__res_high_po_0p35 l=19.335
 xcsp   outp  cms   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcsn   outn  cms   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
@@ -159,24 +178,4 @@ xmcdd  cdump cdump vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=4 mult=4
 xmcdg  gcm   gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 + ad=0.36 as=0.36 pd=3.08 ps=3.08
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cw_tail  tail  vss 40f
-cw_fp    fp    vss 30f
-cw_fn    fn    vss 30f
-cw_o1p   o1p   vss 15f
-cw_o1n   o1n   vss 15f
-cw_up    up    vss 10f
-cw_un    un    vss 10f
-cw_g1cm  g1cm  vss 5f
-cw_outp  outp  vss 20f
-cw_outn  outn  vss 20f
-cw_cms   cms   vss 5f
-cw_ctail ctail vss 5f
-cw_gcm   gcm   vss 10f
-cw_vbn   vbn   vss 20f
-cw_vbp   vbp   vss 5f
-cw_vr1   vr1   vss 5f
-cw_ibias ibias vss 20f
 .ends gopiq_ota
