@@ -152,7 +152,8 @@ proc dummy_res {name net} {
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
-# A row is {kind items ?well?}; {space d} leaves d um between rows.
+# A row is {kind items ?well? ?order?}; {space d} leaves d um between rows.
+# A row's own order puts its nets first in its channels, lowest first.
 set rows {}
 
 # compensation caps, plates up into the channel above
@@ -244,7 +245,11 @@ proc pair_row {row} {
 set per_strip [expr {$pair_units / $pair_strips * 8}]
 set dummy_row [tapped tail [lrepeat $pair_strips [strip pair [repeat tail [expr {$per_strip + 1}]] [repeat tail $per_strip] tail]]]
 lappend rows [list p $dummy_row tail]
-for {set row 0} {$row < $pair_rows} {incr row} { lappend rows [list p [pair_row $row] tail] }
+# The P and N tracks take turns next to the devices, with tail between them
+for {set row 0} {$row < $pair_rows} {incr row} {
+    set order [expr {$row % 2 ? {fn inn tail fp inp} : {fp inp tail fn inn}}]
+    lappend rows [list p [pair_row $row] tail $order]
+}
 lappend rows [list p $dummy_row tail]
 lappend rows {space 2.0}
 
@@ -377,7 +382,7 @@ proc stub_nets {stubs} {
     }
     set ranked {}
     foreach net $nets {
-        set rank [lsearch $::order $net]
+        set rank [lsearch [concat $::row_order $::order] $net]
         lappend ranked [list [expr {$rank < 0 ? 1000 : $rank}] $net]
     }
     set nets {}
@@ -441,7 +446,7 @@ proc build {rows} {
     global channel_gap
     set y 0.0
     foreach row $rows {
-        lassign $row kind items well
+        lassign $row kind items well ::row_order
         if {$kind eq "space"} {
             set y [expr {$y + $items}]
             continue
@@ -590,6 +595,7 @@ proc label_ports {} {
     }
 }
 
+set row_order {}
 set tracks {}
 set extents {}
 set wells {}
