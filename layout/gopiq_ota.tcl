@@ -24,6 +24,13 @@ load gopiq_ota
 # ------------------------------------------------------------------------------
 # Device sizes (um)
 # ------------------------------------------------------------------------------
+# Every finger of a class has the w and l of its schematic devices:
+#   pair      xmin1 xmin2 xmcse xmcrf
+#   unit      every 4/0.5 PMOS: mirror units on ibias, xmcp1 xmcp2 xmbp1 xmpd xmpm
+#   cascode   xmcn1 xmcn2
+#   driver    xmdrp xmdrn xmrd
+#   sink      xmskp xmskn xmcdd xmcdg xmbn2 xmbp2
+#   sense     xmsen xmref
 #                kind  w     l
 set sizes {
     pair        {p     1     0.15}
@@ -421,6 +428,7 @@ proc channel {stubs ybase dir cap} {
         if {$cap} {
             wire m4 $x $yterm $x $y 0.5
             vias $x $y 2 4
+            lappend ::blocks [list $net [expr {$x - 0.3}] [expr {$x + 0.3}] [expr {$y - 0.3}] [expr {$y + 0.3}]]
         } else {
             set end [expr {$dir eq "up" ? $y + 0.16 : $y - 0.16}]
             wire m1 $x $yterm $x $end 0.26
@@ -466,7 +474,7 @@ proc build {rows} {
         set drawn [place_items $kind $items $x0 $y0 1]
         if {$hd > 0} { channel [dict get $drawn down] $y down $cap }
         set top [expr {$y0 + [dict get $drawn height]}]
-        lappend ::extents [list [expr {$y0 - 1.0}] [expr {$top + 1.0}] $x0 [expr {$x0 + $width}]]
+        if {$cap} { lappend ::blocks [list {} $x0 [expr {$x0 + $width}] [expr {$y0 - 0.3}] [expr {$top + 0.3}]] }
         if {$kind eq "p"} { lappend ::wells [list $well $x0 $y0 [expr {$x0 + $width}] $top] }
 
         set ybase [expr {$top + $clear - 0.45}]
@@ -501,11 +509,18 @@ proc draw_wells {} {
 # ------------------------------------------------------------------------------
 # Spines
 # ------------------------------------------------------------------------------
-proc spine_clear {x w ylo yhi} {
+# Spines run over the device rows, which hold no metal3; they keep clear of
+# the MIM arrays and of the plate vias in the cap channels (::blocks).
+proc spine_clear {net x w ylo yhi} {
     foreach spine $::spines {
         lassign $spine - sx sw slo shi
         if {$ylo > $shi + 1.0 || $yhi < $slo - 1.0} { continue }
         if {abs($x - $sx) < ($w + $sw) / 2.0 + 0.6} { return 0 }
+    }
+    foreach block $::blocks {
+        lassign $block owner x1 x2 y1 y2
+        if {$owner eq $net || $ylo > $y2 || $yhi < $y1} { continue }
+        if {$x + $w / 2.0 + 0.5 > $x1 && $x - $w / 2.0 - 0.5 < $x2} { return 0 }
     }
     return 1
 }
@@ -532,17 +547,11 @@ proc plan_spines {} {
             if {$side == 0} {
                 for {set k 0} {1} {incr k} {
                     set x [expr {($k % 2 ? -1 : 1) * (($k + 1) / 2) * 1.0}]
-                    if {[spine_clear $x $w $ylo $yhi]} { break }
+                    if {[spine_clear $net $x $w $ylo $yhi]} { break }
                 }
             } else {
-                set reach 0
-                foreach extent $::extents {
-                    lassign $extent a b x1 x2
-                    if {$b < $ylo || $a > $yhi} { continue }
-                    set reach [expr {max($reach, $side < 0 ? -$x1 : $x2)}]
-                }
-                set x [expr {$side * ($reach + 1.0 + $w / 2.0)}]
-                while {![spine_clear $x $w $ylo $yhi]} { set x [expr {$x + $side * 0.5}] }
+                set x [expr {$side * (1.0 + $w / 2.0)}]
+                while {![spine_clear $net $x $w $ylo $yhi]} { set x [expr {$x + $side * 0.5}] }
                 set x [expr {round($x / 0.01) * 0.01}]
             }
             lappend ::spines [list $net $x $w $ylo $yhi]
@@ -597,7 +606,7 @@ proc label_ports {} {
 
 set row_order {}
 set tracks {}
-set extents {}
+set blocks {}
 set wells {}
 set fingers {}
 set top [build $rows]

@@ -27,7 +27,9 @@ xmbn2  nref  nref  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 
 * PMOS cascode gate: replica of the cascode under 0.5 V of drop, so the top
 * resistors see about 0.4 V and the cascodes at least 0.29 V (ss_85C_1v62)
-* 99.4 um as 4 segments of 24.45, the row height of the resistor array
+* 99.4 um drawn as 4 series segments that fit the resistor row of the
+* layout. Every segment has its own heads, so each is shortened to keep
+* 4 rcon + rsheet * l within 0.1% of the single resistor (111.16 kohm at tt).
 xrbp1  vdd    rbp_1  vss  sky130_fd_pr__res_high_po_0p35 l=24.45
 xrbp2  rbp_1  rbp_2  vss  sky130_fd_pr__res_high_po_0p35 l=24.45
 xrbp3  rbp_2  rbp_3  vss  sky130_fd_pr__res_high_po_0p35 l=24.45
@@ -84,8 +86,8 @@ xmcp2  o1n   vbp   un   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24 mult=24
 * current, which absorbs the tail loss at ss_n40C_1v62 and the resistor
 * spread. The drivers therefore keep their design current, and the noise of
 * this loop is common mode.
-* 149.8 um as 6 segments of 24.525, to fit the resistor array; each
-* segment adds one contact resistance, which the shorter body makes up
+* 149.8 um drawn as 6 segments for the resistor row, shortened for the
+* extra heads (167.23 kohm at tt)
 xrs1p1 o1p    rs1p_1 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
 xrs1p2 rs1p_1 rs1p_2 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
 xrs1p3 rs1p_2 rs1p_3 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
@@ -159,7 +161,8 @@ xco1   o1p   o1n   sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 * Outputs above vcm steer the tail into the sink diode, so the sinks pull both
 * outputs down even with the input pair cut off. The sense device is four
 * times the reference device, which keeps the sinks at a fifth of full steer.
-* 39.2 um as 2 segments of 19.335, to fit the resistor array
+* 39.2 um drawn as 2 segments for the resistor row, shortened for the
+* extra heads (44.20 kohm at tt)
 xrcp1  outp   rcp_1  vss  sky130_fd_pr__res_high_po_0p35 l=19.335
 xrcp2  rcp_1  cms    vss  sky130_fd_pr__res_high_po_0p35 l=19.335
 xrcn1  outn   rcn_1  vss  sky130_fd_pr__res_high_po_0p35 l=19.335
