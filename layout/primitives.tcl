@@ -280,7 +280,11 @@ proc mim_array {x y0 size cols rows units ring draw} {
 }
 
 
-# res_high_po of any kit width standing upright, heads as in `resistor`
+# ------------------------------------------------------------------------------
+# Poly resistor of any kit width
+# ------------------------------------------------------------------------------
+# res_high_po of width w standing upright, drawn as `resistor` draws the
+# 0.35 um one, with its heads contacted across the whole width
 proc poly_resistor {x y0 w l top bottom draw} {
     set body [expr {$l - 0.16}]
     set head 2.16
@@ -289,13 +293,12 @@ proc poly_resistor {x y0 w l top bottom draw} {
     set y2 [expr {$y1 + $body}]
     set y3 [expr {$y2 + $head}]
     if {$draw} {
-        set x2 [expr {$x + $w}]
-        rect xpc $x $y0 $x2 $y1
-        rect xhrpoly $x $y1 $x2 $y2
-        rect xpc $x $y2 $x2 $y3
+        rect xpc $x $y0 [expr {$x + $w}] $y1
+        rect xhrpoly $x $y1 [expr {$x + $w}] $y2
+        rect xpc $x $y2 [expr {$x + $w}] $y3
         foreach {ya yb} [list $y0 $y1 $y2 $y3] {
-            rect viali [expr {$x + 0.08}] [expr {$ya + 0.085}] [expr {$x2 - 0.08}] [expr {$yb - 0.085}]
-            rect m1 [expr {$x + 0.045}] [expr {$ya + 0.025}] [expr {$x2 - 0.045}] [expr {$yb - 0.025}]
+            rect viali [expr {$x + 0.08}] [expr {$ya + 0.085}] [expr {$x + $w - 0.08}] [expr {$yb - 0.085}]
+            rect m1 [expr {$x + 0.045}] [expr {$ya + 0.025}] [expr {$x + $w - 0.045}] [expr {$yb - 0.025}]
         }
     }
     return [list width $w height [expr {$y3 - $y0}] \
