@@ -604,6 +604,18 @@ proc label_ports {} {
     }
 }
 
+# Inner nets keep their schematic names in the merged extraction, which
+# benches probe (the CMFB gate gcm) and read
+proc label_inner {} {
+    set done $::ports
+    foreach track $::tracks {
+        lassign $track net y x1
+        if {$net in $done || ![regexp {^[a-z][a-z0-9_]*$} $net]} { continue }
+        label_at $net m2 $x1 $y
+        lappend done $net
+    }
+}
+
 set row_order {}
 set tracks {}
 set blocks {}
@@ -614,6 +626,7 @@ draw_wells
 plan_spines
 draw_routing
 label_ports
+label_inner
 
 # finger count by size, gate and channel nets, for the log
 dict for {key count} $fingers { puts "fingers $key $count" }
