@@ -37,8 +37,9 @@ logic:
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/gopiq_*.tcl))
 
-# The OTA's fingers are merged back into one device each for simulation
-MERGED = $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/gopiq_ota.tcl))
+# Netlists of the TIA pair's leaves with their fingers merged, for simulation
+MERGED = $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/gopiq_ota.tcl \
+             layout/gopiq_gaintrim.tcl layout/gopiq_phasetrim.tcl))
 
 layout: $(LAYOUTS) $(MERGED)
 

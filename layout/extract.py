@@ -6,7 +6,9 @@
 Magic extracts capacitance only and merges parallel fingers into one device
 with m, so a drawn array of 640 fingers simulates as one device, as the
 schematic does. Each merged device also gets mult = m, because the kit's
-mismatch of a device scales with 1/sqrt(mult).
+mismatch of a device scales with 1/sqrt(mult). Dummies with every terminal
+on one net carry no current and no capacitance, and are left out; Magic
+gives a merged dummy the diffusion of its whole strip.
 
     python3 layout/extract.py CELL
 """
@@ -78,6 +80,9 @@ def rewrite(text, cell, ports):
         if head in (".ends", ".end"):
             continue
         if head.startswith("x"):
+            nets = words[1:next(n for n, word in enumerate(words) if word.startswith("sky130_"))]
+            if len(set(nets)) == 1:
+                continue
             count = next((word.split("=", 1)[1] for word in words if word.lower().startswith("m=")), None)
             words = [word for word in words if not word.lower().startswith("m=")]
             if count is not None and "cap_mim" not in line:

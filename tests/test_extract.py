@@ -42,6 +42,12 @@ def test_mim_units_take_m_alone():
     assert caps.endswith("m=7") and "mult" not in caps
 
 
+def test_shorted_dummies_left_out():
+    lines = rewritten()
+    assert not any(line.startswith(("X3 ", "X4 ")) for line in lines)
+    assert sum(line.startswith("X") for line in lines) == 3
+
+
 def test_unlabelled_port_fails():
     with open(FLAT) as handle:
         text = handle.read()

@@ -223,27 +223,37 @@ The project needs the sign-off command `signoff`, which is installed on this
 machine. Only SIGNOFF PASS, the last line of `signoff run`, is signed off;
 SIGNOFF OPEN means that every failing item is on `signoff/pending`.
 
-The commands are given in the following table.
+On a fresh clone the first two commands are these:
+
+```
+make function    # the whole circuit at tt_27C_1v80, about 45 minutes
+make test        # the tests of the measurement code, under a minute
+```
+
+Each target builds what it needs: the Python packages, the logic for
+d_cosim, and the drawn blocks with their extractions. The commands are
+given in the following table.
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the sign detector with Magic into `build/layout/gopiq_signdet.gds` |
-| `make function` | Installs the Python packages, builds the logic for d_cosim and runs the whole circuit at tt_27C_1v80 |
+| `make function` | Installs the Python packages, builds the logic for d_cosim and the layouts, and runs the whole circuit at tt_27C_1v80 |
 | `make test` | Installs the Python packages, builds the logic and passes the tests of the measurement code |
+| `make layout` | Draws every block of `layout/gopiq_*.tcl` with Magic into `build/layout/`, and writes the OTA's netlist with its fingers merged into `build/pex/` |
 | `make logic` | Runs the logic bench and the reset test in Icarus |
 | `make flow` | Takes gopiq_cal through the stock sky130hd OpenROAD flow and times it at the slow and fast corners |
+| `make signoff` | Runs `signoff run` whole on every configuration in `signoff/` |
 | `python3 doc/make_datasheet.py --run NAME` | Writes the datasheet's results table and plots from the `build/signoff` of one whole CI run |
 
-`make layout` must run before any bench that contains the sign detector,
-because the benches simulate its extracted netlist. `.ci/run` installs make,
-Python, ngspice, Icarus Verilog and Magic from Debian's packages where the
-machine lacks them, checks that `PDK_ROOT` holds sky130A, that `FLOW_HOME`
-holds OpenROAD-flow-scripts and that openroad and yosys are on the path,
-runs `make cosim`,
-`make layout` and `make test`, then `signoff run` whole on each
-configuration in `signoff/`, and prints `signoff/pending`. The crossed
-corners of `signoff/crossed/gopiq_crossed.toml` are run by hand with
-`signoff sim`, outside CI (design notes, section 5).
+Every bench that contains a drawn block simulates its extracted netlist, so
+`signoff sim` and `signoff run` need `make layout` first, which the make
+targets do. `.ci/run` installs make, Python, ngspice, Icarus Verilog and
+Magic from Debian's packages where the machine lacks them, checks that
+`PDK_ROOT` holds sky130A, that `FLOW_HOME` holds OpenROAD-flow-scripts and
+that openroad and yosys are on the path, runs `make cosim`, `make layout`
+and `make test`, then `signoff run` whole on each configuration in
+`signoff/`, and prints `signoff/pending`. The crossed corners of
+`signoff/crossed/gopiq_crossed.toml` are run by hand with `signoff sim`,
+outside CI (design notes, section 5).
 
 ## 5. Run notes
 

@@ -14,4 +14,4 @@ the bench that its module reads, as listed in the following table.
 | flow_route.log, flow_derated_slow.rpt, flow_derated_fast.rpt | tests/test_flow.py | detailed-routing log and derated timing reports of the flow script |
 | flow_drc.rpt, flow_derated_garbled.rpt | tests/test_flow.py | a DRC report with three entries, and the slow report cut inside its last path |
 | logic_bench_output.txt | tests/test_logic.py | stream bench output of an RTL whose null search probed upward first |
-| extract_flat.spice | tests/test_extract.py | a merged Magic netlist of two devices and a MIM pair, written for the rewrite test |
+| extract_flat.spice | tests/test_extract.py | a merged Magic netlist of two devices, a MIM pair and two shorted dummies, written for the rewrite test |
