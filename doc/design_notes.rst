@@ -656,3 +656,86 @@ The mid-scale agreement was still 0.4 dB, which is the failure that review
 item R6 describes. Each pair now has its own bias block, and the model's
 AC runs reproduce the transistors' step from mid scale to those codes
 within 0.02% and 0.02 degree.
+
+9. Drawn TIA pair
+=================
+
+9.1 A bench error inside a drawn block
+--------------------------------------
+
+The 5% error of the Q feedback resistance was a parameter of the gain trim
+network, which scaled every resistor length. A drawn block has fixed
+lengths, and its extracted netlist takes no parameter, so the error could
+not follow the network into layout. A first fix put the error round the
+network inside gopiq_tia with ngspice's ``.if``, but with the kit's
+parameter files loaded every ``.if`` ends in "Formula() error" and a fatal
+error. The error now lives in the benches: a 0.35 um poly resistor of
+19 Rt (56.44 um, 57.1 kOhm at tt) across each Q feedback path lowers the Q
+transimpedance by 5% at mid scale, and by 4.4 to 5.6% over the gain codes.
+Where the sign pairs need the Q/I ratio 5% high, a resistor of 20 Rt across
+each I path gives it. The whole-circuit benches reach the Q TIA's summing
+nodes by their flattened names (``xdut.xrx.bqp``). Against the scaled
+network, the trims bench at tt moved the gain step from 0.298 to 0.284% a
+code, pm_dm stayed at 54.7 degrees, and the model's settle time at tt was
+2.71 ms against 2.82 ms.
+
+9.2 Unit segments and the kit's resistor model
+----------------------------------------------
+
+The resistor model that signoff loads is not the one in the kit's per-device
+model files. At tt it gives one head of 963 Ohm and 995 Ohm/um for 0.35 um
+poly, 278 Ohm and 230 Ohm/um for 1.41 um and 73 Ohm and 56.6 Ohm/um for
+5.73 um, read from a DC run of two lengths each. The ladder was first drawn
+with 12.495 um units from the per-device file's figures, which made every
+arm 1.7% long. The unit is now 12.265 um, which keeps an arm at 26.33 kOhm.
+A leg is four units, exactly two arms, so its switch (about 340 Ohm) is no
+longer compensated; that is a 0.6% error of each 2R. In the gain trim the
+bank's halves stay single resistors, because every extra head adds about
+1 kOhm to a 0.35 um half and would have bent the binary steps by 4%.
+
+9.3 Simulating the drawn blocks
+-------------------------------
+
+The OTA is drawn as about 2,000 fingers. Magic's netlist gives each finger
+its own device, and with it the stability bench ran past 30 minutes a
+corner. ``layout/extract.py`` extracts the same layout with Magic's
+aggressive merge, so each array of parallel fingers becomes one device with
+m and mult, and leaves out dummies whose terminals all sit on one net,
+because Magic gives a merged dummy the diffusion of its whole strip (up to
+207,000 um2 of source area on the input pair's dummies). Its netlist is the
+``extracted`` view of all three leaves in gopiq.toml and of the OTA in its
+own configuration, where signoff checks that it matches the schematic and
+holds Magic's capacitance. The OTA labels its inner nets, so that the
+stability bench still reaches the CMFB gate ``gcm``. With the three leaves
+extracted, the first 0.25 us of the conversion bench took 1.3 times the
+CPU time of the schematic with wire estimates, and the time-outs of the
+long benches were raised to match.
+
+9.4 Margins before drawing
+--------------------------
+
+The design targets were gain 27 dB, nf 9.5 dB, iip3 -4 dBm, pm_dm 50
+degrees, pm_cm 60 degrees and power under 9.5 mW at tt, at every locked
+corner. pm_cm (75 degrees at worst), power (9.14 mW) and iip3 (-3.38 dBm)
+already met them. The attempts on the rest were:
+
+1. pm_dm, baseband capacitors of 8 units instead of 6 to lower the feedback
+   factor: 47.2 degrees at ss_n40C_1v62, from 47.4.
+2. pm_dm, ladder capacitors 20% smaller: 47.5 degrees.
+3. pm_dm, Miller capacitors of 8 units, or the o1 capacitor doubled: 49.6
+   and 48.9 degrees. Both together gave 52.2 degrees, and 9 Miller units
+   51.3, but the first stage's lower bandwidth let the out-of-band tones
+   through: IIP3 fell to -9.0 dBm at ss_n40C_1v62 with an IM3 slope of 3.6,
+   beyond the locked -5 dBm.
+4. nf and gain, mixer switches of 18 fingers instead of 12 with the LO
+   buffers scaled: nf 9.23 dB at ss_85C_1v62 (9.55 before), the mixer's
+   on-resistance 11.9 Ohm (18.3 before) and pm_dm unchanged. Its
+   conversion runs did not finish within the time-out on the loaded
+   machine, and the whole circuit was not run with it, so it was not
+   taken.
+
+The pm_dm target is missed, with 47.4 degrees on the schematic at
+ss_n40C_1v62 as its best figure that keeps the locked IIP3; the worst
+differential loop is the I TIA with the mixer switches off, where the
+feedback factor is highest. The drawn blocks were drawn on the circuit as
+it stood.

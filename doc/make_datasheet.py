@@ -26,21 +26,23 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt_27C_1v80", "ss_n40C_1v62", "ss_85C_1v62", "ff_n40C_1v98")
 
-# What each bench simulates
+# What each bench simulates. The OTA, gain trim and phase trim are
+# extracted with their fingers merged, the sign detector as signoff extracts it.
+DRAWN = "extracted TIA pair and sign detector"
 VIEWS = {
-    "calibration": "transistors at the model's codes, extracted sign detector",
-    "agreement": "model against transistors",
-    "model": "model",
-    "function": "transistors, extracted sign detector",
-    "conversion": "schematic, extracted sign detector",
+    "calibration": f"transistors at the model's codes, {DRAWN}",
+    "agreement": f"model against transistors, {DRAWN}",
+    "model": f"model, from block runs of the {DRAWN}",
+    "function": f"transistors, {DRAWN}",
+    "conversion": f"transistors, {DRAWN}",
     "offset": "extracted sign detector, 30 samples",
     "signdet": "extracted sign detector",
-    "linearity": "schematic",
-    "noise": "schematic, .noise estimate",
-    "stability": "schematic",
-    "powerup": "schematic",
-    "trims": "schematic",
-    "tia_mismatch": "schematic, 30 samples",
+    "linearity": "transistors, extracted TIA pair",
+    "noise": "transistors, extracted TIA, .noise estimate",
+    "stability": "transistors, extracted TIA pair",
+    "powerup": "transistors, extracted TIA pair",
+    "trims": "transistors, extracted TIA pair",
+    "tia_mismatch": "transistors, extracted TIA pair, 30 samples",
     "logic": "RTL in Icarus",
     "flow": "routed logic",
 }
@@ -89,7 +91,7 @@ def figure_text(value):
 # ------------------------------------------------------------------------------
 # Results table
 # ------------------------------------------------------------------------------
-def results_rows(specs, values):
+def results_rows(specs, values, view=None):
     rows = []
     for spec in specs:
         measured = values.get(spec["name"])
@@ -100,7 +102,7 @@ def results_rows(specs, values):
         # a mismatch row gives its statistic at tt, both bounds for 3sigma
         numbers = [value for _, value in measured]
         typical = spec["_values"].get("tt_27C_1v80")
-        rows.append((spec, min(numbers), typical, max(numbers), VIEWS.get(spec["figure"].split(".")[0], "")))
+        rows.append((spec, min(numbers), typical, max(numbers), view or VIEWS.get(spec["figure"].split(".")[0], "")))
     return rows
 
 
@@ -243,6 +245,12 @@ def main(argv=None):
         ("Drawn sign detector alone:", results_rows(read_specs("signoff/gopiq_signdet.toml"),
                                                     read_values(os.path.join(core, "values.csv")))),
     ]
+    for leaf, words in (("ota", "OTA"), ("gaintrim", "gain trim"), ("phasetrim", "phase trim")):
+        folder = os.path.join(arguments.signoff, f"gopiq_{leaf}", "spec")
+        tables.append((f"Drawn {words} alone, the rest of the TIA pair on its schematic:",
+                       results_rows(read_specs(f"signoff/gopiq_{leaf}.toml"),
+                                    read_values(os.path.join(folder, "values.csv")),
+                                    view=f"transistors, extracted {words}")))
     write_results(os.path.join(out_dir, "datasheet_results.rst"), arguments.run, tables)
     if arguments.markdown:
         print(markdown_table(tables))

@@ -28,12 +28,12 @@ xmbn2  nref  nref  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 * PMOS cascode gate: replica of the cascode under 0.5 V of drop, so the top
 * resistors see about 0.4 V and the cascodes at least 0.29 V (ss_85C_1v62)
 * 99.4 um drawn as 4 series segments that fit the resistor row of the
-* layout. Every segment has its own heads, so each is shortened to keep
-* 4 rcon + rsheet * l within 0.1% of the single resistor (111.16 kohm at tt).
-xrbp1  vdd    rbp_1  vss  sky130_fd_pr__res_high_po_0p35 l=24.45
-xrbp2  rbp_1  rbp_2  vss  sky130_fd_pr__res_high_po_0p35 l=24.45
-xrbp3  rbp_2  rbp_3  vss  sky130_fd_pr__res_high_po_0p35 l=24.45
-xrbp4  rbp_3  prep   vss  sky130_fd_pr__res_high_po_0p35 l=24.45
+* layout. Every segment has its own head, so each is shortened to keep the
+* single resistor's 99.87 kohm at tt (963 ohm a head, 995 ohm/um).
+xrbp1  vdd    rbp_1  vss  sky130_fd_pr__res_high_po_0p35 l=24.125
+xrbp2  rbp_1  rbp_2  vss  sky130_fd_pr__res_high_po_0p35 l=24.125
+xrbp3  rbp_2  rbp_3  vss  sky130_fd_pr__res_high_po_0p35 l=24.125
+xrbp4  rbp_3  prep   vss  sky130_fd_pr__res_high_po_0p35 l=24.125
 xmbp1  vbp   vbp   prep vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbp2  vbp   nref  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
@@ -87,19 +87,19 @@ xmcp2  o1n   vbp   un   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24 mult=24
 * spread. The drivers therefore keep their design current, and the noise of
 * this loop is common mode.
 * 149.8 um drawn as 6 segments for the resistor row, shortened for the
-* extra heads (167.23 kohm at tt)
-xrs1p1 o1p    rs1p_1 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1p2 rs1p_1 rs1p_2 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1p3 rs1p_2 rs1p_3 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1p4 rs1p_3 rs1p_4 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1p5 rs1p_4 rs1p_5 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1p6 rs1p_5 g1cm   vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1n1 o1n    rs1n_1 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1n2 rs1n_1 rs1n_2 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1n3 rs1n_2 rs1n_3 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1n4 rs1n_3 rs1n_4 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1n5 rs1n_4 rs1n_5 vss  sky130_fd_pr__res_high_po_0p35 l=24.525
-xrs1n6 rs1n_5 g1cm   vss  sky130_fd_pr__res_high_po_0p35 l=24.525
+* extra heads (150.0 kohm at tt)
+xrs1p1 o1p    rs1p_1 vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1p2 rs1p_1 rs1p_2 vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1p3 rs1p_2 rs1p_3 vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1p4 rs1p_3 rs1p_4 vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1p5 rs1p_4 rs1p_5 vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1p6 rs1p_5 g1cm   vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1n1 o1n    rs1n_1 vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1n2 rs1n_1 rs1n_2 vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1n3 rs1n_2 rs1n_3 vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1n4 rs1n_3 rs1n_4 vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1n5 rs1n_4 rs1n_5 vss  sky130_fd_pr__res_high_po_0p35 l=24.16
+xrs1n6 rs1n_5 g1cm   vss  sky130_fd_pr__res_high_po_0p35 l=24.16
 
 * driver finger at 25 uA
 xmrid  vr1   ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 mult=5
@@ -162,11 +162,11 @@ xco1   o1p   o1n   sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 * outputs down even with the input pair cut off. The sense device is four
 * times the reference device, which keeps the sinks at a fifth of full steer.
 * 39.2 um drawn as 2 segments for the resistor row, shortened for the
-* extra heads (44.20 kohm at tt)
-xrcp1  outp   rcp_1  vss  sky130_fd_pr__res_high_po_0p35 l=19.335
-xrcp2  rcp_1  cms    vss  sky130_fd_pr__res_high_po_0p35 l=19.335
-xrcn1  outn   rcn_1  vss  sky130_fd_pr__res_high_po_0p35 l=19.335
-xrcn2  rcn_1  cms    vss  sky130_fd_pr__res_high_po_0p35 l=19.335
+* extra heads (39.97 kohm at tt)
+xrcp1  outp   rcp_1  vss  sky130_fd_pr__res_high_po_0p35 l=19.115
+xrcp2  rcp_1  cms    vss  sky130_fd_pr__res_high_po_0p35 l=19.115
+xrcn1  outn   rcn_1  vss  sky130_fd_pr__res_high_po_0p35 l=19.115
+xrcn2  rcn_1  cms    vss  sky130_fd_pr__res_high_po_0p35 l=19.115
 xcsp   outp  cms   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcsn   outn  cms   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
