@@ -191,14 +191,38 @@ Phase count negative                    pcode falls
 7. Layout
 =========
 
-The sign detector is the drawn core, built by ``layout/gopiq_signdet.tcl``
-in Magic. Its four slices are mirror images about the centre line of each
-sampler array, with common-centroid input quads and dummy rings around the
-capacitor arrays. The clock phases run in an H-tree. The rest of the
-circuit is simulated from its schematic with estimated wire loads. In run F
-the block passed DRC (the kit's KLayout deck and Magic, no violation) and
-LVS (297 devices and 12 ports match). Its area is 96,027 um^2, and its
-extracted wiring adds 3,407 fF.
+The sign detector and the TIA pair's three leaves are drawn by Magic
+scripts under ``layout/``. Every bench that holds a drawn block simulates
+its extracted netlist; the mixer, T-switches, bias, the TIA parent (Cf and
+hold clamps) and the top level are schematics with estimated wire loads.
+The drawn blocks are given in the following table, with their figures from
+the sign-off run named in section 4.
+
+================  ===========  ==============  ====================================
+Block             Area (um2)   Wiring (fF)     Arrangement
+================  ===========  ==============  ====================================
+gopiq_signdet     96,027       3,407           four mirrored slices, common-centroid
+                                               input quads, MIM arrays in dummy rings
+gopiq_ota         87,695       4,400           mirrored about its centre line,
+                                               common-centroid input pair, MIM arrays
+gopiq_gaintrim    5,909        204             mirrored halves, unit arm segments,
+                                               bank on the centre line
+gopiq_phasetrim   128,593      5,199           mirrored ladders, 12.265 um units,
+                                               two MIM arrays in dummy rings
+================  ===========  ==============  ====================================
+
+The sign detector's four slices are mirror images about the centre line of
+each sampler array, and the clock phases run in an H-tree. The OTA's input
+pairs are 8 rows of 160 fingers in a common-centroid pattern with dummy
+rows. The trim resistors are unit segments with dummies at both ends of
+every row.
 
 .. image:: layout_signdet.png
+   :width: 100%
+
+The TIA pair's leaves are shown below as the pair places them, the I TIA
+left of the ladder and the Q TIA mirrored right of it. The TIA parent is
+not drawn yet, so the picture holds no wiring between the leaves.
+
+.. image:: layout_tiapair.png
    :width: 100%

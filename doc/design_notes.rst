@@ -3,7 +3,8 @@ gopiq design notes
 ==============================================================================
 
 Each note records a design failure met during bring-up, its cause and the
-fix. Figures are from the schematic with estimated wire loads.
+fix. Figures up to section 8 are from the schematic with estimated wire loads,
+and those of section 9 from the drawn and extracted TIA pair.
 
 1. Whole-circuit simulation
 ===========================
@@ -517,6 +518,46 @@ Nothing stopped working. The noise figure at ff, 85 C and 1.62 V is the
 highest of all ten corners (OTA input noise 4.65 nV/rtHz), so it is the
 corner to watch if the OTA changes again. No case was added as a row.
 
+5.1 With the drawn TIA pair
+---------------------------
+
+The TIA pair's shortest benches were run again with the OTA, gain trim
+and phase trim drawn and extracted, at the same six corners, with signoff
+sim outside CI. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Bench, figure
+     - Crossed corners
+     - Row
+     - Result
+   * - stability, pm_dm and pm_cm
+     - 45.95 (ss cold, 1.98 V) to 62.8 deg; 74.2 to 87.5 deg
+     - 45 deg min
+     - met, 0.95 deg to spare at ss cold, 1.98 V
+   * - noise, nf
+     - 6.84 to 9.94 dB (ff hot, 1.62 V)
+     - 10 dB max
+     - met, 0.06 dB to spare at ff hot, 1.62 V
+   * - trims, gain and phase step
+     - 0.218 to 0.342%, -0.256 to -0.208 deg
+     - 0.1 to 0.4%, -0.3 to -0.05 deg
+     - met
+   * - trims, trim_rotation
+     - 0.070 to 0.113%
+     - 0.01% max
+     - pending, as at the locked corners (section 9.5)
+
+The stability and noise runs had the gain and phase trims extracted by
+signoff and the OTA merged; the trims runs had all three merged. The
+powerup bench was started at these corners but stopped before it finished,
+so start-up at the crossed corners was not rerun with the drawn blocks. The
+two thinnest cases, pm_dm at ss, -40 C and 1.98 V and nf at ff, 85 C and
+1.62 V, are the same corners as before the layout and were not added as
+rows.
+
 6. Tool traps
 =============
 
@@ -739,3 +780,19 @@ ss_n40C_1v62 as its best figure that keeps the locked IIP3; the worst
 differential loop is the I TIA with the mixer switches off, where the
 feedback factor is highest. The drawn blocks were drawn on the circuit as
 it stood.
+
+9.5 Drawn ladder moves the gain with the phase code
+---------------------------------------------------
+
+With the phase trim drawn, the trims bench at tt_27C_1v80 read a phase
+step of 0.232 degree and a change of \|Q/I\| of 0.092% a code, against
+0.197 degree and 0.0013% for the same ladder as a schematic in the same
+run (the OTA and gain trim drawn in both). Over the locked corners the
+change is 0.059 to 0.123% a code, against the project's 0.01%. The
+extraction puts about 185 fF across every arm and 95 fF across every leg,
+close to 5% of each element's MIM capacitance and mostly Magic's
+metal3-metal4 overlap inside the MIM units, which the kit's MIM model may
+already hold. That ratio keeps the R-2R division and adds about one degree
+of lead, which alone does not explain an 18% larger step, so the cause is
+not found yet. The row stays pending with these figures, and the ladder's
+lead (section 3.14) must be set again against the drawn block.

@@ -114,10 +114,10 @@ Each analog block is one subcircuit under `spice/`, listed in the following tabl
 |---|---|
 | gopiq_tswitch | Series-shunt-series NMOS T-switch, one for the antenna and one for the calibration port |
 | gopiq_mixer | C_ac of 47 pF, four NMOS switches with CMOS LO buffers on vddlo, 11 pF to ground at each output |
-| gopiq_ota | Folded-cascode two-stage Miller OTA: 640-finger PMOS input pair, 1 kOhm poly fold sinks, common mode on the cascode gates, CMFB on the output stage |
-| gopiq_gaintrim | T feedback network of 5.73 um poly pairs with a 6-bit binary conductance bank in its shunt leg, Rt 2600 to 3400 Ohm |
-| gopiq_tia | OTA, trimmed T network, Cf of 21.2 pF and input hold clamps |
-| gopiq_phasetrim | Two 6-bit R-2R ladders from the I outputs into the Q summing nodes, 6.5 degrees each way, a MIM capacitor across every element with R C = 1.6 Rt Cf |
+| gopiq_ota | Folded-cascode two-stage Miller OTA: 640-finger PMOS input pair, 1 kOhm poly fold sinks, common mode on the cascode gates, CMFB on the output stage; drawn in `layout/gopiq_ota.tcl` |
+| gopiq_gaintrim | T feedback network of 5.73 um poly pairs with a 6-bit binary conductance bank in its shunt leg, Rt 2600 to 3400 Ohm; drawn in `layout/gopiq_gaintrim.tcl` |
+| gopiq_tia | Parent of the drawn OTA and gain trim, with Cf of 21.2 pF and the input hold clamps |
+| gopiq_phasetrim | Two 6-bit R-2R ladders of 12.265 um poly units from the I outputs into the Q summing nodes, 6.5 degrees each way, a MIM capacitor across every element with R C = 1.6 Rt Cf; drawn in `layout/gopiq_phasetrim.tcl` |
 | gopiq_bias | Mirrors from the 10 uA reference (40 uA to each TIA) and the ratiometric common-mode reference vcm |
 | gopiq_sampler | 14 kOhm anti-alias resistors, bottom-plate sampling capacitors with charge sharing, PMOS bottom-plate reset to about 0.2 V under vdd |
 | gopiq_comparator | Output-offset-storage preamp, StrongARM latch and SR latch |
@@ -129,6 +129,21 @@ The drawn sign detector is shown in `doc/layout_signdet.png`, rendered by
 `layout/render.py`. Its four slices are mirror images about the centre line
 of each sampler array, with common-centroid input quads and dummy rings
 around the capacitor arrays.
+
+The TIA pair's leaves are drawn as well, each a mirror image about its own
+centre line. The OTA's input pairs are 8 rows of 160 fingers in a
+common-centroid pattern with dummy rows, its mirror units and pairs are
+arrays with dummies at both ends, and its compensation, o1 and CMFB
+capacitors are MIM arrays in dummy rings. The trim resistors are unit
+segments with dummies at both ends of every row, and the ladder's
+capacitors are two MIM arrays in dummy rings. `doc/layout_tiapair.png`,
+made by `layout/tiapair.py` and `layout/render.py`, shows the leaves as the
+TIA pair places them: the I TIA left of the ladder and the Q TIA, mirrored,
+right of it. gopiq_tia itself, which adds Cf and the hold clamps, is still
+a schematic parent, so the picture is a floorplan and holds no wiring
+between the leaves. The benches simulate the three leaves from Magic's
+netlists with parallel fingers merged and shorted dummies left out, written
+by `layout/extract.py` (design notes, section 9.3).
 
 The logic `rtl/gopiq_cal.sv` holds the detection XORs, the two 14-bit signed
 accumulators, the hold timer, the sequencer and the code stepper. The same
