@@ -15,13 +15,6 @@
 # they cross without meeting.
 
 source [file join [file dirname [info script]] primitives.tcl]
-
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
-
-snap internal
-drc off
 load gopiq_gaintrim
 
 # ------------------------------------------------------------------------------

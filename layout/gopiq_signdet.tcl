@@ -12,13 +12,6 @@
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
-
-snap internal
-drc off
-
 # Sampling array, a mirror image about its centre line: the p units stacked
 # in the left column, the n units in the right one, a dummy column at each
 # side and a grounded metal4 shield between the halves. Driven plates leave

@@ -1,6 +1,15 @@
 # ==============================================================================
 # primitives.tcl  Drawing primitives shared by the Magic layout scripts
 # ==============================================================================
+# Sourced first by every layout script: the cells are written to LAYOUT_DIR
+# (build/layout by default) on the internal grid, with DRC off while drawing.
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+cd $out_dir
+
+snap internal
+drc off
+
 # ------------------------------------------------------------------------------
 # Rules and pitches (um)
 # ------------------------------------------------------------------------------
