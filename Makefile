@@ -41,7 +41,16 @@ LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/gopiq_*.t
 MERGED = $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/gopiq_ota.tcl \
              layout/gopiq_gaintrim.tcl layout/gopiq_phasetrim.tcl))
 
-layout: $(LAYOUTS) $(MERGED)
+# Schematics of the drawn leaves with their estimated wire loads, which the
+# whole-circuit configuration simulates (design notes, section 9.6)
+ESTIMATED = $(patsubst spice/estimated/%.loads,build/estimated/%.spice,$(wildcard spice/estimated/*.loads))
+
+layout: $(LAYOUTS) $(MERGED) $(ESTIMATED)
+
+build/estimated/%.spice: spice/%.spice spice/estimated/%.loads
+	mkdir -p build/estimated
+	awk 'FNR == NR { if ($$0 !~ /^\*/) loads = loads $$0 "\n"; next } /^\.ends/ { printf "%s", loads } { print }' \
+	    spice/estimated/$*.loads spice/$*.spice > $@
 
 build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	mkdir -p build/layout
