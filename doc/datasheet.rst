@@ -192,9 +192,11 @@ Phase count negative                    pcode falls
 =========
 
 The sign detector and the TIA pair's three leaves are drawn by Magic
-scripts under ``layout/``. Every bench that holds a drawn block simulates
-its extracted netlist; the mixer, T-switches, bias, the TIA parent (Cf and
-hold clamps) and the top level are schematics with estimated wire loads.
+scripts under ``layout/``. The whole-circuit results of section 4 simulate
+the extracted sign detector and the schematics of everything else with
+estimated wire loads; each TIA leaf's own pm_dm row simulates that leaf
+extracted. The mixer, T-switches, bias, the TIA parent (Cf and hold clamps)
+and the top level are not drawn yet.
 The drawn blocks are given in the following table, with their figures from
 the sign-off run named in section 4.
 

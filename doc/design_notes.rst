@@ -744,13 +744,11 @@ aggressive merge, so each array of parallel fingers becomes one device with
 m and mult, and leaves out dummies whose terminals all sit on one net,
 because Magic gives a merged dummy the diffusion of its whole strip (up to
 207,000 um2 of source area on the input pair's dummies). Its netlist is the
-``extracted`` view of all three leaves in gopiq.toml and of the OTA in its
-own configuration, where signoff checks that it matches the schematic and
+``extracted`` view of the OTA in its own configuration, where signoff
+checks that it matches the schematic and
 holds Magic's capacitance. The OTA labels its inner nets, so that the
-stability bench still reaches the CMFB gate ``gcm``. With the three leaves
-extracted, the first 0.25 us of the conversion bench took 1.3 times the
-CPU time of the schematic with wire estimates, and the time-outs of the
-long benches were raised to match.
+stability bench still reaches the CMFB gate ``gcm``. With the merged OTA
+the stability bench takes about 4 minutes a corner.
 
 9.4 Margins before drawing
 --------------------------
@@ -796,3 +794,32 @@ already hold. That ratio keeps the R-2R division and adds about one degree
 of lead, which alone does not explain an 18% larger step, so the cause is
 not found yet. The row stays pending with these figures, and the ladder's
 lead (section 3.14) must be set again against the drawn block.
+
+9.6 Whole circuit on the extracted leaves over the CI budget
+-----------------------------------------------------------
+
+With the three leaves' merged netlists in gopiq.toml, a whole ``.ci/run``
+was started on commit 51f0988 and stopped after 32 minutes. By then the
+conversion bench had used 29 CPU minutes a corner without finishing, where
+run F took 10 to 13, and the model's mixer transient in the calibration
+bench 13 to 15 CPU minutes, where run F's whole calibration bench took 15
+to 16. Scaled over the benches, the whole-circuit configuration would have
+needed two to three times its 46 minutes of run F, and CI would have run
+past its 120-minute cut-off. On the first 0.25 us of the conversion deck
+the extracted leaves cost 1.3 times the CPU time of their schematics, and
+swapping any one leaf back to its schematic saved only 0 to 6%, so the cost
+is spread over the three and lies mostly in the run's later part, which was
+not found. The leaves' drawn netlists did give the calibration model
+codes it rated at 53.7 to 61.9 dB (gcode 42 and pcode 42 at tt,
+45 and 42 at both ss corners, 35 and 45 at ff_n40C_1v98), but their
+transistor runs were not reached.
+
+gopiq.toml therefore runs the leaves as their schematics with the estimated
+wire loads of run F, kept in ``spice/estimated/`` and added by make,
+because the drawn schematics themselves must carry no ideal capacitors for
+LVS. The extraction shows those estimates to be low on the OTA's inner
+nodes (the fold nodes carry 350 fF against 30 fF estimated, o1p and o1n
+about 220 fF against 15 fF), so the whole-circuit rows hold on the
+schematic, and the drawn blocks are judged by their own pm_dm rows. Making
+the extracted whole circuit fit the CI budget is the open item of this
+work.

@@ -26,23 +26,23 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt_27C_1v80", "ss_n40C_1v62", "ss_85C_1v62", "ff_n40C_1v98")
 
-# What each bench simulates. The OTA, gain trim and phase trim are
-# extracted with their fingers merged, the sign detector as signoff extracts it.
-DRAWN = "extracted TIA pair and sign detector"
+# What each bench of gopiq.toml simulates. The TIA pair's leaves are drawn,
+# but that configuration still runs their schematics with estimated wire
+# loads; their own configurations run them extracted.
 VIEWS = {
-    "calibration": f"transistors at the model's codes, {DRAWN}",
-    "agreement": f"model against transistors, {DRAWN}",
-    "model": f"model, from block runs of the {DRAWN}",
-    "function": f"transistors, {DRAWN}",
-    "conversion": f"transistors, {DRAWN}",
+    "calibration": "transistors at the model's codes, extracted sign detector",
+    "agreement": "model against transistors",
+    "model": "model",
+    "function": "transistors, extracted sign detector",
+    "conversion": "schematic, extracted sign detector",
     "offset": "extracted sign detector, 30 samples",
     "signdet": "extracted sign detector",
-    "linearity": "transistors, extracted TIA pair",
-    "noise": "transistors, extracted TIA, .noise estimate",
-    "stability": "transistors, extracted TIA pair",
-    "powerup": "transistors, extracted TIA pair",
-    "trims": "transistors, extracted TIA pair",
-    "tia_mismatch": "transistors, extracted TIA pair, 30 samples",
+    "linearity": "schematic",
+    "noise": "schematic, .noise estimate",
+    "stability": "schematic",
+    "powerup": "schematic",
+    "trims": "schematic",
+    "tia_mismatch": "schematic, 30 samples",
     "logic": "RTL in Icarus",
     "flow": "routed logic",
 }

@@ -141,9 +141,15 @@ made by `layout/tiapair.py` and `layout/render.py`, shows the leaves as the
 TIA pair places them: the I TIA left of the ladder and the Q TIA, mirrored,
 right of it. gopiq_tia itself, which adds Cf and the hold clamps, is still
 a schematic parent, so the picture is a floorplan and holds no wiring
-between the leaves. The benches simulate the three leaves from Magic's
-netlists with parallel fingers merged and shorted dummies left out, written
-by `layout/extract.py` (design notes, section 9.3).
+between the leaves. Each leaf has a configuration of its own that judges
+its DRC, LVS and the pm_dm row through the stability bench with that leaf
+extracted; the OTA's netlist there has its parallel fingers merged and its
+shorted dummies left out, written by `layout/extract.py` (design notes,
+section 9.3). The whole-circuit configuration still simulates the three
+leaves as schematics with estimated wire loads, which `make layout` writes
+from `spice/estimated/`, because with the extracted leaves its benches ran
+two to three times longer and CI would not have ended within its time
+(design notes, section 9.6).
 
 The logic `rtl/gopiq_cal.sv` holds the detection XORs, the two 14-bit signed
 accumulators, the hold timer, the sequencer and the code stepper. The same
