@@ -371,3 +371,42 @@ in the table. Each is described in the design notes, section 8.
        (section 8.4).
      - ``model`` bench, all four sign pairs; ``trims`` bench.
 
+
+5. Findings on the drawn TIA pair
+=================================
+
+The items below come from the review of the model and stepper landing and
+from drawing the TIA pair. Each is described in the design notes, section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The receive path kept little margin at its worst corner (gain 0.5 dB,
+       nf 0.45 dB, pm_dm 2.4 degrees), and the TIA pair was a schematic
+       whose drawn parasitics would take it.
+     - high
+     - The OTA, gain trim and phase trim are drawn, each with DRC, LVS and
+       its pm_dm row extracted at every corner. Six attempts on pm_dm and one
+       on gain and nf are recorded (section 9.4); none was taken, because
+       the pm_dm fixes cost the locked IIP3 and the mixer change was not run
+       on the whole circuit. The whole-circuit rows still run the leaves as
+       schematics (section 9.6), and the drawn ladder raises the gain
+       change per phase code (section 9.5).
+     - ``signoff run`` of gopiq_ota.toml, gopiq_gaintrim.toml and
+       gopiq_phasetrim.toml in run I; margins table in the README.
+   * - V5
+     - The crossed corners were not rerun after the trims were widened, and
+       the function bench ran over its CPU budget.
+     - low
+     - Stability, noise and trims rerun at the six crossed corners with the
+       drawn blocks (section 5.1), nothing failed but trim_rotation; start-up
+       was not rerun. The extracted leaves in the whole circuit would have
+       taken CI past its cut-off, so they stay out of it for now.
+     - design notes, section 5.1; run notes in the README.

@@ -272,7 +272,8 @@ Magic from Debian's packages where the machine lacks them, checks that
 `PDK_ROOT` holds sky130A, that `FLOW_HOME` holds OpenROAD-flow-scripts and
 that openroad and yosys are on the path, runs `make cosim`, `make layout`
 and `make test`, then `signoff run` whole on each configuration in
-`signoff/`, and prints `signoff/pending`. The crossed corners of
+`signoff/`, the drawn blocks' own beside the whole circuit's, and prints
+`signoff/pending`. The crossed corners of
 `signoff/crossed/gopiq_crossed.toml` are run by hand with `signoff sim`,
 outside CI (design notes, section 5).
 
