@@ -29,21 +29,54 @@ measurement code that reads their waveforms is the Python package `gopiq/`.
 
 ## 1. Results
 
-All figures below come from one run, run F: `.ci/run` on a clean clone of
-commit 04fe664 with an empty HOME, beside a copy of the shared folder, on
-8 cores. It passed (exit 0) in 62 minutes. `signoff run
-signoff/gopiq.toml` ended SIGNOFF OPEN, with 28 of 29 spec items passed,
-the one failing item (trim_rotation) on `signoff/pending`, and all three
-planted faults caught. `signoff run signoff/gopiq_signdet.toml` ended
-SIGNOFF PASS. The commit that lands differs from 04fe664 in documents,
-comments, and one test input: the reset-test snapshot that the VCD reader's
-test used is now written by the test instead of committed as a waveform.
-Run G, `.ci/run` of 5e182d7 (documents only after 04fe664), passed with the
-same verdicts and a values table identical to run F's.
+The table below is not yet from the commit that lands. It comes from run
+F: `.ci/run` on a clean clone of commit 04fe664 with an empty HOME, beside
+a copy of the shared folder, on 8 cores, which passed (exit 0) in 62
+minutes with `signoff/gopiq.toml` at SIGNOFF OPEN (28 of 29 spec items,
+trim_rotation on `signoff/pending`, every planted fault caught) and
+`signoff/gopiq_signdet.toml` at SIGNOFF PASS. Since then the bench errors
+of the feedback resistance moved into the benches, the OTA, gain trim and
+phase trim were drawn (their resistors now unit segments in the
+schematics too), and a T-switch fault was added.
 
-The view column says what each figure comes from. The sign detector is
-simulated from its extracted layout in every bench that contains it, and
-the other blocks from their schematics with estimated wire loads. The
+Run I, `.ci/run` of commit 789bc70 on a clean clone with an empty HOME,
+was started at the end of this work and had not ended when the session
+did, so it gives no verdict. Its benches had run about 55 minutes, several
+times their run-F durations, on this machine. The figures it had finished
+are given in the following table, all whole-circuit figures with the TIA
+pair's leaves as schematics with estimated wire loads and the sign
+detector extracted.
+
+| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 |
+|---|---|---|---|---|---|
+| Image rejection at the model's converged codes, transistors (dB) | 45 min | 53.3 | 54.0 | 56.7 | 59.2 |
+| The model's codes, gcode and pcode | | 43, 42 | 42, 43 | 45, 42 | 37, 45 |
+| The model's own rating of those codes (dB) | | 51.8 | 56.0 | 56.6 | 61.6 |
+| Conversion gain, 50 ohm port to differential TIA output (dB) | 26 min | 29.1 | 28.8 | 26.5 | 31.0 |
+| Out-of-band IIP3 (dBm) | -5 min | -1.28 | -- | -- | -- |
+
+The drawn leaves' own configurations were run whole in this work with
+`signoff run`: gopiq_ota.toml, gopiq_gaintrim.toml and gopiq_phasetrim.toml
+each ended SIGNOFF PASS, with pm_dm at its worst of 47.1, 47.35 and
+47.2 degrees (ss_n40C_1v62) with that leaf extracted, DRC clean in both
+decks and LVS matched, and the OTA's Miller fault and the gain trim's via
+fault both caught by LVS. The margins that run F leaves at the worst
+corner, against the design targets of the drawn TIA pair (design notes,
+section 9.4), are given in the following table.
+
+| Row | Limit | Target | Worst corner | Figure | Margin to the limit |
+|---|---|---|---|---|---|
+| gain | 26 dB min | 27 dB | ss_85C_1v62 | 26.5 dB (run I) | 0.5 dB |
+| nf | 10 dB max | 9.5 dB | ss_85C_1v62 | 9.55 dB | 0.45 dB |
+| iip3 | -5 dBm min | -4 dBm | ss_n40C_1v62 | -3.38 dBm | 1.6 dB |
+| pm_dm | 45 deg min | 50 deg | ss_n40C_1v62 | 47.4 deg (47.1 to 47.35 with a leaf drawn) | 2.1 deg |
+| pm_cm | 45 deg min | 60 deg | ss_n40C_1v62 | 75.3 deg | 30.3 deg |
+| power | 10 mW max | 9.5 mW | tt_27C_1v80 | 9.14 mW | 0.86 mW |
+
+The run-F table follows. Its view column says what each figure comes
+from. The sign detector is simulated from its extracted layout in every
+bench that contains it, and the other blocks from their schematics with
+estimated wire loads. The
 settle row comes from the calibration model, the image rejection row from
 the whole circuit on transistors at the codes that the model reaches at
 that corner, and the agreement row compares the two at mid-scale codes.
@@ -279,8 +312,18 @@ outside CI (design notes, section 5).
 
 ## 5. Run notes
 
-The time of each bench at one corner is given in the following table, from
-run F on 8 cores with the other benches beside it. Each figure is the wall
+Run I of this work, on this session's machine, took several times run F's
+durations for the same benches with the same schematic blocks: calibration
+44 to 48 minutes a corner, conversion 30 to 39 and linearity 21 at tt, with
+eight runs on eight cores. The first 0.25 us of the conversion deck of run
+F's own commit took 101 CPU seconds there, against 110 for this commit's,
+so the gap is the machine's and not the design's. At run F's share of the
+whole, run I would have needed well over the 120 minutes that the landing
+allows, so the benches' CPU time is the first item of the next work. The
+drawn blocks' configurations now run beside the whole circuit's in
+`.ci/run`, because the whole circuit's last benches leave cores idle. The
+time of each bench at one corner in run F is given in the following table,
+on 8 cores with the other benches beside it. Each figure is the wall
 time of a run, taken from the times of its files; every ngspice run is
 single-threaded, so it stands for the CPU time, inflated where more runs
 than cores were beside it. The budget is the plan's for each run.
