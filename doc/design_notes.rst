@@ -795,31 +795,33 @@ of lead, which alone does not explain an 18% larger step, so the cause is
 not found yet. The row stays pending with these figures, and the ladder's
 lead (section 3.14) must be set again against the drawn block.
 
-9.6 Whole circuit on the extracted leaves over the CI budget
+9.6 Whole circuit on the extracted leaves and the CI budget
 -----------------------------------------------------------
 
 With the three leaves' merged netlists in gopiq.toml, a whole ``.ci/run``
-was started on commit 51f0988 and stopped after 32 minutes. By then the
-conversion bench had used 29 CPU minutes a corner without finishing, where
-run F took 10 to 13, and the model's mixer transient in the calibration
-bench 13 to 15 CPU minutes, where run F's whole calibration bench took 15
-to 16. Scaled over the benches, the whole-circuit configuration would have
-needed two to three times its 46 minutes of run F, and CI would have run
-past its 120-minute cut-off. On the first 0.25 us of the conversion deck
-the extracted leaves cost 1.3 times the CPU time of their schematics, and
-swapping any one leaf back to its schematic saved only 0 to 6%, so the cost
-is spread over the three and lies mostly in the run's later part, which was
-not found. The leaves' drawn netlists did give the calibration model
-codes it rated at 53.7 to 61.9 dB (gcode 42 and pcode 42 at tt,
-45 and 42 at both ss corners, 35 and 45 at ff_n40C_1v98), but their
-transistor runs were not reached.
+(run H) was started on commit 51f0988 and stopped after 32 minutes. By then
+the conversion bench had used 29 CPU minutes a corner without finishing,
+where run F's table gives 10 to 13, and the calibration bench's mixer
+transient 13 to 15 CPU minutes, where run F's whole calibration bench took
+15 to 16. The leaves were therefore taken back to schematics in gopiq.toml
+and run I started. Run I ran as slowly: calibration 44 to 48 minutes a
+corner and conversion 30 to 39, with the schematic leaves. On the first
+0.25 us of the conversion deck at ss_85C_1v62, run F's own commit took 101
+CPU seconds on this machine, this commit with schematic leaves 110, and
+with the three leaves extracted 134, and swapping any one extracted leaf
+back to its schematic saved only 0 to 6%. Most of the gap to run F is
+therefore this machine's, and the extracted leaves cost about 1.2 to 1.3
+times their schematics.
 
-gopiq.toml therefore runs the leaves as their schematics with the estimated
-wire loads of run F, kept in ``spice/estimated/`` and added by make,
-because the drawn schematics themselves must carry no ideal capacitors for
-LVS. The extraction shows those estimates to be low on the OTA's inner
-nodes (the fold nodes carry 350 fF against 30 fF estimated, o1p and o1n
-about 220 fF against 15 fF), so the whole-circuit rows hold on the
-schematic, and the drawn blocks are judged by their own pm_dm rows. Making
-the extracted whole circuit fit the CI budget is the open item of this
-work.
+With the extracted leaves the model rated its codes at 53.7 to 61.9 dB
+(gcode 42 and pcode 42 at tt, 45 and 42 at both ss corners, 35 and 45 at
+ff_n40C_1v98), but run H was stopped before their transistor runs.
+gopiq.toml now runs the leaves as their schematics with the estimated wire
+loads of run F, kept in ``spice/estimated/`` and added by make, because the
+drawn schematics themselves must carry no ideal capacitors for LVS. The
+extraction shows those estimates to be low on the OTA's inner nodes (the
+fold nodes carry 350 fF against 30 fF estimated, o1p and o1n about 220 fF
+against 15 fF), so the whole-circuit rows hold on the schematic and the
+drawn blocks are judged by their own pm_dm rows. Bringing the benches'
+CPU time within the budget on this machine, and then the extracted leaves
+into the whole circuit, is the open item of this work.

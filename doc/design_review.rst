@@ -407,6 +407,7 @@ from drawing the TIA pair. Each is described in the design notes, section 9.
      - low
      - Stability, noise and trims rerun at the six crossed corners with the
        drawn blocks (section 5.1), nothing failed but trim_rotation; start-up
-       was not rerun. The extracted leaves in the whole circuit would have
-       taken CI past its cut-off, so they stay out of it for now.
+       was not rerun. The whole circuit still runs the leaves as
+       schematics, because its benches already run past the CI budget on
+       this machine (section 9.6).
      - design notes, section 5.1; run notes in the README.

@@ -180,9 +180,8 @@ extracted; the OTA's netlist there has its parallel fingers merged and its
 shorted dummies left out, written by `layout/extract.py` (design notes,
 section 9.3). The whole-circuit configuration still simulates the three
 leaves as schematics with estimated wire loads, which `make layout` writes
-from `spice/estimated/`, because with the extracted leaves its benches ran
-two to three times longer and CI would not have ended within its time
-(design notes, section 9.6).
+from `spice/estimated/`, because no whole run with the extracted leaves
+could be made within the CI budget yet (design notes, section 9.6).
 
 The logic `rtl/gopiq_cal.sv` holds the detection XORs, the two 14-bit signed
 accumulators, the hold timer, the sequencer and the code stepper. The same
