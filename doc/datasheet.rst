@@ -197,8 +197,9 @@ the extracted sign detector and the schematics of everything else with
 estimated wire loads; each TIA leaf's own pm_dm row simulates that leaf
 extracted. The mixer, T-switches, bias, the TIA parent (Cf and hold clamps)
 and the top level are not drawn yet.
-The drawn blocks are given in the following table, with their figures from
-the sign-off run named in section 4.
+The drawn blocks are given in the following table. The sign detector's
+figures come from run F, and the TIA leaves' from the whole ``signoff run``
+of each leaf's own configuration in this work, each ending SIGNOFF PASS.
 
 ================  ===========  ==============  ====================================
 Block             Area (um2)   Wiring (fF)     Arrangement
