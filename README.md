@@ -316,7 +316,9 @@ durations for the same benches with the same schematic blocks: calibration
 44 to 48 minutes a corner, conversion 30 to 39 and linearity 21 at tt, with
 eight runs on eight cores. The first 0.25 us of the conversion deck of run
 F's own commit took 101 CPU seconds there, against 110 for this commit's,
-so the gap is the machine's and not the design's. At run F's share of the
+so the gap is the machine's and not the design's. The stability bench at
+tt took 100 s beside eight other runs against under 50 s alone, so the
+eight cores give about four cores' throughput when all are busy. At run F's share of the
 whole, run I would have needed well over the 120 minutes that the landing
 allows, so the benches' CPU time is the first item of the next work. The
 drawn blocks' configurations now run beside the whole circuit's in
