@@ -53,24 +53,28 @@ detector extracted.
 | The model's codes, gcode and pcode | | 43, 42 | 42, 43 | 45, 42 | 37, 45 |
 | The model's own rating of those codes (dB) | | 51.8 | 56.0 | 56.6 | 61.6 |
 | Conversion gain, 50 ohm port to differential TIA output (dB) | 26 min | 29.1 | 28.8 | 26.5 | 31.0 |
-| Out-of-band IIP3 (dBm) | -5 min | -1.28 | -- | -- | -- |
+| Out-of-band IIP3 (dBm) | -5 min | -1.28 | -3.22 | -1.38 | not ended |
+| DSB noise figure, .noise estimate (dB) | 10 max | 8.20 | 7.47 | 9.55 | 7.25 |
+| TIA differential loop phase margin (deg) | 45 min | 54.8 | 47.4 | 59.5 | 50.0 |
+| TIA common-mode loop phase margin (deg) | 45 min | 88.0 | 75.3 | 87.8 | 88.7 |
 
 The drawn leaves' own configurations were run whole in this work with
 `signoff run`: gopiq_ota.toml, gopiq_gaintrim.toml and gopiq_phasetrim.toml
 each ended SIGNOFF PASS, with pm_dm at its worst of 47.1, 47.35 and
 47.2 degrees (ss_n40C_1v62) with that leaf extracted, DRC clean in both
 decks and LVS matched, and the OTA's Miller fault and the gain trim's via
-fault both caught by LVS. The margins that run F leaves at the worst
-corner, against the design targets of the drawn TIA pair (design notes,
-section 9.4), are given in the following table.
+fault both caught by LVS. The margins at the worst corner, from run I where its
+bench had ended and from run F for power, against the design targets of the
+drawn TIA pair (design notes, section 9.4), are given in the following
+table.
 
 | Row | Limit | Target | Worst corner | Figure | Margin to the limit |
 |---|---|---|---|---|---|
 | gain | 26 dB min | 27 dB | ss_85C_1v62 | 26.5 dB (run I) | 0.5 dB |
-| nf | 10 dB max | 9.5 dB | ss_85C_1v62 | 9.55 dB | 0.45 dB |
-| iip3 | -5 dBm min | -4 dBm | ss_n40C_1v62 | -3.38 dBm | 1.6 dB |
-| pm_dm | 45 deg min | 50 deg | ss_n40C_1v62 | 47.4 deg (47.1 to 47.35 with a leaf drawn) | 2.1 deg |
-| pm_cm | 45 deg min | 60 deg | ss_n40C_1v62 | 75.3 deg | 30.3 deg |
+| nf | 10 dB max | 9.5 dB | ss_85C_1v62 | 9.55 dB (run I) | 0.45 dB |
+| iip3 | -5 dBm min | -4 dBm | ss_n40C_1v62 | -3.22 dBm (run I) | 1.8 dB |
+| pm_dm | 45 deg min | 50 deg | ss_n40C_1v62 | 47.4 deg (run I; 47.1 to 47.35 with one leaf drawn) | 2.1 deg |
+| pm_cm | 45 deg min | 60 deg | ss_n40C_1v62 | 75.3 deg (run I) | 30.3 deg |
 | power | 10 mW max | 9.5 mW | tt_27C_1v80 | 9.14 mW | 0.86 mW |
 
 The run-F table follows. Its view column says what each figure comes
