@@ -132,6 +132,17 @@ settle row (the model bench), the OTA's Miller capacitors cut to one unit
 by pm_dm, the gain XOR written as XNOR by the Icarus count check, and a
 dropped via1 on the sign detector's evalb trunk by LVS.
 
+The planted faults now are these. In gopiq.toml the gain XOR written as
+XNOR (the Icarus count check), the gain trim's bit 4 written with the
+resistors of bit 3 (settle), and the T-switch's series devices without
+their fingers (nf, 16.4 dB at ss_85C_1v62 in a signoff sim run of this
+work); in gopiq_ota.toml the compensation array wired for one row of seven,
+and in gopiq_gaintrim.toml the via row at the output arms' ends left out,
+both caught by LVS in `signoff run --only faults`; in gopiq_signdet.toml the
+dropped via1 on the evalb trunk. The Miller fault moved to the OTA's own
+configuration because a layout fault makes the merged netlist fail its
+match with the schematic, which is no catch in the whole circuit's.
+
 In run F the calibration bench's model converged, from mid-scale codes
 with the bench errors, to gcode 42 and pcode 41 at tt, 44 and 42 at
 ss_n40, 44 and 41 at ss_85 and 37 and 43 at ff_n40, and the model rated
