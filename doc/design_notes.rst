@@ -791,9 +791,16 @@ extraction puts about 185 fF across every arm and 95 fF across every leg,
 close to 5% of each element's MIM capacitance and mostly Magic's
 metal3-metal4 overlap inside the MIM units, which the kit's MIM model may
 already hold. That ratio keeps the R-2R division and adds about one degree
-of lead, which alone does not explain an 18% larger step, so the cause is
-not found yet. The row stays pending with these figures, and the ladder's
-lead (section 3.14) must be set again against the drawn block.
+of lead, which alone does not explain an 18% larger step. The trims deck
+of that run was then rerun in ngspice with the ladder's wiring capacitors
+edited: with all of them removed it gave exactly the schematic's 0.197
+degree and 0.0013%, so the cause is the drawn wiring and not a device or
+a connection. Without the capacitors across the MIM units alone it gave
+0.227 degree and 0.079%, without those to the supplies 0.207 degree and
+0.025%, and without those between signal nets 0.217 degree and 0.053%. The
+row stays pending with these figures, and the ladder's lead (section 3.14)
+must be set again against the drawn block, or its ground and coupling
+capacitance made equal on every node.
 
 9.6 Whole circuit on the extracted leaves and the CI budget
 -----------------------------------------------------------
