@@ -294,7 +294,7 @@ SIGNOFF OPEN means that every failing item is on `signoff/pending`.
 On a fresh clone the first two commands are these:
 
 ```
-make function    # the whole circuit at tt_27C_1v80, about 45 minutes
+make function    # the whole circuit at tt_27C_1v80, most of an hour
 make test        # the tests of the measurement code, under a minute
 ```
 
