@@ -53,7 +53,7 @@ itpi 0 opi dc 0 ac 0
 itni 0 oni dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* TIA Q, resistors 5% low as in gopiq_tia
+* TIA Q, feedback resistance 5% low by 19 Rt across each path
 * ------------------------------------------------------------------------------
 xotaq vdd vss bqp bqn opq onq vcm ibq gopiq_ota
 xfbq  vdd vss bqp bqn fpq fnq g5 g4 g3 g2 g1 g0 gopiq_gaintrim

@@ -94,8 +94,9 @@ LO                                          432.92 MHz, four 25% phases, 40 ps e
                                             50 ohm drive
 Calibration tone                            LO + 1.01 MHz, -35 dBm available at cal
 Comparator and logic clock                  8 MHz
-Bench errors of the calibration figures     every Q feedback resistor 5% low, lo90 and
-                                            lo270 late by 3 degrees (19.25 ps)
+Bench errors of the calibration figures     Q feedback resistance 5% low (19 Rt across
+                                            each Q path), lo90 and lo270 late by
+                                            3 degrees (19.25 ps)
 ==========================================  ===========================================
 
 4. Results
