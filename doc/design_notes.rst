@@ -549,12 +549,14 @@ sim outside CI. The results are given in the following table.
      - 0.070 to 0.113%
      - 0.01% max
      - pending, as at the locked corners (section 9.5)
+   * - powerup, startup
+     - 0.59 to 2.20 us
+     - 20 us max
+     - met
 
 The stability and noise runs had the gain and phase trims extracted by
-signoff and the OTA merged; the trims runs had all three merged. The
-powerup bench was started at these corners but stopped before it finished,
-so start-up at the crossed corners was not rerun with the drawn blocks. The
-two thinnest cases, pm_dm at ss, -40 C and 1.98 V and nf at ff, 85 C and
+signoff and the OTA merged; the trims and powerup runs had all three
+merged. The two thinnest cases, pm_dm at ss, -40 C and 1.98 V and nf at ff, 85 C and
 1.62 V, are the same corners as before the layout and were not added as
 rows.
 

@@ -405,9 +405,9 @@ from drawing the TIA pair. Each is described in the design notes, section 9.
      - The crossed corners were not rerun after the trims were widened, and
        the function bench ran over its CPU budget.
      - low
-     - Stability, noise and trims rerun at the six crossed corners with the
-       drawn blocks (section 5.1), nothing failed but trim_rotation; start-up
-       was not rerun. The whole circuit still runs the leaves as
+     - Stability, noise, trims and powerup rerun at the six crossed corners
+       with the drawn blocks (section 5.1); nothing failed but
+       trim_rotation. The whole circuit still runs the leaves as
        schematics, because its benches already run past the CI budget on
        this machine (section 9.6).
      - design notes, section 5.1; run notes in the README.
