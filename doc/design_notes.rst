@@ -769,11 +769,12 @@ already met them. The attempts on the rest were:
    through: IIP3 fell to -9.0 dBm at ss_n40C_1v62 with an IM3 slope of 3.6,
    beyond the locked -5 dBm.
 4. nf and gain, mixer switches of 18 fingers instead of 12 with the LO
-   buffers scaled: nf 9.23 dB at ss_85C_1v62 (9.55 before), the mixer's
-   on-resistance 11.9 Ohm (18.3 before) and pm_dm unchanged. Its
-   conversion runs did not finish within the time-out on the loaded
-   machine, and the whole circuit was not run with it, so it was not
-   taken.
+   buffers scaled: nf 9.23 dB and gain 27.4 dB at ss_85C_1v62 (9.55 and
+   26.5 dB before), the mixer's on-resistance 11.9 Ohm (18.3 before) and
+   pm_dm unchanged. It meets both targets, but the whole circuit (the
+   decisions under the larger LO kick, the calibration bench and the LO
+   drive power) was not run with it within this work, so it was not taken
+   yet.
 
 The pm_dm target is missed, with 47.4 degrees on the schematic at
 ss_n40C_1v62 as its best figure that keeps the locked IIP3; the worst

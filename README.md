@@ -70,8 +70,8 @@ table.
 
 | Row | Limit | Target | Worst corner | Figure | Margin to the limit |
 |---|---|---|---|---|---|
-| gain | 26 dB min | 27 dB | ss_85C_1v62 | 26.5 dB (run I) | 0.5 dB |
-| nf | 10 dB max | 9.5 dB | ss_85C_1v62 | 9.55 dB (run I) | 0.45 dB |
+| gain | 26 dB min | 27 dB | ss_85C_1v62 | 26.5 dB (run I; 27.4 with 18-finger mixer switches, not taken yet) | 0.5 dB |
+| nf | 10 dB max | 9.5 dB | ss_85C_1v62 | 9.55 dB (run I; 9.23 with 18-finger mixer switches, not taken yet) | 0.45 dB |
 | iip3 | -5 dBm min | -4 dBm | ss_n40C_1v62 | -3.22 dBm (run I) | 1.8 dB |
 | pm_dm | 45 deg min | 50 deg | ss_n40C_1v62 | 47.4 deg (run I; 47.1 to 47.35 with one leaf drawn) | 2.1 deg |
 | pm_cm | 45 deg min | 60 deg | ss_n40C_1v62 | 75.3 deg (run I) | 30.3 deg |
