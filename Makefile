@@ -37,9 +37,9 @@ logic:
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/gopiq_*.tcl))
 
-# Netlists of the TIA pair's leaves with their fingers merged, for simulation
-MERGED = $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/gopiq_ota.tcl \
-             layout/gopiq_gaintrim.tcl layout/gopiq_phasetrim.tcl))
+# The OTA's netlist with its fingers merged, which its own configuration
+# simulates
+MERGED = $(patsubst layout/%.tcl,build/pex/%.spice,$(wildcard layout/gopiq_ota.tcl))
 
 # Schematics of the drawn leaves with their estimated wire loads, which the
 # whole-circuit configuration simulates (design notes, section 9.6)

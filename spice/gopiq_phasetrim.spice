@@ -11,8 +11,8 @@
 * The resistors are split into 12.265 um segments, two to an arm and four
 * to a leg, so that each drawn row holds one unit between its dummies. An
 * arm stays at 26.33 kohm, and a leg at two arms leaves its switch (about
-* 340 ohm) uncompensated, a 0.6% error of each 2R that moves the ladder's
-* steps by under 0.3 LSB.
+* 340 ohm) uncompensated, a 0.6% error of each 2R; by hand that moves the
+* MSB step by about 0.3 LSB, which no bench has measured.
 
 * ------------------------------------------------------------------------------
 * Ladder from ip, code bit high steers into qsp

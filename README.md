@@ -306,7 +306,7 @@ given in the following table.
 |---|---|
 | `make function` | Installs the Python packages, builds the logic for d_cosim and the layouts, and runs the whole circuit at tt_27C_1v80 |
 | `make test` | Installs the Python packages, builds the logic and passes the tests of the measurement code |
-| `make layout` | Draws every block of `layout/gopiq_*.tcl` with Magic into `build/layout/`, and writes the OTA's netlist with its fingers merged into `build/pex/` |
+| `make layout` | Draws every block of `layout/gopiq_*.tcl` with Magic into `build/layout/`, writes the OTA's netlist with its fingers merged into `build/pex/`, and the TIA leaves' schematics with estimated wire loads into `build/estimated/` |
 | `make logic` | Runs the logic bench and the reset test in Icarus |
 | `make flow` | Takes gopiq_cal through the stock sky130hd OpenROAD flow and times it at the slow and fast corners |
 | `make signoff` | Runs `signoff run` whole on every configuration in `signoff/` |
