@@ -1,24 +1,20 @@
-gopiq conversion gain: antenna port in receive mode, then calibration port in calibration mode
+gopiq conversion gain: antenna port in receive mode
 * ==============================================================================
-* conversion.sp  Conversion gain of both ports at the 1 MHz IF
+* conversion.sp  Conversion gain of the antenna port at the 1 MHz IF
 * ==============================================================================
-* One receiver carries the tone at both ports. calmode is low for the antenna
-* window and high for the calibration window, so one transient covers both
-* modes. The other port's tone reaches the TIAs 60 dB down.
+* calmode is held low, so the antenna port drives the mixer. The calibration
+* port's gain in calibration mode is measured by the calibration bench, whose
+* whole-circuit run already carries the calibration tone in that mode.
 .param tlo      = {1/432.92e6}
 .param frf      = 433.92e6
 .param fif      = 1e6
 .param emf      = 6.32456e-3
 .param antstart = 0.4u
 .param antstop  = 1.4u
-.param calstart = 1.8u
-.param calstop  = 2.8u
 .csparam emf      = {emf}
 .csparam fif      = {fif}
 .csparam antstart = {antstart}
 .csparam antstop  = {antstop}
-.csparam calstart = {calstart}
-.csparam calstop  = {calstop}
 
 vdd   vdd   0 {vdd}
 vddlo vddlo 0 {vdd}
@@ -42,18 +38,17 @@ vclk  clk_s  0 pulse(0 {vdd} 20n 200p 200p 62.3n 125n)
 rclk  clk_s  clk  100
 vhold hold_s 0 pulse({vdd} 0 20n 1n 1n 10u 20u)
 rhold hold_s hold 1k
-vmode mode_s 0 pulse(0 {vdd} {antstop} 1n 1n 10u 20u)
+vmode mode_s 0 0
 rmode mode_s mode 1k
 
 iiref vdd iref 10u
 
 * ------------------------------------------------------------------------------
-* Ports, -40 dBm each
+* Ports: -40 dBm at the antenna, calibration port terminated
 * ------------------------------------------------------------------------------
 vant ant_s 0 sin(0 {emf} {frf})
 rant ant_s ant 50
-vcal cal_s 0 sin(0 {emf} {frf} 0 0 45)
-rcal cal_s cal 50
+rcal cal 0 50
 
 * ------------------------------------------------------------------------------
 * Receiver, codes at mid scale
@@ -62,7 +57,8 @@ xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref mode hold
 + vdd 0 0 0 0 0 vdd 0 0 0 0 0
 + ip in qp qn si sq ssum sdiff gopiq
 
-.options bypass=1
+* KLU: the same equations as Sparse 1.3, a quarter less CPU on the whole circuit
+.options bypass=1 klu
 .include $ROOT/spice/gopiq_tia.spice
 .include $ROOT/spice/gopiq_signdet.spice
 .include $ROOT/spice/gopiq_rx.spice
@@ -71,7 +67,7 @@ xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref mode hold
 .control
 set num_threads=1
 save v(ip) v(in) v(qp) v(qn)
-tran 0.5n 2.8u
+tran 0.5n 1.4u
 let out_i = v(ip) - v(in)
 let out_q = v(qp) - v(qn)
 set wr_singlescale
@@ -81,8 +77,6 @@ echo "emf_v $&emf" > conversion_settings.txt
 echo "if_hz $&fif" >> conversion_settings.txt
 echo "ant_start_s $&antstart" >> conversion_settings.txt
 echo "ant_stop_s $&antstop" >> conversion_settings.txt
-echo "cal_start_s $&calstart" >> conversion_settings.txt
-echo "cal_stop_s $&calstop" >> conversion_settings.txt
 rusage time
 .endc
 .end

@@ -103,6 +103,11 @@ rp2 p2d p2 1k
 rp1 p1d p1 1k
 rp0 p0d p0 1k
 
+* KLU: the same equations as Sparse 1.3, solved in less CPU. Every code's
+* operating point failed its direct Newton try and fell back to gmin
+* stepping; noopiter starts there, with the same transfers to 6 digits.
+.options klu noopiter
+
 .control
 set num_threads=1
 save v(ipa) v(ina) v(qpa) v(qna) v(ipb) v(inb) v(qpb) v(qnb) v(vdd)

@@ -75,6 +75,9 @@ bpin vdd in i = {preset}*0.05*(v(vdd)-v(in))*(time < 1n ? 1 : 0)
 bpqp vdd qp i = {preset}*0.05*(v(vdd)-v(qp))*(time < 1n ? 1 : 0)
 bpqn vdd qn i = {preset}*0.05*(v(vdd)-v(qn))*(time < 1n ? 1 : 0)
 
+* KLU: the same equations as Sparse 1.3, solved in less CPU
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

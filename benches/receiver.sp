@@ -50,7 +50,7 @@ rlo270 lo270s lo270 50
 * Ports: calibration tone at -35 dBm available, antenna terminated
 * ------------------------------------------------------------------------------
 vcal  cals cal_src 0
-vtone cal_src 0 sin(0 11.25m {fcal} 0 0 0)
+vtone cal_src 0 sin(0 @EMF@ {fcal} 0 0 0)
 rcal  cals cal 50
 rant  ant  0   50
 
@@ -107,7 +107,8 @@ csdiff sdiff 0 5f
 * A 20 ps step limit and ngspice's own tolerances, as in the model's mixer
 * run: looser settings moved Q/I by 1 to 2% between one-period windows.
 .save v(ip) v(in) v(qp) v(qn)
-.options interp
+* KLU solves the same equations as Sparse 1.3 in less CPU.
+.options interp klu
 .tran 0.5n {tstop} 0 20p
 
 .control

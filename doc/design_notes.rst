@@ -835,3 +835,62 @@ against 15 fF), so the whole-circuit rows hold on the schematic and the
 drawn blocks are judged by their own pm_dm rows. Bringing the benches'
 CPU time within the budget on this machine, and then the extracted leaves
 into the whole circuit, is the open item of this work.
+
+9.7 CPU time of the benches
+---------------------------
+
+On this machine one corner of the function bench took 36 CPU minutes and
+the calibration bench 26.5 (``signoff sim`` at tt_27C_1v80 with KLU, four
+to eight runs beside), so the whole ``.ci/run`` needed about 580 CPU
+minutes, over 100 minutes of wall time on eight logical cores. The
+following were tried on the benches, each against the same run with its
+old setting.
+
+- KLU in place of Sparse 1.3. The first 2.3 us of the function deck took
+  285 s against 375 s, and at tt_27C_1v80 the benches printed the figures
+  of run I: irr 53.314 dB at codes 43 and 42, gain 29.105 dB, iip3
+  -1.2773 dBm, power 9.137 mW with no decision or tally error, startup
+  2.14 us. KLU is set in the function, conversion, linearity, powerup,
+  offset, receiver and mixer decks and in the TIA block run; the short AC
+  decks and those with a .noise analysis keep Sparse 1.3.
+- ``noopiter`` in the TIA block run. Each of its 129 operating points
+  failed its first Newton try and ended in gmin stepping; starting there
+  gave the same transfers to the printed six digits at all 128 codes, and
+  took 3.6 s of analysis against 5.8 s on the first eight codes.
+- The model, calibration and agreement benches now start their block runs
+  side by side, each ngspice single-threaded in its own folder, and the
+  agreement bench its whole-circuit run with them, since that run needs
+  no block result. The model bench's two mixer runs no longer follow each
+  other. This saves no CPU time but shortens the longest single benches
+  at the end of the run.
+- The conversion bench measures the antenna port alone, in 1.4 us instead
+  of 2.8 us. The calibration port's gain is now printed by the
+  calibration bench from its whole-circuit run, which already carries the
+  calibration tone in calibration mode, and the project's gain_cal row
+  holds it to the 26 dB of the gain row at every corner. At tt_27C_1v80
+  the antenna port alone read 29.177 dB to I and 29.226 to Q, against
+  29.244 and 29.248 in the first half of the two-port run; the
+  difference is the time grid, as below.
+
+These were tried and not taken:
+
+- A step limit of 40 ps in the mixer run moved \|Q/I\| by 0.14% and its
+  phase by 0.08 degree from the 20 ps run; 10 ps moved them by 0.04% and
+  0.04 degree. The 20 ps limit stays.
+- ``bypass=1`` in the mixer run moved \|Q/I\| by 0.75% and the I amplitude
+  by 0.9%, so the image-rejection runs keep it off. The conversion bench
+  has bypass on: with a 100 ps step limit and bypass on or off, its gains
+  moved by up to 0.07 dB from the bench's own figure at tt, which is the
+  scatter of that measurement between time grids.
+- A linearity grid of 1/48 of the LO period in place of 1/64 saved 31%.
+  At tt_27C_1v80 it read IIP3 0.07 dB lower, but at ss_n40C_1v62 0.26 dB
+  higher (-2.96 against -3.22 dBm), so the grid stays at 1/64.
+- In the function bench, trtol 15 or reltol 2e-3 saved 45% but moved the
+  I amplitude from 159 to 152 mV and both counts, so they are not taken.
+  A step limit of 100 ps gave the same figures within one count and saved
+  nothing.
+- The gain-trim fault (gaintrim_bit4) could be caught by the trims bench's
+  gain-step row, which read 1.44% a code with it at tt against at most
+  0.4, in four short AC runs instead of four model benches. It stays on
+  the settle row, because one circuit fault must move a figure of the
+  model.

@@ -82,10 +82,13 @@ whole-circuit bring-up, with the rerun that located it.
    * - R7
      - The conversion gain reference was undefined, a 6 dB choice.
      - medium
-     - Vout,diff over EMF/2 of a 50 ohm source, the lower of the antenna
-       port in receive mode and the calibration port in calibration mode.
-     - ``conversion`` bench; known-answer test of the 50 ohm load in
-       ``tests/test_conversion.py``.
+     - Vout,diff over EMF/2 of a 50 ohm source, the lower of I and Q: the
+       antenna port in receive mode (gain row), and the calibration port
+       in calibration mode at the model's codes (gain_cal row, same limit).
+     - ``conversion`` bench for the antenna port, ``calibration`` bench's
+       whole-circuit run for the calibration port; known-answer test of
+       the 50 ohm load in ``tests/test_conversion.py``, gains from a
+       written receiver run in ``tests/test_startup.py``.
    * - R8
      - With Cf fixed, 5% low Q resistors also move the Q pole, so the
        mid-code image rejection depends on the error signs.

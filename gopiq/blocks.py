@@ -33,8 +33,8 @@ def signoff_paths():
     return paths
 
 
-def run_deck(name, folder, header, netlist, values=None):
-    """Fill benches/NAME.sp, run it in folder, return its log text.
+def start_deck(name, folder, header, netlist, values=None):
+    """Fill benches/NAME.sp, start ngspice on it in folder, return the run.
 
     Every @KEY@ of the deck is replaced by values[KEY], besides @HEADER@,
     @NETLIST@ and @ROOT@.
@@ -53,20 +53,69 @@ def run_deck(name, folder, header, netlist, values=None):
         handle.write(deck)
     # ngspice writes its notes to stderr, unbuffered, so they are kept apart
     # from the printed lines that the readers parse
-    log_path = os.path.join(folder, name + ".log")
-    notes_path = os.path.join(folder, name + ".err")
-    with open(log_path, "w") as log, open(notes_path, "w") as notes:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=notes)
+    run = {"name": name, "log_path": os.path.join(folder, name + ".log"),
+           "notes_path": os.path.join(folder, name + ".err")}
+    run["log"] = open(run["log_path"], "w")
+    run["notes"] = open(run["notes_path"], "w")
+    run["process"] = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=run["log"], stderr=run["notes"])
+    return run
+
+
+def finish_deck(run):
+    """Wait for a started run and return its log text; raise if it failed."""
+    returncode = run["process"].wait()
+    run["log"].close()
+    run["notes"].close()
+    name, log_path, notes_path = run["name"], run["log_path"], run["notes_path"]
     with open(log_path, errors="replace") as handle:
         text = handle.read()
     with open(notes_path, errors="replace") as handle:
         notes_text = handle.read()
-    if result.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    if returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exited with {returncode}, see {log_path}")
     for words in (text, notes_text):
-        if re.search(r"^\s*Error", words, re.MULTILINE) or "doAnalyses: " in words:
+        if (re.search(r"^\s*Error", words, re.MULTILINE) or "doAnalyses: " in words
+                or "no such command available" in words):
             raise RuntimeError(f"{name}: ngspice reported an error, see {log_path} and {notes_path}")
     return text
+
+
+def finish_quietly(run):
+    run["process"].wait()
+    run["log"].close()
+    run["notes"].close()
+
+
+def run_deck(name, folder, header, netlist, values=None):
+    """Run one deck to its end and return its log text."""
+    return finish_deck(start_deck(name, folder, header, netlist, values))
+
+
+def run_decks(jobs, header, netlist):
+    """Run (name, folder, values) jobs side by side, one single-threaded
+    ngspice each in its own folder, and return their log texts in order.
+
+    Every run is waited for; the first that failed then raises.
+    """
+    runs = []
+    try:
+        for name, folder, values in jobs:
+            runs.append(start_deck(name, folder, header, netlist, values))
+    except Exception:
+        for run in runs:
+            run["process"].kill()
+            finish_quietly(run)
+        raise
+    texts, failure = [], None
+    for run in runs:
+        try:
+            texts.append(finish_deck(run))
+        except RuntimeError as error:
+            failure = failure or error
+            texts.append(None)
+    if failure:
+        raise failure
+    return texts
 
 
 # ------------------------------------------------------------------------------

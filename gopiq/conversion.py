@@ -5,9 +5,9 @@
 
 The conversion bench writes conversion_waves.txt with the time and the
 differential outputs out_i and out_q, and conversion_settings.txt with the
-EMF, the IF and two windows: the antenna port in receive mode (ant_start_s,
-ant_stop_s) and the calibration port in calibration mode (cal_start_s,
-cal_stop_s).
+EMF, the IF and the window of the antenna port in receive mode (ant_start_s,
+ant_stop_s). The calibration port's gain comes from the calibration bench's
+whole-circuit run, through gain_db.
 """
 
 import math
@@ -17,10 +17,10 @@ from pathlib import Path
 
 from gopiq.rf_waveforms import read_settings, read_wrdata, tone_amplitude
 
-PORTS = ("ant", "cal")
+PORTS = ("ant",)
 OUTPUTS = ("i", "q")
 COLUMN_NAMES = tuple(f"out_{name}" for name in OUTPUTS)
-SETTINGS = ("emf_v", "if_hz", "ant_start_s", "ant_stop_s", "cal_start_s", "cal_stop_s")
+SETTINGS = ("emf_v", "if_hz") + tuple(f"{port}_{edge}_s" for port in PORTS for edge in ("start", "stop"))
 
 
 def gain_db(output_amplitude, emf_amplitude):

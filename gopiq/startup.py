@@ -18,6 +18,7 @@ import numpy as np
 from gopiq import blocks
 from gopiq.blocks import phasor
 from gopiq.calibration import image_rejection
+from gopiq.conversion import gain_db, lowest
 from gopiq.model import MID_CODE, Receiver, calibrate
 from gopiq.stepper import Stepper
 from gopiq.wrdata import read_vectors
@@ -68,9 +69,11 @@ OFFSET_CASES = {
 MIXER_STOP_S = 1.5e-6
 MIXER_START_S = 0.5e-6
 
-# Transistor run of the whole circuit
+# Transistor run of the whole circuit, with the calibration tone at -35 dBm
+# available from 50 ohm
 RECEIVER_STOP_S = 1.5e-6
 RECEIVER_START_S = 0.5e-6
+CAL_EMF_V = 11.25e-3
 
 # The bench's own calibration run
 BENCH_SETTING = 1
@@ -97,22 +100,43 @@ def one_period_ratio(path, start_s):
     return b / a, abs(a)
 
 
-def block_runs(folder, header, netlist, temp, skews=(+1, -1)):
-    """TIA transfers, comparator noise and mixer factors at this corner."""
-    results = {"mixer": {}, "amplitude_v": {}}
-    text = blocks.run_deck("model_tia", folder, header, netlist)
-    results["tia"] = blocks.parse_tia(text)
-    text = blocks.run_deck("model_preamp", folder, header, netlist)
-    results["noise_v"] = blocks.parse_preamp(text, temp)
+def mixer_folder(folder, skew):
+    return os.path.join(folder, f"mixer_{'late' if skew > 0 else 'early'}")
 
+
+def receiver_job(folder, gcode, pcode):
+    """The whole circuit at the given codes, as a run_decks job."""
+    run_folder = os.path.join(folder, f"receiver_{gcode}_{pcode}")
+    os.makedirs(run_folder, exist_ok=True)
+    values = {"STOP": f"{RECEIVER_STOP_S:.6g}", "EMF": f"{CAL_EMF_V:.6g}"}
+    values.update(code_bits("G", gcode))
+    values.update(code_bits("P", pcode))
+    return "receiver", run_folder, values
+
+
+def block_runs(folder, header, netlist, temp, skews=(+1, -1), extra_jobs=()):
+    """TIA transfers, comparator noise and mixer factors at this corner.
+
+    The block runs, and any extra jobs, run side by side, each in its own
+    folder, because none needs another's result.
+    """
+    jobs = []
+    for name, subfolder in (("model_tia", "tia"), ("model_preamp", "preamp")):
+        os.makedirs(os.path.join(folder, subfolder), exist_ok=True)
+        jobs.append((name, os.path.join(folder, subfolder), None))
     for skew in skews:
-        pair = MIXER_RUNS[skew]
-        run_folder = os.path.join(folder, f"mixer_{'late' if skew > 0 else 'early'}")
-        os.makedirs(run_folder, exist_ok=True)
-        blocks.run_deck("model_mixer", run_folder, header, netlist,
-                        {"SKEW": skew, "ERROR": FEEDBACK_ERRORS[pair], "STOP": f"{MIXER_STOP_S:.6g}"})
-        ratio, amplitude = one_period_ratio(os.path.join(run_folder, "model_mixer.txt"), MIXER_START_S)
-        transfers = results["tia"][pair]
+        os.makedirs(mixer_folder(folder, skew), exist_ok=True)
+        jobs.append(("model_mixer", mixer_folder(folder, skew),
+                     {"SKEW": skew, "ERROR": FEEDBACK_ERRORS[MIXER_RUNS[skew]], "STOP": f"{MIXER_STOP_S:.6g}"}))
+    texts = blocks.run_decks(list(jobs) + list(extra_jobs), header, netlist)
+
+    results = {"mixer": {}, "amplitude_v": {}}
+    results["tia"] = blocks.parse_tia(texts[0])
+    results["noise_v"] = blocks.parse_preamp(texts[1], temp)
+    for skew in skews:
+        ratio, amplitude = one_period_ratio(os.path.join(mixer_folder(folder, skew), "model_mixer.txt"),
+                                            MIXER_START_S)
+        transfers = results["tia"][MIXER_RUNS[skew]]
         results["mixer"][skew] = Receiver.mixer_from(
             ratio, transfers["zq"][MID_CODE], transfers["zi"][MID_CODE], transfers["zx"][MID_CODE])
         results["amplitude_v"][skew] = amplitude
@@ -234,18 +258,24 @@ def code_bits(prefix, code):
     return {f"{prefix}{bit}": (code >> bit) & 1 for bit in range(6)}
 
 
-def transistor_irr(folder, header, netlist, gcode, pcode):
-    """Whole circuit at the given codes: image rejection and Q/I."""
-    run_folder = os.path.join(folder, f"receiver_{gcode}_{pcode}")
-    os.makedirs(run_folder, exist_ok=True)
-    values = {"STOP": f"{RECEIVER_STOP_S:.6g}"}
-    values.update(code_bits("G", gcode))
-    values.update(code_bits("P", pcode))
-    blocks.run_deck("receiver", run_folder, header, netlist, values)
+def receiver_phasors(folder, header, netlist, gcode, pcode, run=True):
+    """Whole circuit at the given codes: the I and Q phasors of the
+    calibration tone. With run=False the receiver job has already run."""
+    name, run_folder, values = receiver_job(folder, gcode, pcode)
+    if run:
+        blocks.run_deck(name, run_folder, header, netlist, values)
     waves = read_vectors(os.path.join(run_folder, "receiver_waves.txt"), ("ip", "in", "qp", "qn"))
     a = phasor(waves["time"], waves["ip"] - waves["in"], RECEIVER_START_S)
     b = phasor(waves["time"], waves["qp"] - waves["qn"], RECEIVER_START_S)
-    return image_rejection(a, b), b / a
+    return a, b
+
+
+def cal_port_gains(a, b, emf_v=CAL_EMF_V):
+    """Conversion gain of the calibration port to the I and Q outputs, over
+    the available voltage EMF/2, and the lower of the two."""
+    gains = {"gain_cal_i_db": gain_db(abs(a), emf_v), "gain_cal_q_db": gain_db(abs(b), emf_v)}
+    gains["gain_cal_db"] = lowest(gains)[1]
+    return gains
 
 
 def print_ratio(label, ratio):
@@ -264,20 +294,27 @@ def calibration_bench():
     print(f"pcode = {run.pcode}")
     print(f"model_irr_db = {run.irr_db:.6g}")
     print(f"model_settle_ms = {run.settle_ms:.6g}")
-    irr, ratio = transistor_irr(folder, header, netlist, run.gcode, run.pcode)
-    print_ratio("transistor", ratio)
+    a, b = receiver_phasors(folder, header, netlist, run.gcode, run.pcode)
+    print_ratio("transistor", b / a)
     print_ratio("model", receiver.ratio(run.gcode, run.pcode))
-    print(f"irr_db = {irr:.6g}")
+    # the calibration port's conversion gain, in calibration mode
+    for name, value in cal_port_gains(a, b).items():
+        print(f"{name} = {value:.6g}")
+    print(f"irr_db = {image_rejection(a, b):.6g}")
     return 0
 
 
 def agreement_bench():
     folder, header, netlist, temp = signoff_environment()
-    results = block_runs(folder, header, netlist, temp, skews=(+1,))
+    # The receiver at mid-scale codes needs no block result, so it runs
+    # beside the block runs
+    results = block_runs(folder, header, netlist, temp, skews=(+1,),
+                         extra_jobs=[receiver_job(folder, MID_CODE, MID_CODE)])
     print_blocks(results)
     receiver = receiver_for(results, next(iter(SIGN_PAIRS)))
     model_irr = receiver.image_rejection_db(MID_CODE, MID_CODE)
-    irr, ratio = transistor_irr(folder, header, netlist, MID_CODE, MID_CODE)
+    a, b = receiver_phasors(folder, header, netlist, MID_CODE, MID_CODE, run=False)
+    irr, ratio = image_rejection(a, b), b / a
     print_ratio("transistor", ratio)
     print_ratio("model", receiver.ratio(MID_CODE, MID_CODE))
     print(f"model_irr_db = {model_irr:.6g}")

@@ -14,12 +14,11 @@ CASES = __import__("pathlib").Path(__file__).parent / "cases"
 LOAD_CASE = CASES / "conversion_50ohm"
 
 
-SETTINGS = ("emf_v 0.01\nif_hz 1e6\nant_start_s 0.5e-6\nant_stop_s 1.5e-6\n"
-            "cal_start_s 1.9e-6\ncal_stop_s 2.9e-6\n")
+SETTINGS = "emf_v 0.01\nif_hz 1e6\nant_start_s 0.5e-6\nant_stop_s 1.5e-6\n"
 
 
 def write_case(directory, waves, settings=SETTINGS):
-    time = np.linspace(0, 2.9e-6, 5801)
+    time = np.linspace(0, 1.6e-6, 3201)
     names = ["time"] + [f"out_{name}" for name in waves]
     rows = [" ".join(names)]
     columns = [time] + [waves[name](time) for name in waves]
@@ -38,9 +37,9 @@ def tone(amplitude, phase=0.0, frequency=1e6):
 # ------------------------------------------------------------------------------
 def test_matched_load_reads_zero_db():
     figures = conversion.measure(LOAD_CASE)
-    for name in ("gain_ant_i_db", "gain_ant_q_db", "gain_cal_i_db", "gain_cal_q_db",
-                 "gain_ant_db", "gain_cal_db", "gain_db"):
-        assert figures[name] == pytest.approx(0.0, abs=0.01)
+    assert sorted(figures) == ["gain_ant_db", "gain_ant_i_db", "gain_ant_q_db", "gain_db"]
+    for value in figures.values():
+        assert value == pytest.approx(0.0, abs=0.01)
 
 
 def test_emf_reference_would_read_six_db_low():
@@ -87,28 +86,23 @@ def test_gain_of_a_known_receiver():
 
 
 # ------------------------------------------------------------------------------
-# Lowest of ports and outputs, both orders
+# Lowest of the outputs, both orders
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("port", ["ant", "cal"])
 @pytest.mark.parametrize("output", ["i", "q"])
-def test_lowest_output_is_reported(tmp_path, port, output):
-    # the chosen output is halved inside the chosen port's window only
+def test_lowest_output_is_reported(tmp_path, output):
+    # the chosen output has half the other's amplitude
     def wave(name):
-        def shaped(t):
-            in_ant = t < 1.7e-6
-            low = (name == output) & (in_ant if port == "ant" else ~in_ant)
-            return np.where(low, 0.4, 0.8) * np.cos(2 * math.pi * 1e6 * t)
-        return shaped
+        return tone(0.4 if name == output else 0.8)
 
     write_case(tmp_path, {name: wave(name) for name in conversion.OUTPUTS})
     figures = conversion.measure(tmp_path)
     low_db = 20 * math.log10(0.4 / 0.005)
     high_db = 20 * math.log10(0.8 / 0.005)
-    other = "cal" if port == "ant" else "ant"
+    other = "q" if output == "i" else "i"
     assert figures["gain_db"] == pytest.approx(low_db, abs=0.01)
-    assert figures[f"gain_{port}_{output}_db"] == pytest.approx(low_db, abs=0.01)
-    assert figures[f"gain_{port}_db"] == pytest.approx(low_db, abs=0.01)
-    assert figures[f"gain_{other}_db"] == pytest.approx(high_db, abs=0.01)
+    assert figures["gain_ant_db"] == pytest.approx(low_db, abs=0.01)
+    assert figures[f"gain_ant_{output}_db"] == pytest.approx(low_db, abs=0.01)
+    assert figures[f"gain_ant_{other}_db"] == pytest.approx(high_db, abs=0.01)
 
 
 def test_lowest_picks_minimum_in_both_orders():
