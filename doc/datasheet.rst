@@ -106,9 +106,9 @@ Bench errors of the calibration figures     Q feedback resistance 5% low (19 Rt 
 
 The image rejection of the calibration model against time from start, for
 the bench errors at period setting 1 and each corner, is shown below. The
-whole circuit on transistors at the final codes of these runs gave 69.8,
-52.0, 65.3 and 49.9 dB at tt_27C_1v80, ss_n40C_1v62, ss_85C_1v62 and
-ff_n40C_1v98 in run F.
+whole circuit on transistors at the final codes of these runs gave 53.3,
+54.0, 56.7 and 46.4 dB at tt_27C_1v80, ss_n40C_1v62, ss_85C_1v62 and
+ff_n40C_1v98 in run J.
 
 .. image:: calibration_irr.png
    :width: 80%
@@ -198,9 +198,9 @@ the extracted sign detector and the schematics of everything else with
 estimated wire loads; each TIA leaf's own pm_dm row simulates that leaf
 extracted. The mixer, T-switches, bias, the TIA parent (Cf and hold clamps)
 and the top level are not drawn yet.
-The drawn blocks are given in the following table. The sign detector's
-figures come from run F, and the TIA leaves' from the whole ``signoff run``
-of each leaf's own configuration in this work, each ending SIGNOFF PASS.
+The drawn blocks are given in the following table. The areas are those
+that the configurations of run J printed (each ending SIGNOFF PASS); the
+wiring capacitance comes from the extractions of the earlier work.
 
 ================  ===========  ==============  ====================================
 Block             Area (um2)   Wiring (fF)     Arrangement

@@ -841,8 +841,9 @@ into the whole circuit, is the open item of this work.
 
 On this machine one corner of the function bench took 36 CPU minutes and
 the calibration bench 26.5 (``signoff sim`` at tt_27C_1v80 with KLU, four
-to eight runs beside), so the whole ``.ci/run`` needed about 580 CPU
-minutes, over 100 minutes of wall time on eight logical cores. The
+to eight runs beside). Summed over the benches and corners of one CI run,
+the single runs of that kind came to about 580 CPU minutes, over 100
+minutes of wall time on eight logical cores. The
 following were tried on the benches, each against the same run with its
 old setting.
 
@@ -871,6 +872,12 @@ old setting.
   the antenna port alone read 29.177 dB to I and 29.226 to Q, against
   29.244 and 29.248 in the first half of the two-port run; the
   difference is the time grid, as below.
+- ``.ci/run`` starts the drawn blocks' four configurations once the
+  whole circuit's configuration has reached its agreement bench, one of
+  its last, instead of at its start. Started at once beside it, they
+  slowed its first benches; started at the lowest priority, they stood
+  almost without CPU for as long as it kept every core busy, which would
+  have run their benches into their time-outs.
 
 These were tried and not taken:
 
@@ -887,10 +894,27 @@ These were tried and not taken:
   higher (-2.96 against -3.22 dBm), so the grid stays at 1/64.
 - In the function bench, trtol 15 or reltol 2e-3 saved 45% but moved the
   I amplitude from 159 to 152 mV and both counts, so they are not taken.
-  A step limit of 100 ps gave the same figures within one count and saved
-  nothing.
+  A step limit of 100 ps kept both checks at zero errors and the power at
+  9.137 mW, moved the phase count from 2 to 6, and saved nothing.
 - The gain-trim fault (gaintrim_bit4) could be caught by the trims bench's
   gain-step row, which read 1.44% a code with it at tt against at most
   0.4, in four short AC runs instead of four model benches. It stays on
   the settle row, because one circuit fault must move a figure of the
   model.
+
+9.8 One model run short of 45 dB at ss_85C_1v62
+-----------------------------------------------
+
+Run J, the first whole run since the bench errors moved into the benches
+and the leaves' schematics took their drawn segments (sections 9.1 and
+9.2), read settle 6 ms at ss_85C_1v62 against at most 5; the other
+corners read 2.91 to 3.22 ms. Of the model's 1920 runs there, one (pair
+r_low_early, period setting 1, offsets all_plus, start phase 8 of 32)
+froze at codes 48 and 16 with 44.58 dB and so never holds 45 dB; the
+other 1919 settle within 4.22 ms, and the lowest image rejection at any
+freeze is 44.58 dB against 48.78 dB for the first percentile. The same
+bench on commit c628081, before this section's changes, printed the same
+figures to five digits (``signoff sim`` at ss_85C_1v62), so the miss is
+not the solver's or the CI changes'. The logic froze its codes short of
+the null, which is what the finer null search and the half-grid delay of
+the next work address. The row is on ``signoff/pending`` until then.

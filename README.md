@@ -29,130 +29,112 @@ measurement code that reads their waveforms is the Python package `gopiq/`.
 
 ## 1. Results
 
-The table below is not yet from the commit that lands. It comes from run
-F: `.ci/run` on a clean clone of commit 04fe664 with an empty HOME, beside
-a copy of the shared folder, on 8 cores, which passed (exit 0) in 62
-minutes with `signoff/gopiq.toml` at SIGNOFF OPEN (28 of 29 spec items,
-trim_rotation on `signoff/pending`, every planted fault caught) and
-`signoff/gopiq_signdet.toml` at SIGNOFF PASS. Since then the bench errors
-of the feedback resistance moved into the benches, the OTA, gain trim and
-phase trim were drawn (their resistors now unit segments in the
-schematics too), and a T-switch fault was added.
+The table below comes from run J: `.ci/run` on a clean clone of commit
+7c5b9cb with an empty HOME, beside a copy of the shared folder, on this
+machine's eight logical cores. It took 91.5 minutes and ended with exit 1.
+The four drawn blocks' configurations ended SIGNOFF PASS. `gopiq.toml`
+ended SIGNOFF FAIL: 28 of its 30 spec items met, trim_rotation open on
+`signoff/pending`, and the settle row missed at ss_85C_1v62 (6 ms against
+5), where one of the model's 1920 runs froze at 44.58 dB (design notes,
+section 9.8). The same bench on the commit before this work printed the
+same figures. Because settle misses without it, signoff counted the
+gain-trim fault, which is aimed at that row, as catching nothing. Both are
+now on `signoff/pending` (gopiq:spec:settle and gopiq:faults:gaintrim_bit4),
+which is the only change besides documents between 7c5b9cb and the commit
+that lands.
 
-Run I, `.ci/run` of commit 789bc70 on a clean clone with an empty HOME,
-was started at the end of this work and had not ended when the session
-did, so it gives no verdict. Its benches had run about 55 minutes, several
-times their run-F durations, on this machine. The figures it had finished
-are given in the following table, all whole-circuit figures with the TIA
-pair's leaves as schematics with estimated wire loads and the sign
-detector extracted.
-
-| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 |
-|---|---|---|---|---|---|
-| Image rejection at the model's converged codes, transistors (dB) | 45 min | 53.3 | 54.0 | 56.7 | 59.2 |
-| The model's codes, gcode and pcode | | 43, 42 | 42, 43 | 45, 42 | 37, 45 |
-| The model's own rating of those codes (dB) | | 51.8 | 56.0 | 56.6 | 61.6 |
-| Conversion gain, 50 ohm port to differential TIA output (dB) | 26 min | 29.1 | 28.8 | 26.5 | 31.0 |
-| Out-of-band IIP3 (dBm) | -5 min | -1.28 | -3.22 | -1.38 | not ended |
-| DSB noise figure, .noise estimate (dB) | 10 max | 8.20 | 7.47 | 9.55 | 7.25 |
-| TIA differential loop phase margin (deg) | 45 min | 54.8 | 47.4 | 59.5 | 50.0 |
-| TIA common-mode loop phase margin (deg) | 45 min | 88.0 | 75.3 | 87.8 | 88.7 |
-
-The drawn leaves' own configurations were run whole in this work with
-`signoff run`: gopiq_ota.toml, gopiq_gaintrim.toml and gopiq_phasetrim.toml
-each ended SIGNOFF PASS, with pm_dm at its worst of 47.1, 47.35 and
-47.2 degrees (ss_n40C_1v62) with that leaf extracted, DRC clean in both
-decks and LVS matched, and the OTA's Miller fault and the gain trim's via
-fault both caught by LVS. The margins at the worst corner, from run I where its
-bench had ended and from run F for power, against the design targets of the
-drawn TIA pair (design notes, section 9.4), are given in the following
-table.
-
-| Row | Limit | Target | Worst corner | Figure | Margin to the limit |
-|---|---|---|---|---|---|
-| gain | 26 dB min | 27 dB | ss_85C_1v62 | 26.5 dB (run I; 27.4 with 18-finger mixer switches, not taken yet) | 0.5 dB |
-| nf | 10 dB max | 9.5 dB | ss_85C_1v62 | 9.55 dB (run I; 9.23 with 18-finger mixer switches, not taken yet) | 0.45 dB |
-| iip3 | -5 dBm min | -4 dBm | ss_n40C_1v62 | -3.22 dBm (run I) | 1.8 dB |
-| pm_dm | 45 deg min | 50 deg | ss_n40C_1v62 | 47.4 deg (run I; 47.1 to 47.35 with one leaf drawn) | 2.1 deg |
-| pm_cm | 45 deg min | 60 deg | ss_n40C_1v62 | 75.3 deg (run I) | 30.3 deg |
-| power | 10 mW max | 9.5 mW | tt_27C_1v80 | 9.14 mW | 0.86 mW |
-
-The run-F table follows. Its view column says what each figure comes
-from. The sign detector is simulated from its extracted layout in every
-bench that contains it, and the other blocks from their schematics with
-estimated wire loads. The
-settle row comes from the calibration model, the image rejection row from
-the whole circuit on transistors at the codes that the model reaches at
-that corner, and the agreement row compares the two at mid-scale codes.
-The table is printed by `doc/make_datasheet.py --markdown` from run F;
-tt, ss_n40, ss_85 and ff_n40 stand for the four locked corners, a row at
-tt alone shows -- elsewhere, and a mismatch row gives its statistic over
-30 samples at tt (both bounds for 3 sigma).
+The view column says what each figure comes from. The sign detector is
+simulated from its extracted layout in every bench that contains it. The
+OTA, gain trim and phase trim are drawn and are simulated extracted in
+their own configurations (the last three rows), but in `gopiq.toml` they
+are their schematics with estimated wire loads (`signoff/pending`,
+whole_circuit_extracted_tia). The other blocks are schematics with
+estimated wire loads. The settle row comes from the calibration model,
+the image rejection row from the whole circuit on transistors at the codes
+that the model reaches at that corner, and the agreement row compares the
+two at mid-scale codes. The conversion gain row is the antenna port in
+receive mode (conversion bench); the calibration port in calibration mode
+is held to the same limit by the gain_cal row, from the calibration
+bench's whole-circuit run. The table is printed by
+`doc/make_datasheet.py --markdown` from run J; tt, ss_n40, ss_85 and
+ff_n40 stand for the four locked corners, a row at tt alone shows --
+elsewhere, and a mismatch row gives its statistic over 30 samples at tt
+(both bounds for 3 sigma).
 
 | Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | View | Status |
 |---|---|---|---|---|---|---|---|
-| Image rejection at the model's converged codes, transistors (dB) | 45 min | 69.8 | 52 | 65.3 | 49.9 | transistors at the model's codes, extracted sign detector | met |
-| Image rejection, stretch goal (dB) | 55 min (stretch) | 69.8 | 52 | 65.3 | 49.9 | transistors at the model's codes, extracted sign detector | printed |
-| Conversion gain, 50 ohm port to differential TIA output (dB) | 26 min | 29.1 | 28.8 | 26.5 | 31 | schematic, extracted sign detector | met |
-| Out-of-band IIP3, tones at +10 and +19 MHz (dBm) | -5 min | -1.28 | -3.38 | -1.38 | -1.15 | schematic | met |
+| Image rejection at the model's converged codes, transistors (dB) | 45 min | 53.3 | 54 | 56.7 | 46.4 | transistors at the model's codes, extracted sign detector | met |
+| Image rejection, stretch goal (dB) | 55 min (stretch) | 53.3 | 54 | 56.7 | 46.4 | transistors at the model's codes, extracted sign detector | printed |
+| Conversion gain, 50 ohm port to differential TIA output (dB) | 26 min | 29.2 | 28.9 | 26.6 | 31 | schematic, extracted sign detector | met |
+| Out-of-band IIP3, tones at +10 and +19 MHz (dBm) | -5 min | -1.28 | -3.22 | -1.38 | -1.14 | schematic | met |
 | DSB noise figure, .noise estimate (dB) | 10 max | 8.2 | 7.47 | 9.55 | 7.25 | schematic, .noise estimate | met |
-| Residual offset sigma, sign(I) comparator (mV) | 1.5 max | 0.281 |  |  |  | extracted sign detector, 30 samples | met |
-| Residual offset sigma, sign(Q) comparator (mV) | 1.5 max | 0.323 |  |  |  | extracted sign detector, 30 samples | met |
-| Residual offset sigma, sign(I+Q) comparator (mV) | 1.5 max | 0.318 |  |  |  | extracted sign detector, 30 samples | met |
-| Residual offset sigma, sign(I-Q) comparator (mV) | 1.5 max | 0.31 |  |  |  | extracted sign detector, 30 samples | met |
+| Residual offset sigma, sign(I) comparator (mV) | 1.5 max | 0.283 |  |  |  | extracted sign detector, 30 samples | met |
+| Residual offset sigma, sign(Q) comparator (mV) | 1.5 max | 0.354 |  |  |  | extracted sign detector, 30 samples | met |
+| Residual offset sigma, sign(I+Q) comparator (mV) | 1.5 max | 0.288 |  |  |  | extracted sign detector, 30 samples | met |
+| Residual offset sigma, sign(I-Q) comparator (mV) | 1.5 max | 0.303 |  |  |  | extracted sign detector, 30 samples | met |
 | Comparator decisions against the sampled sign, typical (count) | 0 max | 0 | -- | -- | -- | transistors, extracted sign detector | met |
 | Counter contents against the tallied decisions, typical (count) | 0 max | 0 | -- | -- | -- | transistors, extracted sign detector | met |
 | Comparator decisions against the sampled sign (count) | 0 max | 0 | 0 | 0 | 0 | transistors, extracted sign detector | met |
 | Counter contents against the tallied decisions (count) | 0 max | 0 | 0 | 0 | 0 | transistors, extracted sign detector | met |
-| Decisions whose sampled input exceeds 2 mV (count) | 100 min | 125 | 124 | 121 | 128 | transistors, extracted sign detector | met |
+| Decisions whose sampled input exceeds 2 mV (count) | 100 min | 125 | 124 | 119 | 128 | transistors, extracted sign detector | met |
 | Supply power, LO drive excluded (mW) | 10 max | 9.14 | -- | -- | -- | transistors, extracted sign detector | met |
 | LO drive power, reported separately (mW) | reported (stretch) | 1.14 | 0.87 | 0.899 | 1.43 | transistors, extracted sign detector | printed |
-| TIA differential loop phase margin, worst path and code (deg) | 45 min | 54.7 | 47.4 | 60.4 | 50 | schematic | met |
-| TIA common-mode loop phase margin, worst path and code (deg) | 45 min | 88 | 75.3 | 87.8 | 88.8 | schematic | met |
-| Operating point reached after the supply ramp (us) | 20 max | 2.14 | 2.23 | 2.16 | 1.01 | schematic | met |
-| Start-up calibration reaches and holds 45 dB, model (ms) | 5 max | 2.82 | 3.02 | 3.12 | 3.12 | model | met |
-| Model against transistors, image rejection at mid-scale codes (dB) | 1 max | 0.399 | -- | -- | -- | model against transistors | met |
+| TIA differential loop phase margin, worst path and code (deg) | 45 min | 54.8 | 47.4 | 59.5 | 50 | schematic | met |
+| TIA common-mode loop phase margin, worst path and code (deg) | 45 min | 88 | 75.3 | 87.8 | 88.7 | schematic | met |
+| Operating point reached after the supply ramp (us) | 20 max | 2.14 | 2.22 | 2.16 | 1 | schematic | met |
+| Start-up calibration reaches and holds 45 dB, model (ms) | 5 max | 3.22 | 2.91 | 6 | 3.12 | model | open |
+| Model against transistors, image rejection at mid-scale codes (dB) | 1 max | 0.391 | -- | -- | -- | model against transistors | met |
 | Self-checking logic bench around the model (count) | 0 max | 0 | -- | -- | -- | RTL in Icarus | met |
 | Unknown outputs after reset, Icarus (count) | 0 max | 0 | -- | -- | -- | RTL in Icarus | met |
 | Routed logic, DRC and antenna violations (count) | 0 max | 0 | -- | -- | -- | routed logic | met |
 | Worst setup slack, slow and fast corners, 5% derate (ns) | 0 min | 56.4 | -- | -- | -- | routed logic | met |
 | Worst hold slack, slow and fast corners, 5% derate (ns) | 0 min | 0.104 | -- | -- | -- | routed logic | met |
-| Change of \|Q/I\| per gain code at mid scale, positive: a higher gcode raises Q (%) | 0.1 to 0.4 | 0.298 | 0.221 | 0.262 | 0.321 | schematic | met |
-| Change of the phase of Q/I per phase code with the tone above the LO (deg) | -0.3 to -0.05 | -0.207 | -0.215 | -0.192 | -0.217 | schematic | met |
-| Change of \|Q/I\| per phase code, the pure-rotation budget of the ladder (%) | 0.01 max | 0.00869 | 0.0113 | 0.0341 | 0.0182 | schematic | open |
-| Gain trim left beyond the bench errors, mean less 3 sigma of TIA-pair mismatch (%) | 1 min | 3.06 to 6.02 |  |  |  | schematic, 30 samples | met |
-| Phase trim left beyond the bench errors, in % of a radian, mean less 3 sigma of TIA-pair mismatch (%) | 1 min | 1.48 to 6.15 |  |  |  | schematic, 30 samples | met |
+| Change of \|Q/I\| per gain code at mid scale, positive: a higher gcode raises Q (%) | 0.1 to 0.4 | 0.284 | 0.211 | 0.25 | 0.306 | schematic | met |
+| Change of the phase of Q/I per phase code with the tone above the LO (deg) | -0.3 to -0.05 | -0.198 | -0.206 | -0.183 | -0.209 | schematic | met |
+| Change of \|Q/I\| per phase code, the pure-rotation budget of the ladder (%) | 0.01 max | 0.0012 | 0.000383 | 0.0247 | 0.0284 | schematic | open |
+| Gain trim left beyond the bench errors, mean less 3 sigma of TIA-pair mismatch (%) | 1 min | 2.73 to 5.68 |  |  |  | schematic, 30 samples | met |
+| Phase trim left beyond the bench errors, in % of a radian, mean less 3 sigma of TIA-pair mismatch (%) | 1 min | 1.45 to 6.22 |  |  |  | schematic, 30 samples | met |
+| Conversion gain, calibration port to differential TIA output, calibration mode, at the model's codes (dB) | 26 min | 29.1 | 28.8 | 26.5 | 31 | transistors at the model's codes, extracted sign detector | met |
 | Decisions against the held sampled input, 2 mV after 100 mV of the other sign (count) | 0 max | 0 | 0 | 0 | 0 | extracted sign detector | met |
+| TIA differential loop phase margin, worst path and code, OTA extracted (deg) | 45 min | 54.8 | 47.1 | 59.8 | 49.9 | transistors, extracted OTA | met |
+| TIA differential loop phase margin, worst path and code, gain trim network extracted (deg) | 45 min | 54.9 | 47.5 | 59.6 | 50.1 | transistors, extracted gain trim | met |
+| TIA differential loop phase margin, worst path and code, phase trim ladder extracted (deg) | 45 min | 54.6 | 47.4 | 59.6 | 49.8 | transistors, extracted phase trim | met |
 
-The drawn sign detector passed DRC (KLayout deck and Magic, no
-violation) and LVS (297 devices and 12 ports match) in run F, with an area
-of 96,027 um^2 and 3,407 fF of extracted wiring. The planted faults were
-all caught: the gain trim's bit 4 drawn with the resistors of bit 3 by the
-settle row (the model bench), the OTA's Miller capacitors cut to one unit
-by pm_dm, the gain XOR written as XNOR by the Icarus count check, and a
-dropped via1 on the sign detector's evalb trunk by LVS.
+The margins at the worst corner in run J, against the design targets of
+the drawn TIA pair (design notes, section 9.4), are given in the following
+table.
 
-The planted faults now are these. In gopiq.toml the gain XOR written as
-XNOR (the Icarus count check), the gain trim's bit 4 written with the
-resistors of bit 3 (settle), and the T-switch's series devices without
-their fingers (nf, 16.4 dB at ss_85C_1v62 in a signoff sim run of this
-work); in gopiq_ota.toml the compensation array wired for one row of seven,
-and in gopiq_gaintrim.toml the via row at the output arms' ends left out,
-both caught by LVS in `signoff run --only faults`; in gopiq_signdet.toml the
-dropped via1 on the evalb trunk. The Miller fault moved to the OTA's own
-configuration because a layout fault makes the merged netlist fail its
-match with the schematic, which is no catch in the whole circuit's.
+| Row | Limit | Target | Worst corner | Figure | Margin to the limit |
+|---|---|---|---|---|---|
+| gain | 26 dB min | 27 dB | ss_85C_1v62 | 26.59 dB antenna port, 26.54 dB calibration port (27.4 with 18-finger mixer switches, signoff sim, not taken yet) | 0.54 dB |
+| nf | 10 dB max | 9.5 dB | ss_85C_1v62 | 9.55 dB (9.23 with 18-finger mixer switches, not taken yet) | 0.45 dB |
+| iip3 | -5 dBm min | -4 dBm | ss_n40C_1v62 | -3.22 dBm | 1.78 dB |
+| pm_dm | 45 deg min | 50 deg | ss_n40C_1v62 | 47.36 deg (47.1 to 47.5 with one leaf extracted) | 2.1 deg |
+| pm_cm | 45 deg min | 60 deg | ss_n40C_1v62 | 75.3 deg | 30.3 deg |
+| power | 10 mW max | 9.5 mW | tt_27C_1v80 | 9.14 mW | 0.86 mW |
+| irr | 45 dB min | | ff_n40C_1v98 | 46.4 dB at codes 36 and 43 | 1.4 dB |
 
-In run F the calibration bench's model converged, from mid-scale codes
-with the bench errors, to gcode 42 and pcode 41 at tt, 44 and 42 at
-ss_n40, 44 and 41 at ss_85 and 37 and 43 at ff_n40, and the model rated
-those codes at 60.2, 53.0, 64.6 and 51.2 dB against 69.8, 52.0, 65.3 and
-49.9 dB on transistors. The model's sweep of 1920 runs a corner (32 start
-phases, four sign pairs, three period settings, five offset cases) left
-no run below 45 dB or with fail set; the last freeze came at 4.4 ms and
-the lowest image rejection at freeze was 46.5 dB. The trim_rotation row
-stays open after three attempts (design notes, sections 3.14 and 8.4),
-and the whole circuit still reaches at least 49.9 dB with it.
+In run J the calibration bench's model converged, from mid-scale codes
+with the bench errors, to gcode 43 and pcode 42 at tt, 42 and 43 at
+ss_n40, 45 and 42 at ss_85 and 36 and 43 at ff_n40, and rated those codes
+at 51.8, 56.0, 56.6 and 51.1 dB against 53.3, 54.0, 56.7 and 46.4 dB on
+transistors. At ff_n40 the model's codes differ from run I's (37 and 45,
+59.2 dB on transistors) after the change of solver (design notes, section
+9.7), and the transistors read 4.7 dB under the model's rating there: the
+codes sit at the edge of the null, which the finer null search of the next
+work is to address. The drawn sign detector passed DRC (KLayout deck and
+Magic) and LVS in `gopiq_signdet.toml`, with an area of 96,027 um^2.
+
+The planted faults are these. In gopiq.toml the gain XOR written as XNOR
+(the Icarus count check, caught in run J), the gain trim's bit 4 written
+with the resistors of bit 3 (the settle row; pending, see above), and the
+T-switch's series devices without their fingers (nf, caught in run J); in
+gopiq_ota.toml the compensation array wired for one row of seven, in
+gopiq_gaintrim.toml the via row at the output arms' ends left out, and in
+gopiq_signdet.toml the dropped via1 on the evalb trunk, each caught by LVS
+in run J. The Miller fault lives in the OTA's own configuration because a
+layout fault makes the merged netlist fail its match with the schematic,
+which is no catch in the whole circuit's.
 
 ## 2. Blocks
 
@@ -319,63 +301,56 @@ Magic from Debian's packages where the machine lacks them, checks that
 `PDK_ROOT` holds sky130A, that `FLOW_HOME` holds OpenROAD-flow-scripts and
 that openroad and yosys are on the path, runs `make cosim`, `make layout`
 and `make test`, then `signoff run` whole on each configuration in
-`signoff/`, the drawn blocks' own beside the whole circuit's, and prints
+`signoff/`, the drawn blocks' own started beside the whole circuit's
+last benches, and prints
 `signoff/pending`. The crossed corners of
 `signoff/crossed/gopiq_crossed.toml` are run by hand with `signoff sim`,
 outside CI (design notes, section 5).
 
 ## 5. Run notes
 
-Run I of this work, on this session's machine, took several times run F's
-durations for the same benches with the same schematic blocks: calibration
-44 to 48 minutes a corner, conversion 30 to 39 and linearity 21 at tt, with
-eight runs on eight cores. The first 0.25 us of the conversion deck of run
-F's own commit took 101 CPU seconds there, against 110 for this commit's,
-so the gap is the machine's and not the design's. The stability bench at
-tt took 100 s beside eight other runs against under 50 s alone, so the
-eight cores give about four cores' throughput when all are busy. At run F's share of the
-whole, run I would have needed well over the 120 minutes that the landing
-allows, so the benches' CPU time is the first item of the next work. The
-drawn blocks' configurations now run beside the whole circuit's in
-`.ci/run`, because the whole circuit's last benches leave cores idle. The
-time of each bench at one corner in run F is given in the following table,
-on 8 cores with the other benches beside it. Each figure is the wall
-time of a run, taken from the times of its files; every ngspice run is
-single-threaded, so it stands for the CPU time, inflated where more runs
-than cores were beside it. The budget is the plan's for each run.
+Run J (`.ci/run` of commit 7c5b9cb) took 91.5 minutes on this machine's
+eight logical cores: 2.5 minutes of build and unit tests, 82 minutes for
+the spec checks of `gopiq.toml` and 8.4 for its faults, with the drawn
+blocks' four configurations run beside its last benches. Run I, on the
+same kind of machine before this work, had not ended after more than two
+hours; the changes that brought the time down are in the design notes,
+section 9.7 (KLU, noopiter in the TIA block run, the block runs side by
+side, the conversion bench on one port, the drawn blocks' configurations
+started late). In the following table, CPU minutes are those of one run
+at tt_27C_1v80 by `signoff sim` in this work (user time, with four to
+eight other runs beside it), and wall minutes are those of each run in
+run J, taken from the times of its files, with more runs than cores
+beside it for most of the run.
 
-| Bench | Runs in CI | Minutes each | Budget | Note |
+| Bench | Runs in CI | CPU minutes, one run at tt | Wall minutes each in run J | Note |
 |---|---|---|---|---|
-| function | 4 | 40.7 to 46.5 | 25 | 7.27 us of the whole circuit with the logic under d_cosim and the extracted sign detector |
-| calibration | 4 | 15.0 to 16.1 | 12 | block runs, the model, and 1.5 us of the whole circuit at the model's codes with a 20 ps step limit |
-| agreement | 1 | 14.8 | 11 | at tt alone: mixer and AC block runs, and the whole circuit at mid-scale codes |
-| conversion | 4 | 10.4 to 13.0 | 6 | 2.8 us, both ports in one run, extracted sign detector |
-| model | 4 | 7.5 to 8.2 | 5 | AC runs over 128 codes, two mixer transients and the sweep of 1920 runs, whose Python part takes 6 s |
-| linearity | 4 | 6.8 to 8.0 | 8 | four 1.5 us records of one receiver on a fixed grid |
-| flow | 1 | 15.9 | 10 | OpenROAD on 2 cores, about 28 CPU minutes; detailed routing takes most of it |
-| powerup | 4 | 2.4 to 3.1 | 2 | four cases, one with the LO running |
-| offset | 30 | 0.5 to 0.9 | 1.2 | mismatch samples at tt, extracted sign detector |
-| logic | 1 | 0.8 | 10 | 40 closed-loop streams of 489,438 clocks and the reset test, Icarus |
-| tia_mismatch | 30 | under 0.1 | 0.3 | AC runs of the TIA pair at tt |
-| stability, trims, noise | 12 | under 0.5 | 2 | |
-| signdet | 4 | under 1.7 | 2 | in `gopiq_signdet.toml`, extracted |
-| faults | 4 | 13 in all | | the model bench at four corners under the gain-trim fault, stability at four corners, the Icarus count check, LVS |
+| function | 4 | 36.3 | 45.3 to 50.0 | 7.27 us of the whole circuit with the logic under d_cosim and the extracted sign detector |
+| calibration | 4 | 28.6 | 28.2 to 30.3 | block runs side by side, then 1.5 us of the whole circuit at the model's codes with a 20 ps step limit |
+| agreement | 1 | 27.0 | 23.7 | at tt alone: block runs and the whole circuit at mid-scale codes, all side by side |
+| conversion | 4 | 10.0 | 9.7 to 13.5 | 1.4 us, antenna port, extracted sign detector |
+| model | 4 | 10.4 | 12.8 to 18.7 | TIA AC runs over 128 codes, two mixer transients side by side, the sweep of 1920 runs |
+| linearity | 4 | 15.8 | 13.2 to 16.9 | four 1.5 us records of one receiver on a fixed grid |
+| powerup | 4 | 4.5 | 5.5 to 7.4 | four cases, one with the LO running |
+| offset | 30 | 0.93 | 1.0 to 1.4 | mismatch samples at tt, extracted sign detector |
+| flow | 1 | | 29.1 | OpenROAD on 2 cores; detailed routing takes most of it |
+| logic | 1 | | 4.5 | 40 closed-loop streams and the reset test, Icarus |
+| stability, trims, noise | 12 | | under 1.6 | |
+| tia_mismatch | 30 | | under 0.2 | AC runs of the TIA pair at tt |
+| faults | 3 | | 8.4 in all | the model bench at four corners under the gain-trim fault, noise at four corners under the T-switch fault, the Icarus count check |
 
-The whole `.ci/run` took 62 minutes (367 CPU minutes), against 110. The
-spec checks of `gopiq.toml` took 46 minutes of it. Six benches run over
-their budgets. The function bench took 41 to 47 minutes against 25 to 30
-in run D: the logic under d_cosim now holds the stepper, and the calibration
-and agreement runs shared the cores with it. The calibration and agreement
-benches carry the 20 ps step limit that their one-period fits need (design
-notes, section 8.1), and the model bench two mixer transients with the
-same limit. None was shortened in this change.
+The function bench is the longest single run and starts about 33 minutes
+into the spec checks, after the calibration, conversion, linearity, noise
+and offset rows, in the order of the locked rows. Its single-run time is
+set by the logic's timing (16 hold clocks, 8 settle clocks and a window
+of 32 samples at 8 MHz); the tolerances that would have shortened it
+moved its figures and were not taken (design notes, section 9.7).
 
 The logic fault (gain XOR written as XNOR) is caught by the Icarus count
-check in about a second. The logic bench takes about 45 seconds and was not
-run under that fault in run F, so the count check stays its catch. The
-circuit fault aimed at the model is caught by the settle row: in run F it
-left 432 of 1920 runs unsettled at tt_27C_1v80 and 700 at ff_n40C_1v98,
-and none at the two ss corners.
+check in about a second. The circuit fault aimed at the model (gain trim
+bit 4) left 432 of 1920 model runs unsettled at tt_27C_1v80 and 700 at
+ff_n40C_1v98 in run F; while the settle row misses at ss_85C_1v62 without
+it, signoff counts it as no catch, and it is on `signoff/pending`.
 
 Every item still open, with its figure or reason, is listed in
 `signoff/pending`. The design review is kept in `doc/design_review.rst` and
