@@ -57,7 +57,8 @@ xdut vdd 0 vddlo ant cal lo0 lo90 lo180 lo270 clk iref mode hold
 + vdd 0 0 0 0 0 vdd 0 0 0 0 0
 + ip in qp qn si sq ssum sdiff gopiq
 
-* KLU: the same equations as Sparse 1.3, a quarter less CPU on the whole circuit
+* KLU: the same equations as Sparse 1.3; on the first 2.3 us of the function
+* deck it took 285 s against 375 s (design notes, section 9.7)
 .options bypass=1 klu
 .include $ROOT/spice/gopiq_tia.spice
 .include $ROOT/spice/gopiq_signdet.spice

@@ -159,7 +159,8 @@ csdiff sdiff 0 5f
 .csparam vsupply = {vdd}
 .csparam twin_a  = 3.2u
 .csparam twin_b  = 7.2u
-* KLU: the same equations as Sparse 1.3, a quarter less CPU on the whole circuit
+* KLU: the same equations as Sparse 1.3; on the first 2.3 us of the function
+* deck it took 285 s against 375 s (design notes, section 9.7)
 .options interp xtrtol=7 bypass=1 klu
 .tran 0.5n {tstop}
 

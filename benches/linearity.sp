@@ -23,7 +23,7 @@ gopiq out-of-band IIP3: tones at LO + 10 MHz and LO + 19 MHz, IM3 at the 1 MHz I
 * The TIA outputs are loaded by 0.8 pF MIM caps in place of the sign
 * detector. Its 8 MHz sampling moves no product of the 10 and 19 MHz tones to
 * 1 MHz.
-* KLU solves the same equations as Sparse 1.3 in less CPU.
+* KLU solves the same equations as Sparse 1.3 (design notes, section 9.7).
 .options reltol=1e-4 trtol=1e4 method=gear klu
 .param tlo      = {1/432.92e6}
 .param flo      = 432.92e6

@@ -74,7 +74,7 @@ xlqn qn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=9.7 m=4
 * A 20 ps step limit and ngspice's own tolerances: with bypass and a loose
 * truncation tolerance, or no step limit, Q/I moved by 1 to 2% and 0.5 deg
 * between one-period windows.
-* KLU solves the same equations as Sparse 1.3 in less CPU.
+* KLU solves the same equations as Sparse 1.3 (design notes, section 9.7).
 .options interp klu
 .save v(ip) v(in) v(qp) v(qn)
 .tran 0.5n @STOP@ 0 20p

@@ -103,9 +103,9 @@ rp2 p2d p2 1k
 rp1 p1d p1 1k
 rp0 p0d p0 1k
 
-* KLU: the same equations as Sparse 1.3, solved in less CPU. Every code's
-* operating point failed its direct Newton try and fell back to gmin
-* stepping; noopiter starts there, with the same transfers to 6 digits.
+* KLU: the same equations as Sparse 1.3. Every code's operating point
+* failed its direct Newton try and fell back to gmin stepping; noopiter
+* starts there, with the same transfers to 6 digits at tt_27C_1v80.
 .options klu noopiter
 
 .control

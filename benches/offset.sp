@@ -51,7 +51,7 @@ xlnd lsd sdiff 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=
 * writes each decision 10 ns after the next rising edge with the latch input
 * 0.5 ns before it; gopiq.offset takes the offsets from that trace. The loop
 * state lives in the const plot because every tran opens a new plot.
-* KLU: the same equations as Sparse 1.3, solved in less CPU
+* KLU: the same equations as Sparse 1.3 (design notes, section 9.7)
 .options klu
 
 .control

@@ -75,7 +75,7 @@ bpin vdd in i = {preset}*0.05*(v(vdd)-v(in))*(time < 1n ? 1 : 0)
 bpqp vdd qp i = {preset}*0.05*(v(vdd)-v(qp))*(time < 1n ? 1 : 0)
 bpqn vdd qn i = {preset}*0.05*(v(vdd)-v(qn))*(time < 1n ? 1 : 0)
 
-* KLU: the same equations as Sparse 1.3, solved in less CPU
+* KLU: the same equations as Sparse 1.3 (design notes, section 9.7)
 .options klu
 
 .control

@@ -107,7 +107,7 @@ csdiff sdiff 0 5f
 * A 20 ps step limit and ngspice's own tolerances, as in the model's mixer
 * run: looser settings moved Q/I by 1 to 2% between one-period windows.
 .save v(ip) v(in) v(qp) v(qn)
-* KLU solves the same equations as Sparse 1.3 in less CPU.
+* KLU solves the same equations as Sparse 1.3 (design notes, section 9.7).
 .options interp klu
 .tran 0.5n {tstop} 0 20p
 

@@ -868,7 +868,11 @@ old setting.
   of 2.8 us. The calibration port's gain is now printed by the
   calibration bench from its whole-circuit run, which already carries the
   calibration tone in calibration mode, and the project's gain_cal row
-  holds it to the 26 dB of the gain row at every corner. At tt_27C_1v80
+  holds it to the 26 dB of the gain row at every corner. That run has the
+  tone at -35 dBm and a 1.01 MHz IF, the bench errors and the model's
+  codes, where the old bench had -40 dBm at 1 MHz and mid-scale codes; at
+  tt_27C_1v80 the calibration port read 29.096 dB there against 29.105 dB
+  in the old bench. At tt_27C_1v80
   the antenna port alone read 29.177 dB to I and 29.226 to Q, against
   29.244 and 29.248 in the first half of the two-port run; the
   difference is the time grid, as below.
@@ -905,9 +909,9 @@ These were tried and not taken:
 9.8 One model run short of 45 dB at ss_85C_1v62
 -----------------------------------------------
 
-Run J, the first whole run since the bench errors moved into the benches
-and the leaves' schematics took their drawn segments (sections 9.1 and
-9.2), read settle 6 ms at ss_85C_1v62 against at most 5; the other
+Run J, the first whole run to reach the model bench at every corner since
+the bench errors moved into the benches and the leaves' schematics took
+their drawn segments (sections 9.1 and 9.2), read settle 6 ms at ss_85C_1v62 against at most 5; the other
 corners read 2.91 to 3.22 ms. Of the model's 1920 runs there, one (pair
 r_low_early, period setting 1, offsets all_plus, start phase 8 of 32)
 froze at codes 48 and 16 with 44.58 dB and so never holds 45 dB; the

@@ -40,8 +40,8 @@ section 9.8). The same bench on the commit before this work printed the
 same figures. Because settle misses without it, signoff counted the
 gain-trim fault, which is aimed at that row, as catching nothing. Both are
 now on `signoff/pending` (gopiq:spec:settle and gopiq:faults:gaintrim_bit4),
-which is the only change besides documents between 7c5b9cb and the commit
-that lands.
+which is the only change besides documents and comments between 7c5b9cb
+and the commit that lands.
 
 The view column says what each figure comes from. The sign detector is
 simulated from its extracted layout in every bench that contains it. The
