@@ -42,15 +42,23 @@ gopiq noise figure: .noise estimate on an LTI baseband equivalent of the I path
 *   over that gain is its share of the OTA input noise, which gopiq.noise
 *   prints as a table.
 *
+* Source temperature
+*   The noise factor is defined against a source at the standard noise
+*   temperature of 290 K, so the four source resistors (rsrcp, rsrcn and
+*   the probed copy's pair) are held at 290 K with dtemp whatever the
+*   circuit temperature; every other device is at the corner temperature.
+*   The post script refuses a record whose source is at any other
+*   temperature.
+*
 * Budget at ss_85C_1v62 (output densities, V/rtHz, noise bench)
-*   source 4 Rs pair             21.0 n
-*   switch resistors             15.5 n
-*   OTA, 4.17 n x gain 11.2      46.9 n
-*   rest, mostly the T network   18.5 n
-*   total                        56.7 n
-*   F = (56.7 / 21.0)^2 / (8/pi^2) = 9.01, NF 9.55 dB. At this corner
-*   10 dB is reached at about 4.5 nV/rtHz of OTA noise. The pair gives
-*   2.9 nV/rtHz of it, the NMOS cascodes 2.4, the fold resistors 1.4 and the
+*   source 4 Rs pair, 290 K      19.1 n
+*   switch resistors             15.6 n
+*   OTA, 3.67 n x gain 11.4      41.6 n
+*   rest, mostly the T network   18.8 n
+*   total                        51.9 n
+*   F = (51.9 / 19.1)^2 / (8/pi^2) = 9.11, NF 9.59 dB. At this corner
+*   10 dB is reached at about 3.94 nV/rtHz of OTA noise. The pair gives
+*   2.6 nV/rtHz of it, the NMOS cascodes 1.8, the fold resistors 1.4 and the
 *   top resistors 1.0 (each pair of devices summed in power).
 .param vcm   = {0.278*vdd}
 .param itest = 1m
@@ -155,8 +163,22 @@ op
 let ront = v(tpad) / ((100*itest - v(tpad)) / 100)
 let ronm = (v(mbip) - v(xmx.sw)) / itest
 let rsw = 4 * (ront + ronm)
+* source resistors at 290 K (16.85 C)
+let dtsrc = 16.85 - @rsrcp[temp]
+alter rsrcp dtemp = $&dtsrc
+alter rsrcn dtemp = $&dtsrc
+alter rsrcpr dtemp = $&dtsrc
+alter rsrcnr dtemp = $&dtsrc
+let tsp = @rsrcp[temp] + @rsrcp[dtemp] + 273.15
+let tsn = @rsrcn[temp] + @rsrcn[dtemp] + 273.15
+let tcp = @rsrcpr[temp] + @rsrcpr[dtemp] + 273.15
+let tcn = @rsrcnr[temp] + @rsrcnr[dtemp] + 273.15
 echo "ron_tswitch_ohm $&ront" > noise_switches.txt
 echo "ron_mixer_ohm $&ronm" >> noise_switches.txt
+echo "source_p_temp_k $&tsp" >> noise_switches.txt
+echo "source_n_temp_k $&tsn" >> noise_switches.txt
+echo "copy_p_temp_k $&tcp" >> noise_switches.txt
+echo "copy_n_temp_k $&tcn" >> noise_switches.txt
 alter rswp = $&rsw
 alter rswn = $&rsw
 alter rswpr = $&rsw

@@ -242,8 +242,7 @@ was reverted. The row stays on the pending list until the OTA is reworked.
 -------------------------------------------
 
 In .noise the kit's NMOS channel noise has 1.7 to 2 times the shot-noise
-power, and a res_high_po body gives about four times the 4kT/R noise power.
-Every current into the fold and o1 nodes is therefore carried by poly
+power. Every current into the fold and o1 nodes is therefore carried by poly
 resistors where possible: 1 kOhm fold sinks and 4.2 kOhm top resistors
 behind PMOS cascodes. The NMOS cascode gate noise then reaches the input
 divided only by gm(pair) times the fold resistance, about 3. At 600 um2 the
@@ -922,3 +921,143 @@ figures to five digits (``signoff sim`` at ss_85C_1v62), so the miss is
 not the solver's or the CI changes'. The logic froze its codes short of
 the null, which is what the finer null search and the half-grid delay of
 the next work address. The row is on ``signoff/pending`` until then.
+
+9.9 Noise figure against a 290 K source
+---------------------------------------
+
+The noise factor is defined against a source at the standard noise
+temperature of 290 K. The noise bench took the source resistors' noise at
+the circuit temperature, which at 85 C is that of a 358 K source, 1.235
+times too large, so nf read 0.8 dB low at every hot corner. With the four
+source resistors held at 290 K by dtemp, the circuit as it stood read
+10.35 dB at ss_85C_1v62, and 10.43 and 10.76 dB at tt and ff at 85 C and
+1.62 V with the resistors and capacitors low, against at most 10. The post
+script now refuses a record whose source resistors are at any other
+temperature, and those two crossings are rows of their own in
+signoff/gopiq_hot.toml.
+
+At ff, 85 C and 1.62 V the OTA made 72% of the output noise power: the
+input pair 35%, the NMOS cascodes 28%, the fold resistors 7% and the top
+resistors 4%. The source gave 10%, the T feedback network 9% and the
+switches 6%. The attempts are listed below, each with the noise bench at
+the locked corners and the two crossings and the stability bench at the
+locked corners, by ``signoff sim`` or the same decks with the OTA edited.
+
+1. Fold resistors 1.3 and 1.47 times longer: nf 0.41 and 0.56 dB lower at
+   ff, 85 C, but the NMOS cascodes kept only 0.22 and 0.15 V at
+   ff_n40C_1v98 and pm_dm fell by 2 degrees. Not taken.
+2. Input pair of twice the fingers, or NMOS cascodes twice as wide: 0.38 dB
+   lower each. pm_dm fell by 2.7 and 5 degrees, and the wider cascodes cut
+   pm_cm by 16 degrees. Not taken.
+3. Input pair at L = 0.2 um instead of 0.15 um: nf 9.66 dB at ss_85C_1v62
+   and 9.38 dB at ff, 85 C. At the same gm the 0.15 um pair made 21% more
+   noise power, and its 2.2 kOhm drain resistance (6.8 kOhm at 0.2 um)
+   stood in parallel with the 0.84 kOhm fold resistor and took 28% of the
+   cascodes' degeneration. The higher drain resistance also raised the loop
+   crossover by 7%, and pm_dm fell to 43.1 degrees at ff_n40C_1v98.
+4. Attempt 3 with 10 Miller units instead of 7: pm_dm 47.4 degrees, but
+   IIP3 fell to -5.26 dBm at ss_n40C_1v62 with an IM3 slope of 4.3. The
+   tones' Miller current flows through the PMOS cascode branch, which
+   carried 100 uA (68 uA at ss_n40C_1v62). This is the failure of the third
+   attempt in section 9.4. Not taken.
+5. Attempt 3 with a tail of 740 or 700 uA to lower the crossover: nf 9.92
+   and 10.12 dB at ss_85C_1v62. Not taken.
+6. Attempt 3 with the top branch at 150 uA (2.8 kOhm top resistors) and 9
+   Miller units: taken. The higher branch current carries the larger
+   Miller current and raises the fold-node pole. The fold resistors keep
+   their length, so the fold voltage rises by about 50 mV and the cascodes'
+   degeneration with it. The first-stage supply current rises by 100 uA an
+   OTA.
+
+The figures of attempt 6 by ``signoff sim`` at single corners are given in
+the following table, against run J. The whole run of the landing commit is
+in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Row, corner
+     - Before (run J, source at the corner temperature)
+     - Attempt 6
+     - Limit
+   * - nf, ss_85C_1v62 (source at 290 K)
+     - 9.55 dB (10.35 dB)
+     - 9.59 dB
+     - 10 dB max
+   * - nf, ff, 85 C, 1.62 V (source at 290 K)
+     - (10.76 dB)
+     - 9.32 dB
+     - 10 dB max
+   * - pm_dm, ss_n40C_1v62, schematic and OTA extracted
+     - 47.36 and 47.1 deg
+     - 50.0 and 49.7 deg
+     - 45 deg min
+   * - iip3, ss_n40C_1v62
+     - -3.22 dBm
+     - +0.16 dBm
+     - -5 dBm min
+   * - gain, ss_85C_1v62
+     - 26.59 dB
+     - 26.60 dB
+     - 26 dB min
+   * - settle, ss_85C_1v62 (model)
+     - 6 ms, one run frozen at 44.58 dB
+     - 3.02 ms, lowest freeze 45.57 dB
+     - 5 ms max
+
+The OTA was redrawn: the input pair rows take 0.2 um gates, the
+compensation array grows from 4 by 9 to 4 by 11 units and the top
+resistors are shorter. It passes DRC and LVS in gopiq_ota.toml, and its
+bounding box grows from 137 by 640.1 um to 137 by 685.9 um (93,970 um2).
+
+Section 3.7 said that a res_high_po body gives about four times the 4kT/R
+noise power in .noise. A lone res_high_po of 5.73 by 15.6 um and one of
+0.35 by 24.16 um read 4kTR within 1% here at 85 C, so that clause is
+struck from section 3.7.
+
+The first-stage common-mode loop (g1cm sensed, integrated at vbn) has no
+row. It was checked outside CI by a 2 uA, 2 ns current pulse into vbn of
+the I OTA in the stability bench's circuit, with the LO inputs held at
+four states, and the damping ratio read from the first extrema of the
+ringing of g1cm at 78 to 88 MHz. The damping ratios before and after
+attempt 6 are given in the following table (schematics with estimated
+wire loads, before and after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - All LO low
+     - lo0 high
+     - lo0 and lo90 high
+     - All LO high
+   * - tt_27C_1v80
+     - 0.184, 0.193
+     - 0.151, 0.199
+     - 0.130, 0.192
+     - 0.059, 0.111
+   * - ss_n40C_1v62
+     - 0.071, 0.114
+     - 0.051, 0.094
+     - 0.037, 0.078
+     - grows, grows
+   * - ss_85C_1v62
+     - 0.165, 0.267
+     - 0.188, 0.208
+     - 0.170, 0.195
+     - 0.104, 0.151
+   * - ff_n40C_1v98
+     - 0.188, 0.209
+     - 0.153, 0.214
+     - 0.124, 0.198
+     - 0.041, 0.100
+
+The loop decays faster after the change in every state, and in every
+state that the 25% LO phases reach (two adjacent phases high at an edge
+among them) it decays at every corner. With all four LO inputs held high
+at ss_n40C_1v62, a state that 25% phases never make, it grows in both: to
+a limit cycle of 300 mV within 200 ns before, and from 5.7 to 17.6 mV
+over 600 ns after. The stability bench uses that state only to bound the
+differential loop's feedback factor. The finding is open and has no row.

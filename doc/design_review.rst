@@ -414,3 +414,10 @@ from drawing the TIA pair. Each is described in the design notes, section 9.
        schematics, because its benches already run past the CI budget on
        this machine (section 9.6).
      - design notes, section 5.1; run notes in the README.
+   * - V6
+     - Source noise at the circuit temperature hid nf of 10.35 to
+       10.76 dB hot at 1.62 V.
+     - high
+     - Source at 290 K; 0.2 um input pair, 150 uA top branch, 9 Miller
+       units (section 9.9).
+     - nf rows of both configurations.

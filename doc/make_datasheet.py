@@ -5,7 +5,7 @@
 
     python3 doc/make_datasheet.py --run "run F, .ci/run of commit 1234abc"
 
-It reads build/signoff/NAME/spec/values.csv of both configurations and the
+It reads build/signoff/NAME/spec/values.csv of every configuration and the
 model and offset folders of the same run. A file that is missing stops it.
 """
 
@@ -25,6 +25,7 @@ import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt_27C_1v80", "ss_n40C_1v62", "ss_85C_1v62", "ff_n40C_1v98")
+HOT_CORNERS = ("tt_85C_1v62", "ff_85C_1v62")
 
 # What each bench of gopiq.toml simulates. The TIA pair's leaves are drawn,
 # but that configuration still runs their schematics with estimated wire
@@ -91,11 +92,11 @@ def figure_text(value):
 # ------------------------------------------------------------------------------
 # Results table
 # ------------------------------------------------------------------------------
-def results_rows(specs, values, view=None):
+def results_rows(specs, values, view=None, corners=CORNERS):
     rows = []
     for spec in specs:
         measured = values.get(spec["name"])
-        spec["_values"] = {where: value for where, value in measured or [] if where in CORNERS}
+        spec["_values"] = {where: value for where, value in measured or [] if where in corners}
         if not measured:
             rows.append((spec, None, None, None, "not measured"))
             continue
@@ -211,20 +212,21 @@ def status(spec, low, high):
     return "met"
 
 
-def markdown_table(tables):
+def markdown_table(tables, corners=CORNERS):
     """The README's table, with each corner apart."""
-    lines = ["| Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | View | Status |", "|---|---|---|---|---|---|---|---|"]
+    names = [corner.replace("_27C_1v80", "").replace("C_1v62", "").replace("C_1v98", "") for corner in corners]
+    lines = ["| Row | Limit | " + " | ".join(names) + " | View | Status |", "|---|---|" + "---|" * len(corners) + "---|---|"]
     for _, rows in tables:
         for spec, low, typical, high, view in rows:
             name = spec.get("about", spec["name"]).replace("|", "\\|")
             unit = spec.get("unit", "")
             limit = limit_text(spec) + (" (stretch)" if spec.get("stretch") else "")
             if spec["_values"]:
-                cells = [figure_text(spec["_values"].get(corner)) for corner in CORNERS]
+                cells = [figure_text(spec["_values"].get(corner)) for corner in corners]
             else:
                 # a mismatch row: its statistic at tt, both bounds for 3sigma
                 cells = [" to ".join(figure_text(value) for value in sorted({low, high}))
-                         if low is not None else "--", "", "", ""]
+                         if low is not None else "--"] + [""] * (len(corners) - 1)
             lines.append(f"| {name} ({unit}) | {limit} | " + " | ".join(cells) + f" | {view} | {status(spec, low, high)} |")
     return "\n".join(lines)
 
@@ -251,9 +253,16 @@ def main(argv=None):
                        results_rows(read_specs(f"signoff/gopiq_{leaf}.toml"),
                                     read_values(os.path.join(folder, "values.csv")),
                                     view=f"transistors, extracted {words}")))
-    write_results(os.path.join(out_dir, "datasheet_results.rst"), arguments.run, tables)
+    hot = [("Noise figure at the hot crossings with the low supply, tt and ff at 85 C and 1.62 V with the "
+            "resistors and capacitors low:",
+            results_rows(read_specs("signoff/gopiq_hot.toml"),
+                         read_values(os.path.join(arguments.signoff, "gopiq_hot", "spec", "values.csv")),
+                         corners=HOT_CORNERS))]
+    write_results(os.path.join(out_dir, "datasheet_results.rst"), arguments.run, tables + hot)
     if arguments.markdown:
         print(markdown_table(tables))
+        print()
+        print(markdown_table(hot, HOT_CORNERS))
     plot_calibration(whole, out_dir, arguments.run)
     plot_offsets(whole, out_dir, arguments.run)
     return 0

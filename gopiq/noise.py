@@ -10,6 +10,11 @@ resistors rswp and rswn. Their noise in the equivalent already holds the
 noise folded from every LO harmonic; the source noise in the two signal
 sidebands alone is 8/pi^2 of it.
 
+The noise factor is defined against a source at the standard noise
+temperature of 290 K, so the bench holds the source resistors of both copies
+there (source_p_temp_k, source_n_temp_k, copy_p_temp_k, copy_n_temp_k) and
+the figure is refused for a source at any other temperature.
+
 noise_ota.txt holds the densities of the probed copy of the TIA, referred to
 the probe in series with the OTA input, so its output over input density is
 the OTA noise gain and each OTA device's output density over that gain is
@@ -28,6 +33,9 @@ TOTAL = "onoise_spectrum"
 SOURCE = ("onoise_rsrcp", "onoise_rsrcn")
 SWITCH = ("onoise_rswp", "onoise_rswn")
 SIDEBAND_SHARE = 8.0 / math.pi ** 2
+SOURCE_TEMP_K = 290.0
+SOURCE_TEMP_TOLERANCE_K = 0.01
+TEMPERATURES = ("source_p_temp_k", "source_n_temp_k", "copy_p_temp_k", "copy_n_temp_k")
 
 OTA_RECORD   = "noise_ota.txt"
 OTA_INSTANCE = "xref"
@@ -124,7 +132,11 @@ def share_table(shares, floor=0.005):
 def measure(directory):
     directory = Path(directory)
     densities = read_densities(directory / "noise_densities.txt")
-    switches = read_settings(directory / "noise_switches.txt", ("ron_tswitch_ohm", "ron_mixer_ohm"))
+    switches = read_settings(directory / "noise_switches.txt", ("ron_tswitch_ohm", "ron_mixer_ohm") + TEMPERATURES)
+    for name in TEMPERATURES:
+        if abs(switches[name] - SOURCE_TEMP_K) > SOURCE_TEMP_TOLERANCE_K:
+            raise ValueError(f"{name} is {switches[name]:.2f} K: the noise figure needs the source "
+                             f"at {SOURCE_TEMP_K:.0f} K")
     missing = [name for name in (TOTAL,) + SOURCE + SWITCH if name not in densities]
     if missing:
         raise ValueError(f"noise densities lack {', '.join(missing)}")

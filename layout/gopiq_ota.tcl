@@ -18,7 +18,8 @@ load gopiq_ota
 # Device sizes (um)
 # ------------------------------------------------------------------------------
 # Every finger of a class has the w and l of its schematic devices:
-#   pair      xmin1 xmin2 xmcse xmcrf
+#   input     xmin1 xmin2
+#   pair      xmcse xmcrf
 #   unit      every 4/0.5 PMOS: mirror units on ibias, xmcp1 xmcp2 xmbp1 xmpd xmpm
 #   cascode   xmcn1 xmcn2
 #   driver    xmdrp xmdrn xmrd
@@ -26,6 +27,7 @@ load gopiq_ota
 #   sense     xmsen xmref
 #                kind  w     l
 set sizes {
+    input       {p     1     0.2}
     pair        {p     1     0.15}
     unit        {p     4     0.5}
     cascode     {n     10    1}
@@ -40,7 +42,7 @@ set sizes {
 #                width  length  segments
 set resistors {
     xrf         {5.73   15.6    1}
-    xrt         {1.41   17.2    1}
+    xrt         {1.41   11.0    1}
     xrs1        {0.35   24.16   6}
     xrbp        {0.35   24.125  4}
     xrc         {0.35   19.115  2}
@@ -51,7 +53,7 @@ set resistors {
 # MIM arrays: unit size, columns and rows with the dummy ring
 #                size   cols  rows
 set mims {
-    xcc         {21.2   4     9}
+    xcc         {21.2   4     11}
     xco1        {38.7   3     3}
     xcs         {15     4     3}
 }
@@ -158,7 +160,7 @@ set rows {}
 
 # compensation caps, plates up into the channel above
 set units {}
-for {set r 1} {$r <= 7} {incr r} {
+for {set r 1} {$r <= 9} {incr r} {
     lappend units [list 1 $r outp up left] [list 2 $r outn un right]
 }
 lassign [dict get $mims xcc] size cols nrows
@@ -238,12 +240,12 @@ proc pair_row {row} {
                 lappend gates $gate $gate
             }
         }
-        lappend pieces [strip pair $contacts $gates tail]
+        lappend pieces [strip input $contacts $gates tail]
     }
     return [tapped tail $pieces]
 }
 set per_strip [expr {$pair_units / $pair_strips * 8}]
-set dummy_row [tapped tail [lrepeat $pair_strips [strip pair [repeat tail [expr {$per_strip + 1}]] [repeat tail $per_strip] tail]]]
+set dummy_row [tapped tail [lrepeat $pair_strips [strip input [repeat tail [expr {$per_strip + 1}]] [repeat tail $per_strip] tail]]]
 lappend rows [list p $dummy_row tail]
 # The P and N tracks take turns next to the devices, with tail between them
 for {set row 0} {$row < $pair_rows} {incr row} {

@@ -4,10 +4,10 @@
 .subckt gopiq_ota vdd vss inp inn outp outn vcm ibias
 
 * Noise at 1 MHz, referred to the input (noise bench, ss_85C_1v62): about
-* 4.2 nV/rtHz, half of it the pair. Every current into the fold and o1 nodes
-* is carried by poly resistors where possible, because the kit's NMOS channel
-* noise has 1.7 to 2 times the shot-noise power and its flicker noise is high. Note that
-* res_high_po makes about four times the 4kT/R noise power in .noise.
+* 3.7 nV/rtHz, half of it the pair and a quarter the NMOS cascodes. Every
+* current into the fold and o1 nodes is carried by poly resistors where
+* possible, because the kit's NMOS channel noise has 1.7 to 2 times the
+* shot-noise power and its flicker noise is high.
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -26,7 +26,7 @@ xmbn2  nref  nref  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 + ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * PMOS cascode gate: replica of the cascode under 0.5 V of drop, so the top
-* resistors see about 0.4 V and the cascodes at least 0.29 V (ss_85C_1v62)
+* resistors see about 0.4 V and the cascodes at least 0.36 V (ss_85C_1v62)
 * 99.4 um drawn as 4 series segments that fit the resistor row of the
 * layout. Every segment has its own head, so each is shortened to keep the
 * single resistor's 99.87 kohm at tt (963 ohm a head, 995 ohm/um).
@@ -42,36 +42,44 @@ xmbp2  vbp   nref  vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5
 * ------------------------------------------------------------------------------
 * First stage, folded cascode with resistor sinks
 * ------------------------------------------------------------------------------
-* 800 uA tail, 0.36 V left for it at ss_n40C_1v62 (704 uA there)
+* 800 uA tail, 0.22 V left for it at ss_n40C_1v62 (683 uA there)
 xmtail tail  ibias vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=160 mult=160
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 640 fingers of 1/0.15, 96 um2 a side: the narrow short PMOS has the lowest
-* threshold in the kit, and 0.86 V of Vsg at ss_n40C_1v62 leaves the tail its
-* headroom. At 383 uA, gm 4.8 mS and 1.9 nV/rtHz a side (ss_85C_1v62), flicker
-* 15% of it. Wells tied to the tail.
-xmin1  fp    inp   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=640 mult=640
+* 640 fingers of 1/0.2, 128 um2 a side: the narrow PMOS has a low threshold,
+* and 0.96 V of Vsg at ss_n40C_1v62 leaves the tail 0.1 V above its Vdsat.
+* At 0.15 um the pair made 21% more noise power at the same gm,
+* and its 2.2 kohm drain resistance (6.8 kohm now) in parallel with the
+* 0.84 kohm fold sink took 28% of the cascodes' degeneration; with both the
+* noise figure was over 10 dB hot at 1.62 V (design notes, section 9.9).
+* At 375 uA, gm 4.8 mS and 1.86 nV/rtHz a side (ss_85C_1v62), flicker 14%
+* of it. Wells tied to the tail.
+xmin1  fp    inp   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.2 m=640 mult=640
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmin2  fn    inn   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=640 mult=640
+xmin2  fn    inn   tail tail sky130_fd_pr__pfet_01v8 w=1 l=0.2 m=640 mult=640
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* fold sinks, about 1 kohm (0.47 V at tt): no flicker noise
+* fold sinks, about 1 kohm (0.50 V at tt): no flicker noise
 xrf1   fp    vss   vss  sky130_fd_pr__res_high_po_5p73 l=15.6
 xrf2   fn    vss   vss  sky130_fd_pr__res_high_po_5p73 l=15.6
 
-* NMOS cascodes, 200 um2, 100 uA in weak inversion. Their gate noise reaches
-* the input divided by gm(pair) times the fold resistance, about 3, so area
-* and current are bought here; a larger cascode lowers the fold-node pole and
-* costs phase margin. The gates are the first-stage common-mode control.
+* NMOS cascodes, 200 um2, 147 uA at tt in weak inversion. Their gate noise
+* reaches the input divided by gm(pair) times the fold resistance, about 3,
+* so area and current are bought here; a larger cascode lowers the
+* fold-node pole and costs phase margin. The gates are the first-stage
+* common-mode control.
 xmcn1  o1p   vbn   fp   vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=20 mult=20
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmcn2  o1n   vbn   fn   vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=20 mult=20
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* top current from 4.2 kohm resistors behind PMOS cascodes (100 uA at tt):
-* 0.7 nV/rtHz a side against about 1.3 for a PMOS source of the same current
-xrt1   vdd   up    vss  sky130_fd_pr__res_high_po_1p41 l=17.2
-xrt2   vdd   un    vss  sky130_fd_pr__res_high_po_1p41 l=17.2
+* top current from 2.8 kohm resistors behind PMOS cascodes (147 uA at tt,
+* 97 uA at ss_n40C_1v62). The out-of-band tones' Miller current flows in
+* this branch. With 10 Miller units on the former 100 uA (68 uA at
+* ss_n40C_1v62) IM3 rose 4.3 dB/dB there and IIP3 fell to -5.3 dBm; with
+* 150 uA and 9 units it reads +0.2 dBm (linearity bench).
+xrt1   vdd   up    vss  sky130_fd_pr__res_high_po_1p41 l=11.0
+xrt2   vdd   un    vss  sky130_fd_pr__res_high_po_1p41 l=11.0
 xmcp1  o1p   vbp   up   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24 mult=24
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcp2  o1n   vbp   un   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=24 mult=24
@@ -145,14 +153,18 @@ xmskn  outn  gcm   vss  vss  sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 m=10 mult=10
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* 6.3 pF into the PMOS cascode sources, whose node is low in resistance and
-* capacitance. The fold nodes carry the pair and cascode capacitance (about
-* 3 pF) and put a pole near the crossover. The 3 pF across the o1 nodes
+* 8.1 pF into the PMOS cascode sources, whose node is low in resistance and
+* capacitance. The 0.2 um pair's higher drain resistance raised the loop
+* crossover by 7% and took 4 deg of margin with 6.3 pF. Nine units instead
+* of seven, with the top branch raised to carry their current, give 50.0 deg
+* at ss_n40C_1v62 (stability bench).
+* The fold nodes carry the pair and cascode capacitance (about 3 pF) and
+* put a pole near the crossover. The 3 pF across the o1 nodes
 * takes the loop gain down above 50 MHz, where the cascode compensation
 * alone no longer sets it. Without it the margin at ss_85C_1v62 was
 * under 10 deg.
-xccp   outp  up    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=7 mult=7
-xccn   outn  un    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=7 mult=7
+xccp   outp  up    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=9 mult=9
+xccn   outn  un    sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=9 mult=9
 xco1   o1p   o1n   sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
 * ------------------------------------------------------------------------------

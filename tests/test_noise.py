@@ -8,7 +8,8 @@ import pytest
 from gopiq import noise
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
-SWITCHES = "ron_tswitch_ohm 6.3\nron_mixer_ohm 10.6\n"
+SOURCE_290K = "source_p_temp_k 290\nsource_n_temp_k 290\ncopy_p_temp_k 290\ncopy_n_temp_k 290\n"
+SWITCHES = "ron_tswitch_ohm 6.3\nron_mixer_ohm 10.6\n" + SOURCE_290K
 
 
 def write_ota(directory, total, gain=10.0, pair=20e-9, fold=10e-9, flicker=5e-9):
@@ -129,8 +130,29 @@ def test_silent_poly_resistors_fail(tmp_path):
 
 
 def test_missing_switch_record_fails(tmp_path):
-    write_case(tmp_path, 20e-9, 10e-9, 50e-9, switches="ron_tswitch_ohm 6.3\n")
+    write_case(tmp_path, 20e-9, 10e-9, 50e-9, switches="ron_tswitch_ohm 6.3\n" + SOURCE_290K)
     with pytest.raises(ValueError):
+        noise.measure(tmp_path)
+
+
+def test_source_at_circuit_temperature_fails(tmp_path):
+    # a source left at 85 C (358.15 K) reads the noise figure 0.9 dB low
+    write_case(tmp_path, 20e-9, 10e-9, 50e-9,
+               switches=SWITCHES.replace("source_n_temp_k 290", "source_n_temp_k 358.15"))
+    with pytest.raises(ValueError, match="source_n_temp_k"):
+        noise.measure(tmp_path)
+
+
+def test_probed_copy_source_off_by_20_mk_fails(tmp_path):
+    write_case(tmp_path, 20e-9, 10e-9, 50e-9,
+               switches=SWITCHES.replace("copy_p_temp_k 290", "copy_p_temp_k 290.02"))
+    with pytest.raises(ValueError, match="copy_p_temp_k"):
+        noise.measure(tmp_path)
+
+
+def test_missing_source_temperature_fails(tmp_path):
+    write_case(tmp_path, 20e-9, 10e-9, 50e-9, switches=SWITCHES.replace("copy_n_temp_k 290\n", ""))
+    with pytest.raises(ValueError, match="copy_n_temp_k"):
         noise.measure(tmp_path)
 
 

@@ -129,7 +129,7 @@ The planted faults are these. In gopiq.toml the gain XOR written as XNOR
 (the Icarus count check, caught in run J), the gain trim's bit 4 written
 with the resistors of bit 3 (the settle row; pending, see above), and the
 T-switch's series devices without their fingers (nf, caught in run J); in
-gopiq_ota.toml the compensation array wired for one row of seven, in
+gopiq_ota.toml the compensation array wired for one row of nine, in
 gopiq_gaintrim.toml the via row at the output arms' ends left out, and in
 gopiq_signdet.toml the dropped via1 on the evalb trunk, each caught by LVS
 in run J. The Miller fault lives in the OTA's own configuration because a
@@ -144,7 +144,7 @@ Each analog block is one subcircuit under `spice/`, listed in the following tabl
 |---|---|
 | gopiq_tswitch | Series-shunt-series NMOS T-switch, one for the antenna and one for the calibration port |
 | gopiq_mixer | C_ac of 47 pF, four NMOS switches with CMOS LO buffers on vddlo, 11 pF to ground at each output |
-| gopiq_ota | Folded-cascode two-stage Miller OTA: 640-finger PMOS input pair, 1 kOhm poly fold sinks, common mode on the cascode gates, CMFB on the output stage; drawn in `layout/gopiq_ota.tcl` |
+| gopiq_ota | Folded-cascode two-stage Miller OTA: 640-finger PMOS input pair of 1/0.2 um, 1 kOhm poly fold sinks, 150 uA cascode branches, common mode on the cascode gates, CMFB on the output stage; drawn in `layout/gopiq_ota.tcl` |
 | gopiq_gaintrim | T feedback network of 5.73 um poly pairs with a 6-bit binary conductance bank in its shunt leg, Rt 2600 to 3400 Ohm; drawn in `layout/gopiq_gaintrim.tcl` |
 | gopiq_tia | Parent of the drawn OTA and gain trim, with Cf of 21.2 pF and the input hold clamps |
 | gopiq_phasetrim | Two 6-bit R-2R ladders of 12.265 um poly units from the I outputs into the Q summing nodes, 6.5 degrees each way, a MIM capacitor across every element with R C = 1.6 Rt Cf; drawn in `layout/gopiq_phasetrim.tcl` |
