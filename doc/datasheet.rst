@@ -106,9 +106,10 @@ Bench errors of the calibration figures     Q feedback resistance 5% low (19 Rt 
 
 The image rejection of the calibration model against time from start, for
 the bench errors at period setting 1 and each corner, is shown below. The
-whole circuit on transistors at the final codes of these runs gave 53.3,
-54.0, 56.7 and 46.4 dB at tt_27C_1v80, ss_n40C_1v62, ss_85C_1v62 and
-ff_n40C_1v98 in run J.
+whole circuit on transistors at the final codes of these runs gave 58.6,
+54.1, 55.6 and 68.6 dB at tt_27C_1v80, ss_n40C_1v62, ss_85C_1v62 and
+ff_n40C_1v98 in run L. The noise figure is taken against a source at
+290 K.
 
 .. image:: calibration_irr.png
    :width: 80%
@@ -199,15 +200,17 @@ estimated wire loads; each TIA leaf's own pm_dm row simulates that leaf
 extracted. The mixer, T-switches, bias, the TIA parent (Cf and hold clamps)
 and the top level are not drawn yet.
 The drawn blocks are given in the following table. The areas are those
-that the configurations of run J printed (each ending SIGNOFF PASS); the
-wiring capacitance comes from the extractions of the earlier work.
+that the configurations of run L printed (each ending SIGNOFF PASS). The
+wiring capacitance is the sum of the extracted wiring capacitors, for the
+OTA from its merged netlist of this work and for the others from the
+extractions of the earlier work.
 
 ================  ===========  ==============  ====================================
 Block             Area (um2)   Wiring (fF)     Arrangement
 ================  ===========  ==============  ====================================
 gopiq_signdet     96,027       3,407           four mirrored slices, common-centroid
                                                input quads, MIM arrays in dummy rings
-gopiq_ota         87,695       4,400           mirrored about its centre line,
+gopiq_ota         93,970       4,699           mirrored about its centre line,
                                                common-centroid input pair, MIM arrays
 gopiq_gaintrim    5,909        204             mirrored halves, unit arm segments,
                                                bank on the centre line

@@ -467,14 +467,16 @@ window then moved from 0.6 to 0.5 us after the start, which changed IIP3 by
 5. Crossed corners
 ==================
 
-Each block's shortest bench was run once outside CI, with signoff sim and
-the configuration signoff/crossed/gopiq_crossed.toml, at corners that the
+Each block's shortest bench was run outside CI, with signoff sim and the
+configuration signoff/crossed/gopiq_crossed.toml, at corners that the
 specification's ranges allow beyond the locked four: ss at -40 C and
 1.98 V, ff at 85 C and 1.62 V, and tt at 27 C and 1.8 V with the resistors
 and capacitors at each end (both high, both low, and each crossed). The
-sign detector ran on its schematic, before it was drawn, and the TIA
-benches on the reworked OTA of section 3. The results are given in the
-following table, with the locked corners' spread beside them.
+T-switch, mixer and sign detector rows are from the first of these runs,
+the sign detector then on its schematic. The TIA rows were rerun on the
+OTA of section 9.9, with the noise figure taken against a 290 K source.
+The results are given in the following table, with the locked corners'
+spread beside them (run L for the TIA rows).
 
 .. list-table::
    :header-rows: 1
@@ -497,32 +499,38 @@ following table, with the locked corners' spread beside them.
      - 0 errors, 96 of 96
      - met
    * - stability, pm_dm and pm_cm
-     - 46.7 (ss cold, 1.98 V) to 65.0 deg; 82.3 to 90.8 deg
-     - 47.5 to 61.9 deg; 74.8 to 88.4 deg
+     - 50.1 (ss cold, 1.98 V) to 62.5 deg; 85.1 to 93.6 deg
+     - 50.0 to 62.0 deg; 77.9 to 90.7 deg
      - met
    * - noise, nf
-     - 6.8 to 9.9 dB (ff hot, 1.62 V)
-     - 7.2 to 9.5 dB
-     - met, 0.06 dB to spare
+     - 5.58 to 9.32 dB (ff hot, 1.62 V)
+     - 5.29 to 9.59 dB
+     - met, 0.68 dB to spare
    * - powerup, startup
-     - 0.97 to 2.18 us
-     - 1.03 to 2.23 us
+     - 0.88 to 2.16 us
+     - 0.71 to 2.24 us
+     - met
+   * - trims, gain and phase step
+     - 0.219 to 0.359%, -0.215 to -0.182 deg
+     - 0.212 to 0.313%, -0.210 to -0.183 deg
      - met
    * - trims, trim_rotation
-     - 0.001 to 0.012%
-     - 0.001 to 0.021%
+     - 0.0009 to 0.017%
+     - 0.0015 to 0.033%
      - pending, as at the locked corners
 
-Nothing stopped working. The noise figure at ff, 85 C and 1.62 V is the
-highest of all ten corners (OTA input noise 4.65 nV/rtHz), so it is the
-corner to watch if the OTA changes again. No case was added as a row.
+Nothing stopped working. ff at 85 C and 1.62 V, the worst corner for the
+noise figure, is now a row of its own in signoff/gopiq_hot.toml, with tt
+at 85 C and 1.62 V.
 
 5.1 With the drawn TIA pair
 ---------------------------
 
-The TIA pair's shortest benches were run again with the OTA, gain trim
-and phase trim drawn and extracted, at the same six corners, with signoff
-sim outside CI. The results are given in the following table.
+The TIA pair's shortest benches were run again at the same six corners
+with the OTA, gain trim and phase trim drawn and extracted, by signoff sim
+outside CI, on the OTA of section 9.9. The OTA's netlist had its fingers
+merged (layout/extract.py) and the trims were extracted by signoff. The
+results are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -533,31 +541,25 @@ sim outside CI. The results are given in the following table.
      - Row
      - Result
    * - stability, pm_dm and pm_cm
-     - 45.95 (ss cold, 1.98 V) to 62.8 deg; 74.2 to 87.5 deg
+     - 49.7 (ss cold, 1.98 V) to 62.7 deg; 78.0 to 90.7 deg
      - 45 deg min
-     - met, 0.95 deg to spare at ss cold, 1.98 V
+     - met, 4.7 deg to spare at ss cold, 1.98 V
    * - noise, nf
-     - 6.84 to 9.94 dB (ff hot, 1.62 V)
+     - 5.58 to 9.32 dB (ff hot, 1.62 V)
      - 10 dB max
-     - met, 0.06 dB to spare at ff hot, 1.62 V
+     - met, 0.68 dB to spare at ff hot, 1.62 V
    * - trims, gain and phase step
-     - 0.218 to 0.342%, -0.256 to -0.208 deg
+     - 0.217 to 0.353%, -0.255 to -0.210 deg
      - 0.1 to 0.4%, -0.3 to -0.05 deg
      - met
    * - trims, trim_rotation
-     - 0.070 to 0.113%
+     - 0.076 to 0.115%
      - 0.01% max
      - pending, as at the locked corners (section 9.5)
    * - powerup, startup
-     - 0.59 to 2.20 us
+     - 0.47 to 2.16 us
      - 20 us max
      - met
-
-The stability and noise runs had the gain and phase trims extracted by
-signoff and the OTA merged; the trims and powerup runs had all three
-merged. The two thinnest cases, pm_dm at ss, -40 C and 1.98 V and nf at ff, 85 C and
-1.62 V, are the same corners as before the layout and were not added as
-rows.
 
 6. Tool traps
 =============
@@ -920,7 +922,13 @@ bench on commit c628081, before this section's changes, printed the same
 figures to five digits (``signoff sim`` at ss_85C_1v62), so the miss is
 not the solver's or the CI changes'. The logic froze its codes short of
 the null, which is what the finer null search and the half-grid delay of
-the next work address. The row is on ``signoff/pending`` until then.
+the next work address. The row was on ``signoff/pending`` until run L,
+where the OTA of section 9.9 changed the TIA pair that the model is built
+from: settle read 2.91 to 3.12 ms at the four corners, and the lowest
+image rejection at any freeze was 45.57 dB at ss_85C_1v62 and 45.54 dB at
+ff_n40C_1v98. The logic
+still freezes its codes wherever a window reads its null, so that margin
+is the model's spread and not a property of the search.
 
 9.9 Noise figure against a 290 K source
 ---------------------------------------
@@ -965,13 +973,14 @@ locked corners, by ``signoff sim`` or the same decks with the OTA edited.
 6. Attempt 3 with the top branch at 150 uA (2.8 kOhm top resistors) and 9
    Miller units: taken. The higher branch current carries the larger
    Miller current and raises the fold-node pole. The fold resistors keep
-   their length, so the fold voltage rises by about 50 mV and the cascodes'
-   degeneration with it. The first-stage supply current rises by 100 uA an
-   OTA.
+   their length, so the fold voltage rises by about 40 mV and the cascodes'
+   degeneration with it. The first-stage supply current rises by about
+   95 uA an OTA at tt, and the supply power from 9.14 to 9.41 mW.
 
-The figures of attempt 6 by ``signoff sim`` at single corners are given in
-the following table, against run J. The whole run of the landing commit is
-in the README.
+The figures of attempt 6 at its worst corners are given in the following
+table, against run J. They are those of run L, the whole run of the
+landing commit (README), which equal the ``signoff sim`` runs of this work
+at the same corners.
 
 .. list-table::
    :header-rows: 1
@@ -1015,6 +1024,15 @@ Section 3.7 said that a res_high_po body gives about four times the 4kT/R
 noise power in .noise. A lone res_high_po of 5.73 by 15.6 um and one of
 0.35 by 24.16 um read 4kTR within 1% here at 85 C, so that clause is
 struck from section 3.7.
+
+trim_rotation, on ``signoff/pending`` since its three attempts, moved with
+the OTA: 0.0015 to 0.033 %/code over the locked corners in run L against
+0.0004 to 0.028 in run J, 0.0227 against 0.0247 at ss_85C_1v62 and 0.0331
+against 0.0284 at ff_n40C_1v98. The trims bench at ff_n40C_1v98 with run
+L's netlist reads 0.0284 with the old 4.2 kOhm top resistors, 0.0245 with
+the old 0.15 um pair and 0.0424 with 7 Miller units, so the 150 uA top
+branch is what raised it there. It was found after run L and not worked
+on.
 
 The first-stage common-mode loop (g1cm sensed, integrated at vbn) has no
 row. It was checked outside CI by a 2 uA, 2 ns current pulse into vbn of

@@ -29,22 +29,18 @@ measurement code that reads their waveforms is the Python package `gopiq/`.
 
 ## 1. Results
 
-The table below comes from run J: `.ci/run` on a clean clone of commit
-7c5b9cb with an empty HOME, beside a copy of the shared folder, on this
-machine's eight logical cores. It took 91.5 minutes and ended with exit 1.
-The four drawn blocks' configurations ended SIGNOFF PASS. `gopiq.toml`
-ended SIGNOFF FAIL: 28 of its 30 spec items met, trim_rotation open on
-`signoff/pending`, and the settle row missed at ss_85C_1v62 (6 ms against
-5), where one of the model's 1920 runs froze at 44.58 dB (design notes,
-section 9.8). The same bench on the commit before this work printed the
-same figures. Because settle misses without it, signoff counted the
-gain-trim fault, which is aimed at that row, as catching nothing. Both are
-now on `signoff/pending` (gopiq:spec:settle and gopiq:faults:gaintrim_bit4),
-which is the only change besides documents and comments between 7c5b9cb
-and the commit that lands.
+The table below comes from run L: `.ci/run` on a clean clone of commit
+9e0b8e6 with an empty HOME, beside a copy of the shared folder, on this
+machine's eight logical cores. It took 116.8 minutes and ended with exit
+0. The five other configurations ended SIGNOFF PASS. `gopiq.toml` ended
+SIGNOFF OPEN, with 29 of its 30 spec items met, trim_rotation open on
+`signoff/pending`, and all three of its planted faults caught. The commit
+that lands differs from 9e0b8e6 only in documents and in the reason of
+the trim_rotation row on `signoff/pending`.
 
-The view column says what each figure comes from. The sign detector is
-simulated from its extracted layout in every bench that contains it. The
+The noise figure is taken against a source at 290 K. The view column says
+what each figure comes from. The sign detector is simulated from its
+extracted layout in every bench that contains it. The
 OTA, gain trim and phase trim are drawn and are simulated extracted in
 their own configurations (the last three rows), but in `gopiq.toml` they
 are their schematics with estimated wire loads (`signoff/pending`,
@@ -56,18 +52,18 @@ two at mid-scale codes. The conversion gain row is the antenna port in
 receive mode (conversion bench); the calibration port in calibration mode
 is held to the same limit by the gain_cal row, from the calibration
 bench's whole-circuit run. The table is printed by
-`doc/make_datasheet.py --markdown` from run J; tt, ss_n40, ss_85 and
+`doc/make_datasheet.py --markdown` from run L; tt, ss_n40, ss_85 and
 ff_n40 stand for the four locked corners, a row at tt alone shows --
 elsewhere, and a mismatch row gives its statistic over 30 samples at tt
 (both bounds for 3 sigma).
 
 | Row | Limit | tt | ss_n40 | ss_85 | ff_n40 | View | Status |
 |---|---|---|---|---|---|---|---|
-| Image rejection at the model's converged codes, transistors (dB) | 45 min | 53.3 | 54 | 56.7 | 46.4 | transistors at the model's codes, extracted sign detector | met |
-| Image rejection, stretch goal (dB) | 55 min (stretch) | 53.3 | 54 | 56.7 | 46.4 | transistors at the model's codes, extracted sign detector | printed |
-| Conversion gain, 50 ohm port to differential TIA output (dB) | 26 min | 29.2 | 28.9 | 26.6 | 31 | schematic, extracted sign detector | met |
-| Out-of-band IIP3, tones at +10 and +19 MHz (dBm) | -5 min | -1.28 | -3.22 | -1.38 | -1.14 | schematic | met |
-| DSB noise figure, .noise estimate (dB) | 10 max | 8.2 | 7.47 | 9.55 | 7.25 | schematic, .noise estimate | met |
+| Image rejection at the model's converged codes, transistors (dB) | 45 min | 58.6 | 54.1 | 55.6 | 68.6 | transistors at the model's codes, extracted sign detector | met |
+| Image rejection, stretch goal (dB) | 55 min (stretch) | 58.6 | 54.1 | 55.6 | 68.6 | transistors at the model's codes, extracted sign detector | printed |
+| Conversion gain, 50 ohm port to differential TIA output (dB) | 26 min | 29.2 | 28.9 | 26.6 | 31.1 | schematic, extracted sign detector | met |
+| Out-of-band IIP3, tones at +10 and +19 MHz (dBm) | -5 min | 1.3 | 0.159 | 0.806 | 1.98 | schematic | met |
+| DSB noise figure, .noise estimate (dB) | 10 max | 7.36 | 6.14 | 9.59 | 5.29 | schematic, .noise estimate | met |
 | Residual offset sigma, sign(I) comparator (mV) | 1.5 max | 0.283 |  |  |  | extracted sign detector, 30 samples | met |
 | Residual offset sigma, sign(Q) comparator (mV) | 1.5 max | 0.354 |  |  |  | extracted sign detector, 30 samples | met |
 | Residual offset sigma, sign(I+Q) comparator (mV) | 1.5 max | 0.288 |  |  |  | extracted sign detector, 30 samples | met |
@@ -76,65 +72,78 @@ elsewhere, and a mismatch row gives its statistic over 30 samples at tt
 | Counter contents against the tallied decisions, typical (count) | 0 max | 0 | -- | -- | -- | transistors, extracted sign detector | met |
 | Comparator decisions against the sampled sign (count) | 0 max | 0 | 0 | 0 | 0 | transistors, extracted sign detector | met |
 | Counter contents against the tallied decisions (count) | 0 max | 0 | 0 | 0 | 0 | transistors, extracted sign detector | met |
-| Decisions whose sampled input exceeds 2 mV (count) | 100 min | 125 | 124 | 119 | 128 | transistors, extracted sign detector | met |
-| Supply power, LO drive excluded (mW) | 10 max | 9.14 | -- | -- | -- | transistors, extracted sign detector | met |
-| LO drive power, reported separately (mW) | reported (stretch) | 1.14 | 0.87 | 0.899 | 1.43 | transistors, extracted sign detector | printed |
-| TIA differential loop phase margin, worst path and code (deg) | 45 min | 54.8 | 47.4 | 59.5 | 50 | schematic | met |
-| TIA common-mode loop phase margin, worst path and code (deg) | 45 min | 88 | 75.3 | 87.8 | 88.7 | schematic | met |
-| Operating point reached after the supply ramp (us) | 20 max | 2.14 | 2.22 | 2.16 | 1 | schematic | met |
-| Start-up calibration reaches and holds 45 dB, model (ms) | 5 max | 3.22 | 2.91 | 6 | 3.12 | model | open |
-| Model against transistors, image rejection at mid-scale codes (dB) | 1 max | 0.391 | -- | -- | -- | model against transistors | met |
+| Decisions whose sampled input exceeds 2 mV (count) | 100 min | 124 | 124 | 123 | 128 | transistors, extracted sign detector | met |
+| Supply power, LO drive excluded (mW) | 10 max | 9.41 | -- | -- | -- | transistors, extracted sign detector | met |
+| LO drive power, reported separately (mW) | reported (stretch) | 1.15 | 0.871 | 0.899 | 1.43 | transistors, extracted sign detector | printed |
+| TIA differential loop phase margin, worst path and code (deg) | 45 min | 56.5 | 50 | 62 | 50.4 | schematic | met |
+| TIA common-mode loop phase margin, worst path and code (deg) | 45 min | 90.2 | 77.9 | 90.4 | 90.7 | schematic | met |
+| Operating point reached after the supply ramp (us) | 20 max | 0.71 | 2.24 | 2.13 | 1.82 | schematic | met |
+| Start-up calibration reaches and holds 45 dB, model (ms) | 5 max | 2.91 | 2.91 | 3.02 | 3.12 | model | met |
+| Model against transistors, image rejection at mid-scale codes (dB) | 1 max | 0.414 | -- | -- | -- | model against transistors | met |
 | Self-checking logic bench around the model (count) | 0 max | 0 | -- | -- | -- | RTL in Icarus | met |
 | Unknown outputs after reset, Icarus (count) | 0 max | 0 | -- | -- | -- | RTL in Icarus | met |
 | Routed logic, DRC and antenna violations (count) | 0 max | 0 | -- | -- | -- | routed logic | met |
 | Worst setup slack, slow and fast corners, 5% derate (ns) | 0 min | 56.4 | -- | -- | -- | routed logic | met |
 | Worst hold slack, slow and fast corners, 5% derate (ns) | 0 min | 0.104 | -- | -- | -- | routed logic | met |
-| Change of \|Q/I\| per gain code at mid scale, positive: a higher gcode raises Q (%) | 0.1 to 0.4 | 0.284 | 0.211 | 0.25 | 0.306 | schematic | met |
-| Change of the phase of Q/I per phase code with the tone above the LO (deg) | -0.3 to -0.05 | -0.198 | -0.206 | -0.183 | -0.209 | schematic | met |
-| Change of \|Q/I\| per phase code, the pure-rotation budget of the ladder (%) | 0.01 max | 0.0012 | 0.000383 | 0.0247 | 0.0284 | schematic | open |
-| Gain trim left beyond the bench errors, mean less 3 sigma of TIA-pair mismatch (%) | 1 min | 2.73 to 5.68 |  |  |  | schematic, 30 samples | met |
-| Phase trim left beyond the bench errors, in % of a radian, mean less 3 sigma of TIA-pair mismatch (%) | 1 min | 1.45 to 6.22 |  |  |  | schematic, 30 samples | met |
-| Conversion gain, calibration port to differential TIA output, calibration mode, at the model's codes (dB) | 26 min | 29.1 | 28.8 | 26.5 | 31 | transistors at the model's codes, extracted sign detector | met |
+| Change of \|Q/I\| per gain code at mid scale, positive: a higher gcode raises Q (%) | 0.1 to 0.4 | 0.288 | 0.212 | 0.252 | 0.313 | schematic | met |
+| Change of the phase of Q/I per phase code with the tone above the LO (deg) | -0.3 to -0.05 | -0.199 | -0.207 | -0.183 | -0.21 | schematic | met |
+| Change of \|Q/I\| per phase code, the pure-rotation budget of the ladder (%) | 0.01 max | 0.00372 | 0.00152 | 0.0227 | 0.0331 | schematic | open |
+| Gain trim left beyond the bench errors, mean less 3 sigma of TIA-pair mismatch (%) | 1 min | 3.24 to 5.4 |  |  |  | schematic, 30 samples | met |
+| Phase trim left beyond the bench errors, in % of a radian, mean less 3 sigma of TIA-pair mismatch (%) | 1 min | 2.16 to 5.65 |  |  |  | schematic, 30 samples | met |
+| Conversion gain, calibration port to differential TIA output, calibration mode, at the model's codes (dB) | 26 min | 29.1 | 28.8 | 26.6 | 31.1 | transistors at the model's codes, extracted sign detector | met |
 | Decisions against the held sampled input, 2 mV after 100 mV of the other sign (count) | 0 max | 0 | 0 | 0 | 0 | extracted sign detector | met |
-| TIA differential loop phase margin, worst path and code, OTA extracted (deg) | 45 min | 54.8 | 47.1 | 59.8 | 49.9 | transistors, extracted OTA | met |
-| TIA differential loop phase margin, worst path and code, gain trim network extracted (deg) | 45 min | 54.9 | 47.5 | 59.6 | 50.1 | transistors, extracted gain trim | met |
-| TIA differential loop phase margin, worst path and code, phase trim ladder extracted (deg) | 45 min | 54.6 | 47.4 | 59.6 | 49.8 | transistors, extracted phase trim | met |
+| TIA differential loop phase margin, worst path and code, OTA extracted (deg) | 45 min | 56.6 | 49.7 | 62.3 | 50.1 | transistors, extracted OTA | met |
+| TIA differential loop phase margin, worst path and code, gain trim network extracted (deg) | 45 min | 56.6 | 50.2 | 62.1 | 50.5 | transistors, extracted gain trim | met |
+| TIA differential loop phase margin, worst path and code, phase trim ladder extracted (deg) | 45 min | 56.3 | 50 | 62.1 | 50.3 | transistors, extracted phase trim | met |
 
-The margins at the worst corner in run J, against the design targets of
+The noise figure at the hot crossings with the low supply, tt and ff at
+85 C and 1.62 V with the resistors and capacitors low, is given in the
+following table, from `signoff/gopiq_hot.toml` in the same run.
+
+| Row | Limit | tt_85 | ff_85 | View | Status |
+|---|---|---|---|---|---|
+| DSB noise figure, .noise estimate, source at 290 K, hot crossings at 1.62 V (dB) | 10 max | 9.38 | 9.32 | schematic, .noise estimate | met |
+
+The margins at the worst corner in run L, against the design targets of
 the drawn TIA pair (design notes, section 9.4), are given in the following
 table.
 
 | Row | Limit | Target | Worst corner | Figure | Margin to the limit |
 |---|---|---|---|---|---|
-| gain | 26 dB min | 27 dB | ss_85C_1v62 | 26.59 dB antenna port, 26.54 dB calibration port (27.4 with 18-finger mixer switches, signoff sim, not taken yet) | 0.54 dB |
-| nf | 10 dB max | 9.5 dB | ss_85C_1v62 | 9.55 dB (9.23 with 18-finger mixer switches, not taken yet) | 0.45 dB |
-| iip3 | -5 dBm min | -4 dBm | ss_n40C_1v62 | -3.22 dBm | 1.78 dB |
-| pm_dm | 45 deg min | 50 deg | ss_n40C_1v62 | 47.36 deg (47.1 to 47.5 with one leaf extracted) | 2.1 deg |
-| pm_cm | 45 deg min | 60 deg | ss_n40C_1v62 | 75.3 deg | 30.3 deg |
-| power | 10 mW max | 9.5 mW | tt_27C_1v80 | 9.14 mW | 0.86 mW |
-| irr | 45 dB min | | ff_n40C_1v98 | 46.4 dB at codes 36 and 43 | 1.4 dB |
+| gain | 26 dB min | 27 dB | ss_85C_1v62 | 26.60 dB antenna port, 26.58 dB calibration port | 0.58 dB |
+| nf | 10 dB max | 9.5 dB | ss_85C_1v62 | 9.59 dB (9.38 and 9.32 at tt and ff, 85 C, 1.62 V) | 0.41 dB |
+| iip3 | -5 dBm min | -4 dBm | ss_n40C_1v62 | +0.16 dBm | 5.16 dB |
+| pm_dm | 45 deg min | 50 deg | ss_n40C_1v62 | 49.98 deg (49.7 to 50.2 with one leaf extracted) | 4.98 deg (4.7 with the OTA extracted) |
+| pm_cm | 45 deg min | 60 deg | ss_n40C_1v62 | 77.9 deg | 32.9 deg |
+| power | 10 mW max | 9.5 mW | tt_27C_1v80 | 9.41 mW | 0.59 mW |
+| irr | 45 dB min | | ss_n40C_1v62 | 54.1 dB at codes 42 and 43 | 9.1 dB |
 
-In run J the calibration bench's model converged, from mid-scale codes
-with the bench errors, to gcode 43 and pcode 42 at tt, 42 and 43 at
-ss_n40, 45 and 42 at ss_85 and 36 and 43 at ff_n40, and rated those codes
-at 51.8, 56.0, 56.6 and 51.1 dB against 53.3, 54.0, 56.7 and 46.4 dB on
-transistors. At ff_n40 the model's codes differ from run I's (37 and 45,
-59.2 dB on transistors) after the change of solver (design notes, section
-9.7), and the transistors read 4.7 dB under the model's rating there: the
-codes sit at the edge of the null, which the finer null search of the next
-work is to address. The drawn sign detector passed DRC (KLayout deck and
-Magic) and LVS in `gopiq_signdet.toml`, with an area of 96,027 um^2.
+In run L the calibration bench's model converged, from mid-scale codes
+with the bench errors, to gcode 41 and pcode 42 at tt, 42 and 43 at
+ss_n40, 45 and 42 at ss_85 and 36 and 45 at ff_n40, and rated those codes
+at 60.3, 57.3, 55.1 and 62.6 dB against 58.6, 54.1, 55.6 and 68.6 dB on
+transistors. The settle row, which missed at ss_85C_1v62 in run J, reads
+3.02 ms there: the lowest image rejection at which any of the 1920 model
+runs froze is 45.57 dB (design notes, section 9.8). The drawn sign
+detector passed DRC (KLayout deck and Magic) and LVS in
+`gopiq_signdet.toml`, with an area of 96,027 um^2.
+
+trim_rotation, open since its three attempts, moved with the OTA of this
+work: 0.0015 to 0.033 %/code over the locked corners in run L against
+0.0004 to 0.028 in run J, better at ss_85C_1v62 (0.0227 against 0.0247)
+and worse at ff_n40C_1v98 (0.0331 against 0.0284). The OTA's 150 uA top
+branch accounts for the change at ff_n40C_1v98: with the old 4.2 kOhm top
+resistors the trims bench reads 0.0284 there (design notes, section 9.9).
 
 The planted faults are these. In gopiq.toml the gain XOR written as XNOR
-(the Icarus count check, caught in run J), the gain trim's bit 4 written
-with the resistors of bit 3 (the settle row; pending, see above), and the
-T-switch's series devices without their fingers (nf, caught in run J); in
-gopiq_ota.toml the compensation array wired for one row of nine, in
-gopiq_gaintrim.toml the via row at the output arms' ends left out, and in
-gopiq_signdet.toml the dropped via1 on the evalb trunk, each caught by LVS
-in run J. The Miller fault lives in the OTA's own configuration because a
-layout fault makes the merged netlist fail its match with the schematic,
-which is no catch in the whole circuit's.
+(the Icarus count check), the gain trim's bit 4 written with the resistors
+of bit 3 (the settle row), and the T-switch's series devices without their
+fingers (nf), each caught in run L. In gopiq_ota.toml the compensation
+array wired for one row of nine, in gopiq_gaintrim.toml the via row at the
+output arms' ends left out, and in gopiq_signdet.toml the dropped via1 on
+the evalb trunk, each caught by LVS in run L. The Miller fault lives in the OTA's
+own configuration because a layout fault makes the merged netlist fail
+its match with the schematic, which is no catch in the whole circuit's.
 
 ## 2. Blocks
 
@@ -309,48 +318,56 @@ outside CI (design notes, section 5).
 
 ## 5. Run notes
 
-Run J (`.ci/run` of commit 7c5b9cb) took 91.5 minutes on this machine's
-eight logical cores: 2.5 minutes of build and unit tests, 82 minutes for
-the spec checks of `gopiq.toml` and 8.4 for its faults, with the drawn
-blocks' four configurations run beside its last benches. Run I, on the
-same kind of machine before this work, had not ended after more than two
-hours; the changes that brought the time down are in the design notes,
-section 9.7 (KLU, noopiter in the TIA block run, the block runs side by
-side, the conversion bench on one port, the drawn blocks' configurations
-started late). In the following table, CPU minutes are those of one run
-at tt_27C_1v80 by `signoff sim` in this work (user time, with four to
-eight other runs beside it), and wall minutes are those of each run in
-run J, taken from the times of its files, with more runs than cores
-beside it for most of the run.
+Run L (`.ci/run` of commit 9e0b8e6) took 116.8 minutes on this machine's
+eight logical cores: under a minute of build and unit tests, 103
+minutes for the spec checks of `gopiq.toml` and 13 for its faults, with
+the five other configurations run beside its last benches. That is over
+the 90 minutes that CI aims at. For its first 45 minutes run L shared the
+machine with this work's own `signoff sim` and ngspice runs (the function
+bench at tt_27C_1v80, the calibration bench at ff_n40C_1v98, the crossed
+corners and the common-mode loop checks of design notes section 9.9), and
+its calibration, linearity and function runs took longer than in run J.
+Run J, of commit 7c5b9cb, took 91.5 minutes, and the landing run of
+756a87c, the commit before this work, took 108 minutes. The faults took
+13 minutes against 8.4 in run J. The changes that brought the time down
+from run I are in the design notes, section 9.7 (KLU, noopiter in the TIA
+block run, the block runs side by side, the conversion bench on one port,
+the drawn blocks' configurations started late). In the following table,
+CPU minutes are those of one run at tt_27C_1v80 by `signoff sim` in the
+work of run J (user time, with four to eight other runs beside it), and
+wall minutes are those of each run in run L, taken from the times of its
+files, with more runs than cores beside it for most of the run.
 
-| Bench | Runs in CI | CPU minutes, one run at tt | Wall minutes each in run J | Note |
+| Bench | Runs in CI | CPU minutes, one run at tt | Wall minutes each in run L | Note |
 |---|---|---|---|---|
-| function | 4 | 36.3 | 45.3 to 50.0 | 7.27 us of the whole circuit with the logic under d_cosim and the extracted sign detector |
-| calibration | 4 | 28.6 | 28.2 to 30.3 | block runs side by side, then 1.5 us of the whole circuit at the model's codes with a 20 ps step limit |
-| agreement | 1 | 27.0 | 23.7 | at tt alone: block runs and the whole circuit at mid-scale codes, all side by side |
-| conversion | 4 | 10.0 | 9.7 to 13.5 | 1.4 us, antenna port, extracted sign detector |
-| model | 4 | 10.4 | 12.8 to 18.7 | TIA AC runs over 128 codes, two mixer transients side by side, the sweep of 1920 runs |
-| linearity | 4 | 15.8 | 13.2 to 16.9 | four 1.5 us records of one receiver on a fixed grid |
-| powerup | 4 | 4.5 | 5.5 to 7.4 | four cases, one with the LO running |
-| offset | 30 | 0.93 | 1.0 to 1.4 | mismatch samples at tt, extracted sign detector |
-| flow | 1 | | 29.1 | OpenROAD on 2 cores; detailed routing takes most of it |
-| logic | 1 | | 4.5 | 40 closed-loop streams and the reset test, Icarus |
-| stability, trims, noise | 12 | | under 1.6 | |
-| tia_mismatch | 30 | | under 0.2 | AC runs of the TIA pair at tt |
-| faults | 3 | | 8.4 in all | the model bench at four corners under the gain-trim fault, noise at four corners under the T-switch fault, the Icarus count check |
+| function | 4 | 36.3 | about 60 | 7.27 us of the whole circuit with the logic under d_cosim and the extracted sign detector |
+| calibration | 4 | 28.6 | 37.1 to 40.2 | block runs side by side, then 1.5 us of the whole circuit at the model's codes with a 20 ps step limit |
+| agreement | 1 | 27.0 | 29.1 | at tt alone: block runs and the whole circuit at mid-scale codes, all side by side |
+| conversion | 4 | 10.0 | 14.1 to 19.5 | 1.4 us, antenna port, extracted sign detector |
+| model | 4 | 10.4 | 11.9 to 17.9 | TIA AC runs over 128 codes, two mixer transients side by side, the sweep of 1920 runs |
+| linearity | 4 | 15.8 | 21.4 to 23.4 | four 1.5 us records of one receiver on a fixed grid |
+| powerup | 4 | 4.5 | 6.2 to 8.8 | four cases, one with the LO running |
+| offset | 30 | 0.93 | 0.9 to 1.7 | mismatch samples at tt, extracted sign detector |
+| flow | 1 | | 34.3 | OpenROAD on 2 cores; detailed routing takes most of it |
+| logic | 1 | | 4.2 | 40 closed-loop streams and the reset test, Icarus |
+| stability, trims, noise | 12 | | under 2.8 | |
+| noise in `gopiq_hot.toml` | 2 | 0.05 | 0.1 | the noise bench at tt and ff, 85 C, 1.62 V, resistors and capacitors low |
+| tia_mismatch | 30 | | under 0.3 | AC runs of the TIA pair at tt |
+| faults | 3 | | 13 in all | the model bench at four corners under the gain-trim fault, noise at four corners under the T-switch fault, the Icarus count check |
 
-The function bench is the longest single run and starts about 33 minutes
-into the spec checks, after the calibration, conversion, linearity, noise
-and offset rows, in the order of the locked rows. Its single-run time is
+The function bench is the longest single run and starts after the
+calibration, conversion, linearity, noise and offset rows, in the order of
+the locked rows: 44 minutes into the spec checks in run L, 33 in run J.
+Its single-run time is
 set by the logic's timing (16 hold clocks, 8 settle clocks and a window
 of 32 samples at 8 MHz); the tolerances that would have shortened it
 moved its figures and were not taken (design notes, section 9.7).
 
 The logic fault (gain XOR written as XNOR) is caught by the Icarus count
 check in about a second. The circuit fault aimed at the model (gain trim
-bit 4) left 432 of 1920 model runs unsettled at tt_27C_1v80 and 700 at
-ff_n40C_1v98 in run F; while the settle row misses at ss_85C_1v62 without
-it, signoff counts it as no catch, and it is on `signoff/pending`.
+bit 4) left 716, 10, 1 and 483 of the 1920 model runs unsettled at
+tt_27C_1v80, ss_n40C_1v62, ss_85C_1v62 and ff_n40C_1v98 in run L, so settle
+read 6 ms at every corner.
 
 Every item still open, with its figure or reason, is listed in
 `signoff/pending`. The design review is kept in `doc/design_review.rst` and
