@@ -102,14 +102,15 @@ Bench errors of the calibration figures     Q feedback resistance 5% low (19 Rt 
 4. Results
 ==========
 
+The noise figure is taken against a source at 290 K.
+
 .. include:: datasheet_results.rst
 
 The image rejection of the calibration model against time from start, for
 the bench errors at period setting 1 and each corner, is shown below. The
 whole circuit on transistors at the final codes of these runs gave 58.6,
 54.1, 55.6 and 68.6 dB at tt_27C_1v80, ss_n40C_1v62, ss_85C_1v62 and
-ff_n40C_1v98 in run L. The noise figure is taken against a source at
-290 K.
+ff_n40C_1v98 in run L.
 
 .. image:: calibration_irr.png
    :width: 80%

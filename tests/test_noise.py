@@ -136,7 +136,7 @@ def test_missing_switch_record_fails(tmp_path):
 
 
 def test_source_at_circuit_temperature_fails(tmp_path):
-    # a source left at 85 C (358.15 K) reads the noise figure 0.9 dB low
+    # a source left at 85 C (358.15 K) read the noise figure 0.8 dB low at ss_85C_1v62
     write_case(tmp_path, 20e-9, 10e-9, 50e-9,
                switches=SWITCHES.replace("source_n_temp_k 290", "source_n_temp_k 358.15"))
     with pytest.raises(ValueError, match="source_n_temp_k"):

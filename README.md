@@ -34,9 +34,10 @@ The table below comes from run L: `.ci/run` on a clean clone of commit
 machine's eight logical cores. It took 116.8 minutes and ended with exit
 0. The five other configurations ended SIGNOFF PASS. `gopiq.toml` ended
 SIGNOFF OPEN, with 29 of its 30 spec items met, trim_rotation open on
-`signoff/pending`, and all three of its planted faults caught. The commit
-that lands differs from 9e0b8e6 only in documents and in the reason of
-the trim_rotation row on `signoff/pending`.
+`signoff/pending`, and all three of its planted faults caught. Later
+commits differ from 9e0b8e6 only in documents, a test's comment and the
+reason of the trim_rotation row on `signoff/pending`; run M, the closing
+`.ci/run` of the commit that lands, is described in section 5.
 
 The noise figure is taken against a source at 290 K. The view column says
 what each figure comes from. The sign detector is simulated from its
@@ -318,15 +319,19 @@ outside CI (design notes, section 5).
 
 ## 5. Run notes
 
+Run M is the `.ci/run` of the commit that lands, in a fresh clone; it was
+started at the end of this work, and its outcome is not recorded in this
+file. The figures here are from run L.
+
 Run L (`.ci/run` of commit 9e0b8e6) took 116.8 minutes on this machine's
 eight logical cores: under a minute of build and unit tests, 103
 minutes for the spec checks of `gopiq.toml` and 13 for its faults, with
 the five other configurations run beside its last benches. That is over
-the 90 minutes that CI aims at. For its first 45 minutes run L shared the
-machine with this work's own `signoff sim` and ngspice runs (the function
-bench at tt_27C_1v80, the calibration bench at ff_n40C_1v98, the crossed
-corners and the common-mode loop checks of design notes section 9.9), and
-its calibration, linearity and function runs took longer than in run J.
+the 90 minutes that CI aims at. For about its first 35 minutes run L
+shared the machine with this work's own `signoff sim` runs (the function
+bench at tt_27C_1v80, the calibration bench at ff_n40C_1v98 and the
+crossed corners with the TIA leaves extracted), and its calibration,
+linearity and function runs took longer than in run J.
 Run J, of commit 7c5b9cb, took 91.5 minutes, and the landing run of
 756a87c, the commit before this work, took 108 minutes. The faults took
 13 minutes against 8.4 in run J. The changes that brought the time down
