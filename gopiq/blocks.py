@@ -6,11 +6,23 @@
 Each deck under benches/model_*.sp is filled with signoff's header and cell
 netlist and run by ngspice in the run folder. A run that fails, or prints
 less than the parser expects, raises.
+
+The model, calibration and agreement benches run the same TIA, preamp and
+mixer decks at the same corner. A run that ended well is kept in
+build/blockruns under a hash of all that decides it: the filled deck, the
+text of every file that it includes (comment lines aside, so that the
+netlists that signoff writes for two benches hash alike), the kit's files by
+path, size and time, ngspice's start-up file and ngspice itself. A later run
+with the same hash copies the kept files into its own folder instead of
+simulating again, and says so on its output and in reused.txt.
 """
 
+import hashlib
 import os
 import re
+import shutil
 import subprocess
+import tempfile
 
 import numpy as np
 
@@ -53,8 +65,13 @@ def start_deck(name, folder, header, netlist, values=None):
         handle.write(deck)
     # ngspice writes its notes to stderr, unbuffered, so they are kept apart
     # from the printed lines that the readers parse
-    run = {"name": name, "log_path": os.path.join(folder, name + ".log"),
+    run = {"name": name, "folder": folder, "deck_path": path, "log_path": os.path.join(folder, name + ".log"),
            "notes_path": os.path.join(folder, name + ".err")}
+    run["key"] = run_key(deck, folder)
+    kept = os.path.join(store_folder(), run["key"])
+    if os.path.isdir(kept):
+        run["reused"] = copy_kept(kept, folder, os.path.basename(path))
+        return run
     run["log"] = open(run["log_path"], "w")
     run["notes"] = open(run["notes_path"], "w")
     run["process"] = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=run["log"], stderr=run["notes"])
@@ -63,9 +80,13 @@ def start_deck(name, folder, header, netlist, values=None):
 
 def finish_deck(run):
     """Wait for a started run and return its log text; raise if it failed."""
-    returncode = run["process"].wait()
-    run["log"].close()
-    run["notes"].close()
+    if "reused" in run:
+        returncode = 0
+        print(f"{run['name']}: the run kept from {run['reused']} had the same inputs, so it was not simulated again")
+    else:
+        returncode = run["process"].wait()
+        run["log"].close()
+        run["notes"].close()
     name, log_path, notes_path = run["name"], run["log_path"], run["notes_path"]
     with open(log_path, errors="replace") as handle:
         text = handle.read()
@@ -77,10 +98,14 @@ def finish_deck(run):
         if (re.search(r"^\s*Error", words, re.MULTILINE) or "doAnalyses: " in words
                 or "no such command available" in words):
             raise RuntimeError(f"{name}: ngspice reported an error, see {log_path} and {notes_path}")
+    if "reused" not in run:
+        keep(run)
     return text
 
 
 def finish_quietly(run):
+    if "reused" in run:
+        return
     run["process"].wait()
     run["log"].close()
     run["notes"].close()
@@ -103,7 +128,8 @@ def run_decks(jobs, header, netlist):
             runs.append(start_deck(name, folder, header, netlist, values))
     except Exception:
         for run in runs:
-            run["process"].kill()
+            if "reused" not in run:
+                run["process"].kill()
             finish_quietly(run)
         raise
     texts, failure = [], None
@@ -116,6 +142,97 @@ def run_decks(jobs, header, netlist):
     if failure:
         raise failure
     return texts
+
+
+# ------------------------------------------------------------------------------
+# Runs kept for reuse
+# ------------------------------------------------------------------------------
+INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+[\"']?([^\s\"']+)", re.IGNORECASE | re.MULTILINE)
+
+
+def store_folder():
+    return os.path.join(ROOT, "build", "blockruns")
+
+
+def spice_text(text):
+    """The lines of a SPICE file that a simulation reads: comment lines go."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
+def file_identity(path, digest, seen):
+    """Add a file, and every file it includes, to the digest."""
+    path = os.path.realpath(path)
+    if path in seen:
+        return
+    seen.add(path)
+    kit = os.environ.get("PDK_ROOT")
+    if kit and path.startswith(os.path.realpath(kit) + os.sep):
+        # the kit is installed read-only, so its files are known by name
+        status = os.stat(path)
+        digest.update(f"kit {path} {status.st_size} {status.st_mtime_ns}\n".encode())
+        return
+    try:
+        with open(path, errors="replace") as handle:
+            text = spice_text(handle.read())
+    except OSError as error:
+        raise RuntimeError(f"an included file can't be read: {error}") from None
+    digest.update(f"file {hashlib.sha256(text.encode()).hexdigest()}\n".encode())
+    for included in INCLUDE.findall(text):
+        file_identity(os.path.join(os.path.dirname(path), included), digest, seen)
+
+
+def run_key(deck, folder):
+    """Hash of all that decides a run of the filled deck in folder."""
+    digest = hashlib.sha256()
+    # included files are known by their text, not by the path in the deck,
+    # which names the bench's own folder
+    text = spice_text(deck)
+    digest.update(INCLUDE.sub(".include", text).encode())
+    seen = set()
+    for included in INCLUDE.findall(text):
+        file_identity(os.path.join(folder, included), digest, seen)
+    startup = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    if os.path.isfile(startup):
+        with open(startup) as handle:
+            digest.update(f"spiceinit {handle.read()}\n".encode())
+    simulator = shutil.which("ngspice")
+    if simulator is None:
+        raise RuntimeError("ngspice is not on PATH")
+    status = os.stat(os.path.realpath(simulator))
+    digest.update(f"ngspice {os.path.realpath(simulator)} {status.st_size} {status.st_mtime_ns}\n".encode())
+    return digest.hexdigest()[:32]
+
+
+def keep(run):
+    """Keep the files of a run that ended well, under its key."""
+    store = store_folder()
+    kept = os.path.join(store, run["key"])
+    if os.path.isdir(kept):
+        return
+    os.makedirs(store, exist_ok=True)
+    staging = tempfile.mkdtemp(prefix="staging-", dir=store)
+    for entry in os.scandir(run["folder"]):
+        if entry.is_file() and entry.path != run["deck_path"]:
+            shutil.copy2(entry.path, staging)
+    with open(os.path.join(staging, "origin.txt"), "w") as handle:
+        handle.write(run["folder"] + "\n")
+    try:
+        os.rename(staging, kept)
+    except OSError:
+        # an identical run kept it first
+        shutil.rmtree(staging, ignore_errors=True)
+
+
+def copy_kept(kept, folder, deck_name):
+    """Copy a kept run into folder beside its own deck; return where it ran."""
+    with open(os.path.join(kept, "origin.txt")) as handle:
+        origin = handle.read().strip()
+    for entry in os.scandir(kept):
+        if entry.is_file() and entry.name not in ("origin.txt", deck_name):
+            shutil.copy2(entry.path, folder)
+    with open(os.path.join(folder, "reused.txt"), "w") as handle:
+        handle.write(f"not simulated: the run in {origin} had the same inputs (key {os.path.basename(kept)})\n")
+    return origin
 
 
 # ------------------------------------------------------------------------------

@@ -91,3 +91,82 @@ def test_a_placeholder_left_stops_the_runs_already_started(decks):
     with pytest.raises(RuntimeError, match="placeholders left"):
         blocks.run_decks([("slow", folder(decks, "slow"), None), ("divider", folder(decks, "d"), None)], "h", "n")
     assert time.monotonic() - started < 1.5
+
+
+# ------------------------------------------------------------------------------
+# Runs kept for reuse
+# ------------------------------------------------------------------------------
+# A deck that includes a netlist named by @NETLIST@, as the block decks do.
+INCLUDING = """including
+.include @NETLIST@
+v1 a 0 2
+xd a b half
+.control
+op
+print v(b)
+.endc
+.end
+"""
+HALF = """* the cells of bench %s
+.subckt half a b
+r1 a b %s
+r2 b 0 1k
+.ends
+"""
+
+
+@pytest.fixture
+def including(decks):
+    (decks / "benches" / "including.sp").write_text(INCLUDING)
+    return decks
+
+
+def netlist(root, name, bench, ohms):
+    path = root / "runs" / f"{name}.spice"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(HALF % (bench, ohms))
+    return str(path)
+
+
+def run_including(root, name, net):
+    run_folder = folder(root, name)
+    text = blocks.run_decks([("including", run_folder, None)], "h", net)[0]
+    return run_folder, text
+
+
+def test_a_run_with_the_same_inputs_is_copied_not_simulated(including, capsys):
+    first, text_a = run_including(including, "a", netlist(including, "na", "model", "1k"))
+    assert not os.path.exists(os.path.join(first, "reused.txt"))
+    # the netlists differ only in their comment line, as signoff's do
+    second, text_b = run_including(including, "b", netlist(including, "nb", "calibration", "1k"))
+    assert printed(text_b, "v(b)") == pytest.approx(1.0)
+    assert text_b == text_a
+    with open(os.path.join(second, "reused.txt")) as handle:
+        assert first in handle.read()
+    assert "was not simulated again" in capsys.readouterr().out
+
+
+def test_a_changed_netlist_is_simulated(including):
+    run_including(including, "a", netlist(including, "na", "model", "1k"))
+    second, text = run_including(including, "b", netlist(including, "nb", "model", "3k"))
+    assert printed(text, "v(b)") == pytest.approx(0.5)
+    assert not os.path.exists(os.path.join(second, "reused.txt"))
+
+
+def test_a_changed_deck_value_is_simulated(decks):
+    blocks.run_decks([("divider", folder(decks, "a"), {"VOLTS": 4})], "h", "n")
+    text = blocks.run_decks([("divider", folder(decks, "b"), {"VOLTS": 8})], "h", "n")[0]
+    assert printed(text, "v(b)") == pytest.approx(6.0)
+
+
+def test_a_failed_run_is_not_kept(decks):
+    for name in ("a", "b"):
+        with pytest.raises(RuntimeError, match="broken"):
+            blocks.run_decks([("broken", folder(decks, name), None)], "h", "n")
+    store = blocks.store_folder()
+    assert not os.path.isdir(store) or not os.listdir(store)
+
+
+def test_a_missing_include_fails_before_the_run(including):
+    with pytest.raises(RuntimeError, match="can't be read"):
+        run_including(including, "a", str(including / "runs" / "absent.spice"))
