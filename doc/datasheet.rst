@@ -110,7 +110,7 @@ The image rejection of the calibration model against time from start, for
 the bench errors at period setting 1 and each corner, is shown below. The
 whole circuit on transistors at the final codes of these runs gave 58.6,
 54.1, 55.6 and 68.6 dB at tt_27C_1v80, ss_n40C_1v62, ss_85C_1v62 and
-ff_n40C_1v98 in run L.
+ff_n40C_1v98 in run N.
 
 .. image:: calibration_irr.png
    :width: 80%
@@ -201,7 +201,7 @@ estimated wire loads; each TIA leaf's own pm_dm row simulates that leaf
 extracted. The mixer, T-switches, bias, the TIA parent (Cf and hold clamps)
 and the top level are not drawn yet.
 The drawn blocks are given in the following table. The areas are those
-that the configurations of run L printed (each ending SIGNOFF PASS). The
+that the configurations of run N printed (each ending SIGNOFF PASS). The
 wiring capacitance is the sum of the extracted wiring capacitors, for the
 OTA from its merged netlist of this work and for the others from the
 extractions of the earlier work.

@@ -1079,3 +1079,68 @@ at ss_n40C_1v62, a state that 25% phases never make, it grows in both: to
 a limit cycle of 300 mV within 200 ns before, and from 5.7 to 17.6 mV
 over 600 ns after. The stability bench uses that state only to bound the
 differential loop's feedback factor. The finding is open and has no row.
+
+9.10 CI over the landing's 120 minutes
+--------------------------------------
+
+The landing run of b5975ca, run L's circuit with its documents, did not
+end within the landing's 120 minutes: its spec checks of ``gopiq.toml``
+alone took 6485 s there, and its faults and the drawn blocks'
+configurations came after. Run L had taken 116.8 minutes here, with this
+work's own runs beside it for its first 35 minutes.
+
+The run is bound by CPU. One deck (0.3 us of the conversion circuit
+without the sign detector) took 23.8 s of analysis alone and 38 to 45 s
+with seven other runs beside it, so eight runs side by side give about
+4.5 times the work of one. The extracted sign detector makes about 60% of
+a whole-circuit run's time (0.3 us of the conversion deck: 91 s with it,
+35 s with four 100 fF loads in its place, 86 s with its clock stopped).
+The function bench, the longest single run, starts once the calibration,
+conversion, linearity, noise and offset rows have their runs, in the order
+of the locked rows, and the faults run after every spec run.
+
+Two changes were taken:
+
+- The model and agreement benches ran again, at the same corner, the TIA,
+  preamp and late-skew mixer runs that the calibration bench had made
+  with the same decks: 5 mixer and 5 TIA runs of each CI run. Their mixer
+  waveforms were byte for byte equal (run L, tt_27C_1v80). ``gopiq/blocks.py`` now
+  keeps each run that ended well under a hash of its inputs and copies it
+  into a later run's folder with the same hash; the netlists that signoff
+  writes for two benches differ only in their first comment line, which
+  the hash leaves out. Every figure of run N equals run L's.
+- The drawn blocks' five configurations run one after another on four
+  cores, from the whole circuit's agreement bench on, instead of all at
+  once, which had put about 24 runs on the eight cores for 15 minutes.
+
+Run N, ``.ci/run`` of 3deeac6 with nothing else on the machine, took 93
+minutes: the function bench started 35 minutes in (44 in run L) and
+ended at 81, the model bench took 5.7 to 8.1 minutes against 11.9 to 17.9
+and the agreement bench 21.8 against 29.1, and the faults took 11.4.
+That is still over the 90 minutes that CI aims at.
+
+Tried and not taken:
+
+- A step limit of 40 ps in the mixer run, or steps of 1/64 and 1/96 of the
+  LO period, moved Q/I at ff_n40C_1v98 by 1.3%, 1.3% and 0.55% and its
+  phase by 0.76, 0.43 and 0.20 degree from a 10 ps run (tt_27C_1v80: 0.26%,
+  0.15% and 0.11%). The 20 ps limit stays.
+- An earlier start of the measurement window: the conversion gain moved
+  by up to 0.07 dB between windows that start 0.35 and 0.40 us in, and the
+  mixer run's Q/I by 5e-4 to 13e-4 between 0.45 and 0.50 us, so the
+  windows stay as they are.
+- The counters' 28 observation bridges in the function deck: without them
+  the first 4.2 us took 1066 s against 1088 s.
+- The logic's flow at 25% utilization and a placement density of 0.40
+  instead of 35% and 0.55: detailed routing took 1288 CPU seconds against
+  2194, with 0 violations and slacks of 57.4 and 0.137 ns, but the block
+  grows by 40% in area, so the design stays as it is.
+- Huge pages through glibc's malloc tunable gave no change (47.2 against
+  47.4 s).
+
+Found on the way and not worked on: at ff_n40C_1v98 the mixer run's Q/I
+moved by 0.29% and 0.17 degree between the 20 ps and a 10 ps step limit
+(0.044% and 0.04 degree at tt_27C_1v80), more than section 9.7 recorded
+at tt. The model's mixer factor and the transistor image rejection at
+that corner carry an error of about that size from the time grid; no row
+misses by it.

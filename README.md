@@ -29,15 +29,15 @@ measurement code that reads their waveforms is the Python package `gopiq/`.
 
 ## 1. Results
 
-The table below comes from run L: `.ci/run` on a clean clone of commit
-9e0b8e6 with an empty HOME, beside a copy of the shared folder, on this
-machine's eight logical cores. It took 116.8 minutes and ended with exit
-0. The five other configurations ended SIGNOFF PASS. `gopiq.toml` ended
+The table below comes from run N: `.ci/run` on a clean clone of commit
+3deeac6 with an empty HOME, beside a copy of the shared folder, on this
+machine's eight logical cores. It took 93 minutes and ended with exit 0.
+The five other configurations ended SIGNOFF PASS. `gopiq.toml` ended
 SIGNOFF OPEN, with 29 of its 30 spec items met, trim_rotation open on
-`signoff/pending`, and all three of its planted faults caught. Later
-commits differ from 9e0b8e6 only in documents, a test's comment and the
-reason of the trim_rotation row on `signoff/pending`; run M, the closing
-`.ci/run` of the commit that lands, is described in section 5.
+`signoff/pending`, and all three of its planted faults caught. Every
+figure that run N printed equals that of run L, of the same circuit
+before the block runs were reused (section 5). Later commits differ from
+3deeac6 only in documents.
 
 The noise figure is taken against a source at 290 K. The view column says
 what each figure comes from. The sign detector is simulated from its
@@ -53,7 +53,7 @@ two at mid-scale codes. The conversion gain row is the antenna port in
 receive mode (conversion bench); the calibration port in calibration mode
 is held to the same limit by the gain_cal row, from the calibration
 bench's whole-circuit run. The table is printed by
-`doc/make_datasheet.py --markdown` from run L; tt, ss_n40, ss_85 and
+`doc/make_datasheet.py --markdown` from run N; tt, ss_n40, ss_85 and
 ff_n40 stand for the four locked corners, a row at tt alone shows --
 elsewhere, and a mismatch row gives its statistic over 30 samples at tt
 (both bounds for 3 sigma).
@@ -105,7 +105,7 @@ following table, from `signoff/gopiq_hot.toml` in the same run.
 |---|---|---|---|---|---|
 | DSB noise figure, .noise estimate, source at 290 K, hot crossings at 1.62 V (dB) | 10 max | 9.38 | 9.32 | schematic, .noise estimate | met |
 
-The margins at the worst corner in run L, against the design targets of
+The margins at the worst corner in run N, against the design targets of
 the drawn TIA pair (design notes, section 9.4), are given in the following
 table.
 
@@ -119,7 +119,7 @@ table.
 | power | 10 mW max | 9.5 mW | tt_27C_1v80 | 9.41 mW | 0.59 mW |
 | irr | 45 dB min | | ss_n40C_1v62 | 54.1 dB at codes 42 and 43 | 9.1 dB |
 
-In run L the calibration bench's model converged, from mid-scale codes
+In run N the calibration bench's model converged, from mid-scale codes
 with the bench errors, to gcode 41 and pcode 42 at tt, 42 and 43 at
 ss_n40, 45 and 42 at ss_85 and 36 and 45 at ff_n40, and rated those codes
 at 60.3, 57.3, 55.1 and 62.6 dB against 58.6, 54.1, 55.6 and 68.6 dB on
@@ -130,7 +130,7 @@ detector passed DRC (KLayout deck and Magic) and LVS in
 `gopiq_signdet.toml`, with an area of 96,027 um^2.
 
 trim_rotation, open since its three attempts, moved with the OTA of this
-work: 0.0015 to 0.033 %/code over the locked corners in run L against
+work: 0.0015 to 0.033 %/code over the locked corners in runs L and N against
 0.0004 to 0.028 in run J, better at ss_85C_1v62 (0.0227 against 0.0247)
 and worse at ff_n40C_1v98 (0.0331 against 0.0284). The OTA's 150 uA top
 branch accounts for the change at ff_n40C_1v98: with the old 4.2 kOhm top
@@ -139,10 +139,10 @@ resistors the trims bench reads 0.0284 there (design notes, section 9.9).
 The planted faults are these. In gopiq.toml the gain XOR written as XNOR
 (the Icarus count check), the gain trim's bit 4 written with the resistors
 of bit 3 (the settle row), and the T-switch's series devices without their
-fingers (nf), each caught in run L. In gopiq_ota.toml the compensation
+fingers (nf), each caught in run N. In gopiq_ota.toml the compensation
 array wired for one row of nine, in gopiq_gaintrim.toml the via row at the
 output arms' ends left out, and in gopiq_signdet.toml the dropped via1 on
-the evalb trunk, each caught by LVS in run L. The Miller fault lives in the OTA's
+the evalb trunk, each caught by LVS in run N. The Miller fault lives in the OTA's
 own configuration because a layout fault makes the merged netlist fail
 its match with the schematic, which is no catch in the whole circuit's.
 
@@ -319,59 +319,59 @@ outside CI (design notes, section 5).
 
 ## 5. Run notes
 
-Run M is the `.ci/run` of the commit that lands, in a fresh clone; it was
-started at the end of this work, and its outcome is not recorded in this
-file. The figures here are from run L.
+Run N (`.ci/run` of commit 3deeac6) took 93 minutes on this machine's
+eight logical cores, with no other work on the machine: about a minute of
+build and unit tests, 80.4 minutes for the spec checks of `gopiq.toml` and
+11.4 for its faults, with the five other configurations run one after
+another on four cores beside its last benches. That is over the 90
+minutes that CI aims at, and under the landing's limit of 120. The
+landing run of b5975ca, the commit of run L's circuit before this change,
+did not end within 120 minutes: run L had taken 116.8 minutes here with
+this work's own runs beside it for its first 35 minutes. The changes
+since then are in the design notes, section 9.10: the model and agreement
+benches take the TIA, preamp and late-skew mixer runs that the calibration
+bench made with the same inputs at the same corner (`gopiq/blocks.py`
+keeps them in `build/blockruns` under a hash of the deck, the text of
+every file it includes, ngspice's start-up file and ngspice itself, and
+each reused run leaves `reused.txt` in its folder), and the drawn blocks'
+configurations no longer start side by side. In the following table, CPU
+minutes are ngspice's analysis time of one run at tt_27C_1v80 in run N
+where its log gives it, otherwise those of `signoff sim` in the work of
+run J (user time, with four to eight other runs beside it); wall minutes
+are those of each run in run N, taken from the times of its files.
 
-Run L (`.ci/run` of commit 9e0b8e6) took 116.8 minutes on this machine's
-eight logical cores: under a minute of build and unit tests, 103
-minutes for the spec checks of `gopiq.toml` and 13 for its faults, with
-the five other configurations run beside its last benches. That is over
-the 90 minutes that CI aims at. For about its first 35 minutes run L
-shared the machine with this work's own `signoff sim` runs (the function
-bench at tt_27C_1v80, the calibration bench at ff_n40C_1v98 and the
-crossed corners with the TIA leaves extracted), and its calibration,
-linearity and function runs took longer than in run J.
-Run J, of commit 7c5b9cb, took 91.5 minutes, and the landing run of
-756a87c, the commit before this work, took 108 minutes. The faults took
-13 minutes against 8.4 in run J. The changes that brought the time down
-from run I are in the design notes, section 9.7 (KLU, noopiter in the TIA
-block run, the block runs side by side, the conversion bench on one port,
-the drawn blocks' configurations started late). In the following table,
-CPU minutes are those of one run at tt_27C_1v80 by `signoff sim` in the
-work of run J (user time, with four to eight other runs beside it), and
-wall minutes are those of each run in run L, taken from the times of its
-files, with more runs than cores beside it for most of the run.
-
-| Bench | Runs in CI | CPU minutes, one run at tt | Wall minutes each in run L | Note |
+| Bench | Runs in CI | CPU minutes, one run at tt | Wall minutes each in run N | Note |
 |---|---|---|---|---|
-| function | 4 | 36.3 | about 60 | 7.27 us of the whole circuit with the logic under d_cosim and the extracted sign detector |
-| calibration | 4 | 28.6 | 37.1 to 40.2 | block runs side by side, then 1.5 us of the whole circuit at the model's codes with a 20 ps step limit |
-| agreement | 1 | 27.0 | 29.1 | at tt alone: block runs and the whole circuit at mid-scale codes, all side by side |
-| conversion | 4 | 10.0 | 14.1 to 19.5 | 1.4 us, antenna port, extracted sign detector |
-| model | 4 | 10.4 | 11.9 to 17.9 | TIA AC runs over 128 codes, two mixer transients side by side, the sweep of 1920 runs |
-| linearity | 4 | 15.8 | 21.4 to 23.4 | four 1.5 us records of one receiver on a fixed grid |
-| powerup | 4 | 4.5 | 6.2 to 8.8 | four cases, one with the LO running |
-| offset | 30 | 0.93 | 0.9 to 1.7 | mismatch samples at tt, extracted sign detector |
-| flow | 1 | | 34.3 | OpenROAD on 2 cores; detailed routing takes most of it |
-| logic | 1 | | 4.2 | 40 closed-loop streams and the reset test, Icarus |
-| stability, trims, noise | 12 | | under 2.8 | |
+| function | 4 | 39.3 (run N) | 38.5 to 46.1 | 7.27 us of the whole circuit with the logic under d_cosim and the extracted sign detector |
+| calibration | 4 | 28.6 | 27.7 to 32.2 | block runs side by side, then 1.5 us of the whole circuit at the model's codes with a 20 ps step limit |
+| agreement | 1 | 27.0 | 21.8 | at tt alone: the whole circuit at mid-scale codes; its block runs are the calibration bench's |
+| conversion | 4 | 10.0 | 9.3 to 13.6 | 1.4 us, antenna port, extracted sign detector |
+| model | 4 | 10.4 | 5.7 to 8.1 | TIA AC runs and the late-skew mixer run from the calibration bench, the early-skew mixer transient, the sweep of 1920 runs |
+| linearity | 4 | 15.8 | 17.0 to 19.4 | four 1.5 us records of one receiver on a fixed grid |
+| powerup | 4 | 4.5 | 4.8 to 6.2 | four cases, one with the LO running |
+| offset | 30 | 0.93 | 1.0 to 1.6 | mismatch samples at tt, extracted sign detector |
+| flow | 1 | | 26.9 | OpenROAD on 2 cores; detailed routing takes most of it |
+| logic | 1 | | 1.9 | 40 closed-loop streams and the reset test, Icarus |
+| stability, trims, noise | 12 | | under 2.0 | |
+| signdet in `gopiq_signdet.toml` | 4 | | 5.4 to 5.8 | with its DRC, LVS and extraction |
+| stability in the three TIA leaves' configurations | 12 | | 1.5 to 3.9 | one leaf extracted each |
 | noise in `gopiq_hot.toml` | 2 | 0.05 | 0.1 | the noise bench at tt and ff, 85 C, 1.62 V, resistors and capacitors low |
-| tia_mismatch | 30 | | under 0.3 | AC runs of the TIA pair at tt |
-| faults | 3 | | 13 in all | the model bench at four corners under the gain-trim fault, noise at four corners under the T-switch fault, the Icarus count check |
+| tia_mismatch | 30 | | under 0.2 | AC runs of the TIA pair at tt |
+| faults | 3 | | 11.4 in all | the model bench at four corners under the gain-trim fault, noise at four corners under the T-switch fault, the Icarus count check |
 
 The function bench is the longest single run and starts after the
 calibration, conversion, linearity, noise and offset rows, in the order of
-the locked rows: 44 minutes into the spec checks in run L, 33 in run J.
-Its single-run time is
-set by the logic's timing (16 hold clocks, 8 settle clocks and a window
-of 32 samples at 8 MHz); the tolerances that would have shortened it
-moved its figures and were not taken (design notes, section 9.7).
+the locked rows: 35 minutes into the spec checks in run N. With its 38 to
+46 minutes and the faults after it, that sets most of the run's length.
+Its single-run time is set by the logic's timing (16 hold clocks, 8
+settle clocks and a window of 32 samples at 8 MHz); the tolerances that
+would have shortened it moved its figures and were not taken (design
+notes, sections 9.7 and 9.10).
 
 The logic fault (gain XOR written as XNOR) is caught by the Icarus count
 check in about a second. The circuit fault aimed at the model (gain trim
 bit 4) left 716, 10, 1 and 483 of the 1920 model runs unsettled at
-tt_27C_1v80, ss_n40C_1v62, ss_85C_1v62 and ff_n40C_1v98 in run L, so settle
+tt_27C_1v80, ss_n40C_1v62, ss_85C_1v62 and ff_n40C_1v98 in run N, so settle
 read 6 ms at every corner.
 
 Every item still open, with its figure or reason, is listed in
