@@ -1108,7 +1108,8 @@ Two changes were taken:
   keeps each run that ended well under a hash of its inputs and copies it
   into a later run's folder with the same hash; the netlists that signoff
   writes for two benches differ only in their first comment line, which
-  the hash leaves out. Every figure of run N equals run L's.
+  the hash leaves out. The spec tables (values.csv) of every
+  configuration in run N equal run L's.
 - The drawn blocks' five configurations run one after another on four
   cores, from the whole circuit's agreement bench on, instead of all at
   once, which had put about 24 runs on the eight cores for 15 minutes.

@@ -34,9 +34,10 @@ The table below comes from run N: `.ci/run` on a clean clone of commit
 machine's eight logical cores. It took 93 minutes and ended with exit 0.
 The five other configurations ended SIGNOFF PASS. `gopiq.toml` ended
 SIGNOFF OPEN, with 29 of its 30 spec items met, trim_rotation open on
-`signoff/pending`, and all three of its planted faults caught. Every
-figure that run N printed equals that of run L, of the same circuit
-before the block runs were reused (section 5). Later commits differ from
+`signoff/pending`, and all three of its planted faults caught. The
+figures of every configuration's table (its spec/values.csv) equal those
+of run L, of the same circuit before the block runs were reused (section
+5). Later commits differ from
 3deeac6 only in documents.
 
 The noise figure is taken against a source at 290 K. The view column says
